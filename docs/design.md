@@ -1,0 +1,92 @@
+# dabtapfilter: design notes (block interfaces, switch table, timing)
+
+This page fixes the interfaces between the blocks: cell ports, the switch-control vector that the
+sequencer drives, and the tick at which every switch opens and closes. The plan and its budgets are in
+the architecture document ("dabtapfilter: architecture and budgets"); this page is the project's
+detailed design below it.
+
+## Cells and ports (src/, one subcircuit a file)
+
+| cell | ports | content |
+|---|---|---|
+| `bias` | `IBIAS HS HS_N VBP VDD VSS` | NMOS diode on IBIAS (10 µA), mirrored to a PMOS diode that sets VBP; HS = 1: ×1, HS = 0: ×1/8 |
+| `opamp` | `INP INM OUT VBP VDD VSS` (+ instance parameters for its two sizings) | PMOS-input two-stage Miller; nulling MOS biased from VBP through a replica of the second stage |
+| `tg` | `A B EN EN_N VDD VSS` (+ `wn`, `wp`) | CMOS transmission gate |
+| `holdbank` | `VIN VCM BUS VDD VSS W0..W3 W_N0..W_N3 BP0..BP3 R0..R3 R_N0..R_N3` | 4 slots C_H = 10 pF; write TG VIN↔top plate, bottom plate NMOS to VCM, read TG top plate↔BUS |
+| `coefarray` | `VIN BE BO VCM SUMN X0..X3 Y0..Y3 VSS` + 117 gates (below) | 7 taps × (1, 2, 4 Cu) sections with their switches, parity mux of taps 1..6, CF's 1, 2, 4, 8 Cu caps (switches are in `summer`) |
+| `summer` | `SUMN OUT VCM VOCM VBP VDD VSS X0..X3 Y0..Y3` + gates (below) | summer op-amp, CF switches, C_LS parking capacitor and its switches |
+| `dabtapfilter` | see the architecture's port table, plus `SMP` | the top: blocks, the sequencer in d_cosim with its kit-cell drivers, VCM/VOCM decaps |
+
+Cu = 1 pF (cap_cmim). Plate A of a tap section is the MIM bottom plate (faces the buffer bus), plate
+B the top plate (faces the summing node). CF section j (1, 2, 4, 8 Cu): plate X (top) faces the
+summing node, plate Y (bottom) faces the op-amp output.
+
+## The switch-control vector
+
+The sequencer (rtl/sequencer.sv) drives one vector `sw_n[159:0]`, active low (0 = switch closed),
+one bit per switch control. Each bit reaches its switch through a kit cell at transistor level
+(`sg13g2_inv_*` gives the NMOS gate; a TG's PMOS gate is the same bit through `sg13g2_buf_*`).
+
+| index | name | switch |
+|---|---|---|
+| `b*12 + s*3 + 0` | `W[b][s]` | bank b (0 even, 1 odd), slot s: write TG, VIN ↔ slot top plate (TG) |
+| `b*12 + s*3 + 1` | `BP[b][s]` | slot bottom plate ↔ VCM (NMOS) |
+| `b*12 + s*3 + 2` | `R[b][s]` | read TG, slot top plate ↔ bank bus (TG) |
+| `24 + k*15 + i*5 + 0` | `AT[k][i]` | tap k, section i (0: 1 Cu, 1: 2 Cu, 2: 4 Cu): plate A ↔ tap node T_k (tap 0: ↔ VIN) |
+| `24 + k*15 + i*5 + 1` | `AV[k][i]` | plate A ↔ VCM |
+| `24 + k*15 + i*5 + 2` | `BV[k][i]` | plate B ↔ VCM |
+| `24 + k*15 + i*5 + 3` | `BT[k][i]` | plate B ↔ T_k (tap 0: ↔ VIN) |
+| `24 + k*15 + i*5 + 4` | `BS[k][i]` | plate B ↔ summing node SUMN |
+| `129 + (k-1)*2 + 0` | `ME[k]` | tap node T_k ↔ even buffer output BE (k = 1..6) |
+| `129 + (k-1)*2 + 1` | `MO[k]` | tap node T_k ↔ odd buffer output BO |
+| `141 + j*4 + 0` | `XS[j]` | CF section j plate X ↔ SUMN |
+| `141 + j*4 + 1` | `XV[j]` | plate X ↔ VCM |
+| `141 + j*4 + 2` | `YO[j]` | plate Y ↔ op-amp output (wide TG) |
+| `141 + j*4 + 3` | `YV[j]` | plate Y ↔ VOCM (TG) |
+| `157` | `LSS` | C_LS precharge: its plates to VOCM (TG) and VCM (NMOS) |
+| `158` | `LSR` | C_LS in the loop: its plates to the op-amp output (TG) and SUMN (NMOS) |
+| `159` | `SMP` | the converter's strobe (active low in the vector; the pin SMP is active high) |
+
+The d_cosim shell presents one input vector, `{CLK, RST_N, C0[3:0], …, C6[3:0], CF[3:0]}` (34 bits),
+and the one output vector `sw_n[159:0]`.
+
+## Timing
+
+One period is 40 ticks of CLK; tick c starts at a rising edge, c + ½ is the falling edge. Phases:
+R1 = [0, 8), R2 = [8, 16), R3 = [16, 24), S = [24, 40). Period n has parity p = n mod 2; the bank of
+n's parity is bank p ("own"), the other bank is 1 − p.
+
+Reads. Tap k (1..6) reads in R_j with j = ⌈k/2⌉; an even tap reads the own bank's buffer, an odd tap
+the other bank's. Bank b reads, in R_j, slot (wptr[b] − j) mod 4. Tap 0 "reads" VIN over R1..R3.
+
+For a read window [s, e) (tap 0: [0, 24)):
+
+| switch | positive tap | negative tap |
+|---|---|---|
+| main (AT positive, BT negative), mux ME/MO, holdbank R | on at s + ½, off at e | same |
+| reference (BV positive, AV negative) | on before, **off at e − ½** | on before, **off at e − ½** |
+| AV positive | off at s, on at e + ½ | (reference) back on at e + ½ |
+| BV negative | — | off at s, back on at 40 + ½ (after S) |
+| BV positive | (reference) back on at 40 + ½ | — |
+| BS | on at 24 + ½, off at 40 | same |
+
+Disabled section (its magnitude bit 0): AV = BV = on, the rest off, always. Tap node T_k floats between
+reads.
+
+Writes. Bank b's write slot wptr[b] tracks VIN (W on, BP on). In the own period of bank b, BP of that
+slot opens at 23½ (bottom-plate sampling, with tap 0's reference), W opens at 24, BP closes again at
+24½, wptr[b] advances at 24 and the next slot's W closes at 24½. So a slot tracks VIN for about
+1000 ns before it samples.
+
+Summer and CF (section j enabled by CF[j]): XV, YV on outside S, off at 24; XS, YO on at 24½, off at 40;
+XV, YV back on at 40½. LSR (C_LS in the loop) off at 24, on at 40½; LSS on at 24½, off at 40. SMP is
+high from 24 to 39½: the converter samples VOUT at SMP's falling edge, half a tick before any
+summing or feedback switch opens; every bench that samples VOUT does so at that edge.
+
+CF = 0: no section joins (BS stays off for every tap), LSR stays on, VOUT stays at ≈ VOCM.
+
+Reset (RST_N low): every switch idle: AV, BV, BP, XV, YV, LSR on; W, R, AT, BT, BS, ME, MO, XS, YO, LSS
+off; SMP low; counter, parity and slot pointers zero.
+
+Output: y[n] = VOCM + Σ_k h_k (x[n−k] − VCM) / CF, valid at SMP's fall in period n; x[n] is the
+input at tick 23½ of period n.
