@@ -1,0 +1,30 @@
+dabtapfilter power: average supply power with a sine running (rows power_fast, power_slow)
+* Transistors with the sequencer running (its kit-cell drivers at transistor level; the RTL itself
+* draws nothing in d_cosim, so the logic's own power is not in this figure until the gate-level
+* sequencer runs here). Default programme, a 0.1 V sine at fs/20 through 500 ohm. Power is VDD's
+* current times VDD, averaged over periods 4 to 7 (whole periods). The bias current IBIAS (10 uA)
+* is drawn from VDD too. The references' own power is printed apart.
+.param hs=1
+.param cs0=0 cm0=0 cs1=0 cm1=1 cs2=0 cm2=3 cs3=0 cm3=7 cs4=0 cm4=3 cs5=0 cm5=1 cs6=0 cm6=0 cfu=6
+.include $ROOT/src/dabtapfilter.spice
+.include $ROOT/benches/fixture.inc
+.param tstop={4.5*tck + 8*40*tck}
+.csparam tstop={tstop}
+.csparam tmaxs={tck/8}
+.csparam ta={4.5*tck + 4*40*tck}
+.csparam tb={4.5*tck + 8*40*tck}
+VIN vin_src 0 sin({vcm} 0.1 {fs/20})
+VCLK clk_src 0 pulse(0 {vdd} {0.5*tck} 0.5n 0.5n {0.5*tck-0.5n} {tck})
+.control
+set num_threads=1
+save v(vout) i(VDD) i(VVCM) i(VVOCM)
+tran $&tmaxs $&tstop
+meas tran ivdd avg i(VDD) from=$&ta to=$&tb
+meas tran ivcm avg i(VVCM) from=$&ta to=$&tb
+meas tran ivocm avg i(VVOCM) from=$&ta to=$&tb
+let p_mw = -ivdd * $&vddv * 1000
+let pref_uw = -(ivcm * 0.25 + ivocm * 0.6) * 1e6
+echo "p_mw = $&p_mw"
+echo "pref_uw = $&pref_uw"
+.endc
+.end

@@ -1,0 +1,363 @@
+seq_edges: the sequencer with its kit drivers, every switch gate's edge against the timing table (DR-10)
+* seqdrv (rtl/sequencer.sv in d_cosim, kit-cell drivers at transistor level) on a 80 MHz clock
+* (fast mode; hs = 0: 10 MHz) for a reset and four periods of the default programme
+* C = 0, 1, 3, 7, 3, 1, 0 with CF = 6; then RST_N falls in the summing phase of the fifth period,
+* the pins change under reset to C3 = -7 (sign bit set) and CF = 0, and two more periods run.
+* Every input comes through 50 ohm with 0.5 ns edges and sees an estimated 10 fF of pin and
+* route; every gate carries its switch's gate capacitance (sizes from src/holdbank.spice,
+* src/coefarray.spice, src/summer.spice) and an estimated route. The gate waveforms go to
+* seq_edges.dat in the run folder; benches/post/seq_edges_post.py finds each edge at vdd/2 and
+* checks it against docs/design.md's table.
+.include $ROOT/src/seqdrv.spice
+.param hs=1
+.param tck={hs*12.5n + (1-hs)*100n}
+* times in ticks: release at 3.25 (tick 0 of period 0 starts at 4), reset again at 194.75
+* (tick 30.75 of period 4), pins change at 196, release at 199.25 (period 0 starts at 200)
+.param trel1={3.25*tck} trst2={194.75*tck} tprog={196*tck} trel2={199.25*tck} tstop={282*tck}
+
+vdd vdd 0 {vdd}
+
+* ---- clock and reset: 50 ohm sources, 0.5 ns edges; first rising edge at one tick
+vclk clk_s 0 pulse(0 {vdd} {tck-0.25n} 0.5n 0.5n {tck/2-0.5n} {tck})
+rclk clk_s CLK 50
+cclk CLK 0 10f
+vrst rst_s 0 pwl(0 0 {trel1-0.25n} 0 {trel1+0.25n} {vdd} {trst2-0.25n} {vdd} {trst2+0.25n} 0
++ {trel2-0.25n} 0 {trel2+0.25n} {vdd})
+rrst rst_s RST_N 50
+crst RST_N 0 10f
+
+* ---- static pins: first programme, then (from tprog, under reset) the second
+vc0_3 c0_3_s 0 0
+rc0_3 c0_3_s C0_3 50
+cc0_3 C0_3 0 10f
+vc0_2 c0_2_s 0 0
+rc0_2 c0_2_s C0_2 50
+cc0_2 C0_2 0 10f
+vc0_1 c0_1_s 0 0
+rc0_1 c0_1_s C0_1 50
+cc0_1 C0_1 0 10f
+vc0_0 c0_0_s 0 0
+rc0_0 c0_0_s C0_0 50
+cc0_0 C0_0 0 10f
+vc1_3 c1_3_s 0 0
+rc1_3 c1_3_s C1_3 50
+cc1_3 C1_3 0 10f
+vc1_2 c1_2_s 0 0
+rc1_2 c1_2_s C1_2 50
+cc1_2 C1_2 0 10f
+vc1_1 c1_1_s 0 0
+rc1_1 c1_1_s C1_1 50
+cc1_1 C1_1 0 10f
+vc1_0 c1_0_s 0 {vdd}
+rc1_0 c1_0_s C1_0 50
+cc1_0 C1_0 0 10f
+vc2_3 c2_3_s 0 0
+rc2_3 c2_3_s C2_3 50
+cc2_3 C2_3 0 10f
+vc2_2 c2_2_s 0 0
+rc2_2 c2_2_s C2_2 50
+cc2_2 C2_2 0 10f
+vc2_1 c2_1_s 0 {vdd}
+rc2_1 c2_1_s C2_1 50
+cc2_1 C2_1 0 10f
+vc2_0 c2_0_s 0 {vdd}
+rc2_0 c2_0_s C2_0 50
+cc2_0 C2_0 0 10f
+vc3_3 c3_3_s 0 pwl(0 0 {tprog} 0 {tprog+0.5n} {vdd})
+rc3_3 c3_3_s C3_3 50
+cc3_3 C3_3 0 10f
+vc3_2 c3_2_s 0 {vdd}
+rc3_2 c3_2_s C3_2 50
+cc3_2 C3_2 0 10f
+vc3_1 c3_1_s 0 {vdd}
+rc3_1 c3_1_s C3_1 50
+cc3_1 C3_1 0 10f
+vc3_0 c3_0_s 0 {vdd}
+rc3_0 c3_0_s C3_0 50
+cc3_0 C3_0 0 10f
+vc4_3 c4_3_s 0 0
+rc4_3 c4_3_s C4_3 50
+cc4_3 C4_3 0 10f
+vc4_2 c4_2_s 0 0
+rc4_2 c4_2_s C4_2 50
+cc4_2 C4_2 0 10f
+vc4_1 c4_1_s 0 {vdd}
+rc4_1 c4_1_s C4_1 50
+cc4_1 C4_1 0 10f
+vc4_0 c4_0_s 0 {vdd}
+rc4_0 c4_0_s C4_0 50
+cc4_0 C4_0 0 10f
+vc5_3 c5_3_s 0 0
+rc5_3 c5_3_s C5_3 50
+cc5_3 C5_3 0 10f
+vc5_2 c5_2_s 0 0
+rc5_2 c5_2_s C5_2 50
+cc5_2 C5_2 0 10f
+vc5_1 c5_1_s 0 0
+rc5_1 c5_1_s C5_1 50
+cc5_1 C5_1 0 10f
+vc5_0 c5_0_s 0 {vdd}
+rc5_0 c5_0_s C5_0 50
+cc5_0 C5_0 0 10f
+vc6_3 c6_3_s 0 0
+rc6_3 c6_3_s C6_3 50
+cc6_3 C6_3 0 10f
+vc6_2 c6_2_s 0 0
+rc6_2 c6_2_s C6_2 50
+cc6_2 C6_2 0 10f
+vc6_1 c6_1_s 0 0
+rc6_1 c6_1_s C6_1 50
+cc6_1 C6_1 0 10f
+vc6_0 c6_0_s 0 0
+rc6_0 c6_0_s C6_0 50
+cc6_0 C6_0 0 10f
+vcf_3 cf_3_s 0 0
+rcf_3 cf_3_s CF_3 50
+ccf_3 CF_3 0 10f
+vcf_2 cf_2_s 0 pwl(0 {vdd} {tprog} {vdd} {tprog+0.5n} 0)
+rcf_2 cf_2_s CF_2 50
+ccf_2 CF_2 0 10f
+vcf_1 cf_1_s 0 pwl(0 {vdd} {tprog} {vdd} {tprog+0.5n} 0)
+rcf_1 cf_1_s CF_1 50
+ccf_1 CF_1 0 10f
+vcf_0 cf_0_s 0 0
+rcf_0 cf_0_s CF_0 50
+ccf_0 CF_0 0 10f
+
+* ---- the sequencer and its drivers
+XSEQ CLK RST_N C0_3 C0_2 C0_1 C0_0 C1_3 C1_2 C1_1 C1_0 C2_3 C2_2 C2_1 C2_0 C3_3 C3_2 C3_1 C3_0
++ C4_3 C4_2 C4_1 C4_0 C5_3 C5_2 C5_1 C5_0 C6_3 C6_2 C6_1 C6_0 CF_3 CF_2 CF_1 CF_0 vdd 0 W00
++ W00_N BP00 R00 R00_N W01 W01_N BP01 R01 R01_N W02 W02_N BP02 R02 R02_N W03 W03_N BP03 R03
++ R03_N W10 W10_N BP10 R10 R10_N W11 W11_N BP11 R11 R11_N W12 W12_N BP12 R12 R12_N W13 W13_N
++ BP13 R13 R13_N AT00 AV00 BV00 BT00 BS00 AT01 AV01 BV01 BT01 BS01 AT02 AV02 BV02 BT02 BS02 AT10
++ AV10 BV10 BT10 BS10 AT11 AV11 BV11 BT11 BS11 AT12 AV12 BV12 BT12 BS12 AT20 AV20 BV20 BT20 BS20
++ AT21 AV21 BV21 BT21 BS21 AT22 AV22 BV22 BT22 BS22 AT30 AV30 BV30 BT30 BS30 AT31 AV31 BV31 BT31
++ BS31 AT32 AV32 BV32 BT32 BS32 AT40 AV40 BV40 BT40 BS40 AT41 AV41 BV41 BT41 BS41 AT42 AV42 BV42
++ BT42 BS42 AT50 AV50 BV50 BT50 BS50 AT51 AV51 BV51 BT51 BS51 AT52 AV52 BV52 BT52 BS52 AT60 AV60
++ BV60 BT60 BS60 AT61 AV61 BV61 BT61 BS61 AT62 AV62 BV62 BT62 BS62 ME1 MO1 ME2 MO2 ME3 MO3 ME4
++ MO4 ME5 MO5 ME6 MO6 XS0 XV0 YO0 YO0_N YV0 YV0_N XS1 XV1 YO1 YO1_N YV1 YV1_N XS2 XV2 YO2 YO2_N
++ YV2 YV2_N XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N SMP
++ seqdrv
+
+* ---- gate loads: each switch's gate at 1.5 fF/um (NMOS) and 1.1 fF/um (PMOS), the effective
+* gate charge over a 1.2 V swing at tt (L = 0.13 um), on the sizes in src/, plus its route
+* hold banks: W NMOS 10 um (PMOS 1 um), BP 4 um, R 2 um (0.5 um); 3..5 fF route
+cl_W00 W00 0 20f
+cl_W00_n W00_N 0 4f
+cl_BP00 BP00 0 10f
+cl_R00 R00 0 7f
+cl_R00_n R00_N 0 4f
+cl_W01 W01 0 20f
+cl_W01_n W01_N 0 4f
+cl_BP01 BP01 0 10f
+cl_R01 R01 0 7f
+cl_R01_n R01_N 0 4f
+cl_W02 W02 0 20f
+cl_W02_n W02_N 0 4f
+cl_BP02 BP02 0 10f
+cl_R02 R02 0 7f
+cl_R02_n R02_N 0 4f
+cl_W03 W03 0 20f
+cl_W03_n W03_N 0 4f
+cl_BP03 BP03 0 10f
+cl_R03 R03 0 7f
+cl_R03_n R03_N 0 4f
+cl_W10 W10 0 20f
+cl_W10_n W10_N 0 4f
+cl_BP10 BP10 0 10f
+cl_R10 R10 0 7f
+cl_R10_n R10_N 0 4f
+cl_W11 W11 0 20f
+cl_W11_n W11_N 0 4f
+cl_BP11 BP11 0 10f
+cl_R11 R11 0 7f
+cl_R11_n R11_N 0 4f
+cl_W12 W12 0 20f
+cl_W12_n W12_N 0 4f
+cl_BP12 BP12 0 10f
+cl_R12 R12 0 7f
+cl_R12_n R12_N 0 4f
+cl_W13 W13 0 20f
+cl_W13_n W13_N 0 4f
+cl_BP13 BP13 0 10f
+cl_R13 R13 0 7f
+cl_R13_n R13_N 0 4f
+* tap sections: AT AV 0.8 um a unit, BT BS 0.5 um a unit, BV 0.5 um; 3 fF route
+cl_AT00 AT00 0 4f
+cl_AV00 AV00 0 4f
+cl_BV00 BV00 0 4f
+cl_BT00 BT00 0 4f
+cl_BS00 BS00 0 4f
+cl_AT01 AT01 0 5f
+cl_AV01 AV01 0 5f
+cl_BV01 BV01 0 4f
+cl_BT01 BT01 0 4f
+cl_BS01 BS01 0 4f
+cl_AT02 AT02 0 8f
+cl_AV02 AV02 0 8f
+cl_BV02 BV02 0 4f
+cl_BT02 BT02 0 6f
+cl_BS02 BS02 0 6f
+cl_AT10 AT10 0 4f
+cl_AV10 AV10 0 4f
+cl_BV10 BV10 0 4f
+cl_BT10 BT10 0 4f
+cl_BS10 BS10 0 4f
+cl_AT11 AT11 0 5f
+cl_AV11 AV11 0 5f
+cl_BV11 BV11 0 4f
+cl_BT11 BT11 0 4f
+cl_BS11 BS11 0 4f
+cl_AT12 AT12 0 8f
+cl_AV12 AV12 0 8f
+cl_BV12 BV12 0 4f
+cl_BT12 BT12 0 6f
+cl_BS12 BS12 0 6f
+cl_AT20 AT20 0 4f
+cl_AV20 AV20 0 4f
+cl_BV20 BV20 0 4f
+cl_BT20 BT20 0 4f
+cl_BS20 BS20 0 4f
+cl_AT21 AT21 0 5f
+cl_AV21 AV21 0 5f
+cl_BV21 BV21 0 4f
+cl_BT21 BT21 0 4f
+cl_BS21 BS21 0 4f
+cl_AT22 AT22 0 8f
+cl_AV22 AV22 0 8f
+cl_BV22 BV22 0 4f
+cl_BT22 BT22 0 6f
+cl_BS22 BS22 0 6f
+cl_AT30 AT30 0 4f
+cl_AV30 AV30 0 4f
+cl_BV30 BV30 0 4f
+cl_BT30 BT30 0 4f
+cl_BS30 BS30 0 4f
+cl_AT31 AT31 0 5f
+cl_AV31 AV31 0 5f
+cl_BV31 BV31 0 4f
+cl_BT31 BT31 0 4f
+cl_BS31 BS31 0 4f
+cl_AT32 AT32 0 8f
+cl_AV32 AV32 0 8f
+cl_BV32 BV32 0 4f
+cl_BT32 BT32 0 6f
+cl_BS32 BS32 0 6f
+cl_AT40 AT40 0 4f
+cl_AV40 AV40 0 4f
+cl_BV40 BV40 0 4f
+cl_BT40 BT40 0 4f
+cl_BS40 BS40 0 4f
+cl_AT41 AT41 0 5f
+cl_AV41 AV41 0 5f
+cl_BV41 BV41 0 4f
+cl_BT41 BT41 0 4f
+cl_BS41 BS41 0 4f
+cl_AT42 AT42 0 8f
+cl_AV42 AV42 0 8f
+cl_BV42 BV42 0 4f
+cl_BT42 BT42 0 6f
+cl_BS42 BS42 0 6f
+cl_AT50 AT50 0 4f
+cl_AV50 AV50 0 4f
+cl_BV50 BV50 0 4f
+cl_BT50 BT50 0 4f
+cl_BS50 BS50 0 4f
+cl_AT51 AT51 0 5f
+cl_AV51 AV51 0 5f
+cl_BV51 BV51 0 4f
+cl_BT51 BT51 0 4f
+cl_BS51 BS51 0 4f
+cl_AT52 AT52 0 8f
+cl_AV52 AV52 0 8f
+cl_BV52 BV52 0 4f
+cl_BT52 BT52 0 6f
+cl_BS52 BS52 0 6f
+cl_AT60 AT60 0 4f
+cl_AV60 AV60 0 4f
+cl_BV60 BV60 0 4f
+cl_BT60 BT60 0 4f
+cl_BS60 BS60 0 4f
+cl_AT61 AT61 0 5f
+cl_AV61 AV61 0 5f
+cl_BV61 BV61 0 4f
+cl_BT61 BT61 0 4f
+cl_BS61 BS61 0 4f
+cl_AT62 AT62 0 8f
+cl_AV62 AV62 0 8f
+cl_BV62 BV62 0 4f
+cl_BT62 BT62 0 6f
+cl_BS62 BS62 0 6f
+* parity mux: 4 um, routed across the array (14 fF)
+cl_ME1 ME1 0 20f
+cl_MO1 MO1 0 20f
+cl_ME2 ME2 0 20f
+cl_MO2 MO2 0 20f
+cl_ME3 ME3 0 20f
+cl_MO3 MO3 0 20f
+cl_ME4 ME4 0 20f
+cl_MO4 MO4 0 20f
+cl_ME5 ME5 0 20f
+cl_MO5 MO5 0 20f
+cl_ME6 ME6 0 20f
+cl_MO6 MO6 0 20f
+* CF section j: XS 4 um, XV 1 um, YO 20 + 20 um, YV 2 + 2 um, all times 2^j; 3..10 fF route
+cl_XS0 XS0 0 10f
+cl_XV0 XV0 0 4f
+cl_YO0 YO0 0 40f
+cl_YO0_n YO0_N 0 32f
+cl_YV0 YV0 0 6f
+cl_YV0_n YV0_N 0 5f
+cl_XS1 XS1 0 16f
+cl_XV1 XV1 0 6f
+cl_YO1 YO1 0 70f
+cl_YO1_n YO1_N 0 54f
+cl_YV1 YV1 0 9f
+cl_YV1_n YV1_N 0 7f
+cl_XS2 XS2 0 28f
+cl_XV2 XV2 0 9f
+cl_YO2 YO2 0 130f
+cl_YO2_n YO2_N 0 98f
+cl_YV2 YV2 0 15f
+cl_YV2_n YV2_N 0 12f
+cl_XS3 XS3 0 52f
+cl_XV3 XV3 0 15f
+cl_YO3 YO3 0 250f
+cl_YO3_n YO3_N 0 186f
+cl_YV3 YV3 0 27f
+cl_YV3_n YV3_N 0 21f
+* C_LS: LSS 2 + 2 um TG and 2 um NMOS, LSR 4 + 4 um TG and 2 um NMOS
+cl_LSS LSS 0 10f
+cl_LSS_n LSS_N 0 5f
+cl_LSR LSR 0 13f
+cl_LSR_n LSR_N 0 7f
+* SMP: the converter's strobe input and its route
+cl_SMP SMP 0 50f
+
+.save v(vdd) v(clk) v(rst_n) v(W00) v(W00_N) v(BP00) v(R00) v(R00_N) v(W01) v(W01_N) v(BP01) v(R01) v(R01_N)
++ v(W02) v(W02_N) v(BP02) v(R02) v(R02_N) v(W03) v(W03_N) v(BP03) v(R03) v(R03_N) v(W10) v(W10_N)
++ v(BP10) v(R10) v(R10_N) v(W11) v(W11_N) v(BP11) v(R11) v(R11_N) v(W12) v(W12_N) v(BP12) v(R12)
++ v(R12_N) v(W13) v(W13_N) v(BP13) v(R13) v(R13_N) v(AT00) v(AV00) v(BV00) v(BT00) v(BS00) v(AT01)
++ v(AV01) v(BV01) v(BT01) v(BS01) v(AT02) v(AV02) v(BV02) v(BT02) v(BS02) v(AT10) v(AV10) v(BV10)
++ v(BT10) v(BS10) v(AT11) v(AV11) v(BV11) v(BT11) v(BS11) v(AT12) v(AV12) v(BV12) v(BT12) v(BS12)
++ v(AT20) v(AV20) v(BV20) v(BT20) v(BS20) v(AT21) v(AV21) v(BV21) v(BT21) v(BS21) v(AT22) v(AV22)
++ v(BV22) v(BT22) v(BS22) v(AT30) v(AV30) v(BV30) v(BT30) v(BS30) v(AT31) v(AV31) v(BV31) v(BT31)
++ v(BS31) v(AT32) v(AV32) v(BV32) v(BT32) v(BS32) v(AT40) v(AV40) v(BV40) v(BT40) v(BS40) v(AT41)
++ v(AV41) v(BV41) v(BT41) v(BS41) v(AT42) v(AV42) v(BV42) v(BT42) v(BS42) v(AT50) v(AV50) v(BV50)
++ v(BT50) v(BS50) v(AT51) v(AV51) v(BV51) v(BT51) v(BS51) v(AT52) v(AV52) v(BV52) v(BT52) v(BS52)
++ v(AT60) v(AV60) v(BV60) v(BT60) v(BS60) v(AT61) v(AV61) v(BV61) v(BT61) v(BS61) v(AT62) v(AV62)
++ v(BV62) v(BT62) v(BS62) v(ME1) v(MO1) v(ME2) v(MO2) v(ME3) v(MO3) v(ME4) v(MO4) v(ME5)
++ v(MO5) v(ME6) v(MO6) v(XS0) v(XV0) v(YO0) v(YO0_N) v(YV0) v(YV0_N) v(XS1) v(XV1) v(YO1)
++ v(YO1_N) v(YV1) v(YV1_N) v(XS2) v(XV2) v(YO2) v(YO2_N) v(YV2) v(YV2_N) v(XS3) v(XV3) v(YO3)
++ v(YO3_N) v(YV3) v(YV3_N) v(LSS) v(LSS_N) v(LSR) v(LSR_N) v(SMP)
+
+* 20 points a tick between edges; the sources and the bridges set breakpoints at theirs
+.tran {tck/20} {tstop}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata seq_edges.dat v(vdd) v(clk) v(rst_n) v(W00) v(W00_N) v(BP00) v(R00) v(R00_N) v(W01) v(W01_N) v(BP01) v(R01) v(R01_N) v(W02) v(W02_N) v(BP02) v(R02) v(R02_N) v(W03) v(W03_N) v(BP03) v(R03) v(R03_N) v(W10) v(W10_N) v(BP10) v(R10) v(R10_N) v(W11) v(W11_N) v(BP11) v(R11) v(R11_N) v(W12) v(W12_N) v(BP12) v(R12) v(R12_N) v(W13) v(W13_N) v(BP13) v(R13) v(R13_N) v(AT00) v(AV00) v(BV00) v(BT00) v(BS00) v(AT01) v(AV01) v(BV01) v(BT01) v(BS01) v(AT02) v(AV02) v(BV02) v(BT02) v(BS02) v(AT10) v(AV10) v(BV10) v(BT10) v(BS10) v(AT11) v(AV11) v(BV11) v(BT11) v(BS11) v(AT12) v(AV12) v(BV12) v(BT12) v(BS12) v(AT20) v(AV20) v(BV20) v(BT20) v(BS20) v(AT21) v(AV21) v(BV21) v(BT21) v(BS21) v(AT22) v(AV22) v(BV22) v(BT22) v(BS22) v(AT30) v(AV30) v(BV30) v(BT30) v(BS30) v(AT31) v(AV31) v(BV31) v(BT31) v(BS31) v(AT32) v(AV32) v(BV32) v(BT32) v(BS32) v(AT40) v(AV40) v(BV40) v(BT40) v(BS40) v(AT41) v(AV41) v(BV41) v(BT41) v(BS41) v(AT42) v(AV42) v(BV42) v(BT42) v(BS42) v(AT50) v(AV50) v(BV50) v(BT50) v(BS50) v(AT51) v(AV51) v(BV51) v(BT51) v(BS51) v(AT52) v(AV52) v(BV52) v(BT52) v(BS52) v(AT60) v(AV60) v(BV60) v(BT60) v(BS60) v(AT61) v(AV61) v(BV61) v(BT61) v(BS61) v(AT62) v(AV62) v(BV62) v(BT62) v(BS62) v(ME1) v(MO1) v(ME2) v(MO2) v(ME3) v(MO3) v(ME4) v(MO4) v(ME5) v(MO5) v(ME6) v(MO6) v(XS0) v(XV0) v(YO0) v(YO0_N) v(YV0) v(YV0_N) v(XS1) v(XV1) v(YO1) v(YO1_N) v(YV1) v(YV1_N) v(XS2) v(XV2) v(YO2) v(YO2_N) v(YV2) v(YV2_N) v(XS3) v(XV3) v(YO3) v(YO3_N) v(YV3) v(YV3_N) v(LSS) v(LSS_N) v(LSR) v(LSR_N) v(SMP)
+.endc
+.end

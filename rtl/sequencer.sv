@@ -1,0 +1,220 @@
+// sequencer: the switch controls of dabtapfilter (docs/design.md, "The switch-control vector"
+// and "Timing").
+//
+// One period is 40 ticks of clk; tick c starts at a rising edge, c + 1/2 is the falling edge.
+// The first rising edge after rst_n rises starts tick 0 of period 0 (parity 0, both slot
+// pointers 0).
+//
+// Structure:
+//  - free-running clock: tick counter (6), parity (1), two slot pointers (2 x 2), run flag (1);
+//  - phase registers: each timing waveform w(h) (h in half ticks) is made of one posedge
+//    register P, which holds its value for a whole tick [c, c+1), and one negedge register N,
+//    which holds it for [c+1/2, c+3/2). A switch that closes on a falling edge and opens on a
+//    rising one is P & N; one that opens on a rising edge and closes on a falling one is
+//    ~(P | N). P and N never change on the same edge, so the gate after them cannot glitch;
+//  - section gating by the static c and cf pins after the registers (pins never change while
+//    the clock runs).
+// rst_n (asynchronous, active low) clears every register; every switch is then idle.
+// Flops: 12 free-running, 62 phase registers (Yosys generic synthesis: 74 in all). Clock gating
+// of the phase registers (sg13g2_lgcp_1) is not in this version.
+`timescale 1ns/1ps
+
+module sequencer (
+    input  logic         clk,
+    input  logic         rst_n,
+    input  logic [3:0]   c0, c1, c2, c3, c4, c5, c6, // bit 3 sign (1 = negative), 2:0 magnitude
+    input  logic [3:0]   cf,                         // feedback sections 1, 2, 4, 8 Cu; 0 parks
+    output logic [159:0] sw_n                        // active low: 0 closes the switch
+);
+
+    // ---- free-running state ---------------------------------------------------------------
+    logic [5:0] cnt;        // tick 0..39
+    logic       par;        // period parity: bank par is the own bank
+    logic [1:0] wptr [2];   // write slot of bank 0 (even) and bank 1 (odd)
+    logic       run;        // 0 until the first rising edge after reset
+
+    // values that the posedge registers take at this edge (the tick that starts now)
+    logic [5:0] cnt_nx;
+    logic       par_nx;
+    logic [1:0] wptr_nx [2];
+    always_comb begin
+        cnt_nx     = 6'd0;
+        par_nx     = par;
+        wptr_nx[0] = wptr[0];
+        wptr_nx[1] = wptr[1];
+        if (run) begin
+            cnt_nx = (cnt == 6'd39) ? 6'd0 : cnt + 6'd1;
+            if (cnt == 6'd39)
+                par_nx = ~par;
+            // the own bank's pointer advances at tick 24
+            if (cnt == 6'd23)
+                wptr_nx[par] = wptr[par] + 2'd1;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            cnt     <= 6'd0;
+            par     <= 1'b0;
+            wptr[0] <= 2'd0;
+            wptr[1] <= 2'd0;
+            run     <= 1'b0;
+        end else begin
+            cnt     <= cnt_nx;
+            par     <= par_nx;
+            wptr[0] <= wptr_nx[0];
+            wptr[1] <= wptr_nx[1];
+            run     <= 1'b1;
+        end
+
+    // ---- read windows ---------------------------------------------------------------------
+    // window 0: tap 0, [0, 24); window j = 1..3: R_j = [8(j-1), 8j)
+    function automatic logic [5:0] ws(input int w);   // window start
+        return (w == 0) ? 6'd0 : 6'(8 * (w - 1));
+    endfunction
+    function automatic logic [5:0] we(input int w);   // window end
+        return (w == 0) ? 6'd24 : 6'(8 * w);
+    endfunction
+    function automatic logic in_win(input logic [5:0] t, input int w);
+        return (t >= ws(w)) && (t < we(w));
+    endfunction
+
+    // Per window w, from tick t (P: t = cnt_nx; N: t = cnt):
+    //   win:  t in [s, e)        main = P & N: on [s+1/2, e); AV of a positive tap ~(P | N): off [s, e+1/2)
+    //   bvp:  N only, t >= e-1   BV of a positive tap off [e-1/2, 40+1/2)
+    //   avn:  N only, t == e-1   AV of a negative tap off [e-1/2, e+1/2)
+    //   bvn:  t >= s             BV of a negative tap ~(P | N): off [s, 40+1/2)
+    logic [3:0] win_p, win_n, bvp_n, avn_n, bvn_p, bvn_n;
+
+    // ---- summing phase S = [24, 40) ---------------------------------------------------------
+    //   s_p, s_n: t >= 24        BS, XS, YO, LSS = P & N: on [24+1/2, 40);
+    //                            XV, YV, LSR = ~(P | N): off [24, 40+1/2)
+    //   e39_n:  N only, t == 39  SMP = s_p & ~e39_n: high [24, 39+1/2)
+    logic s_p, s_n, e39_n;
+
+    // ---- hold-bank slots (index b*4 + s) ----------------------------------------------------
+    //   w_p, w_n: slot is the write slot    W = P & N: the old slot opens at 24, the next closes at 24+1/2
+    //   r_p, r_n: slot is read in tick t    R = P & N: on [8(j-1)+1/2, 8j)
+    //   bp_n:     N only, own period, t == 23, slot is the write slot: BP off [23+1/2, 24+1/2)
+    logic [7:0] w_p, w_n, r_p, r_n, bp_n;
+
+    function automatic logic reads(input logic [5:0] t, input logic [1:0] ptr, input logic [1:0] s);
+        // bank reads slot (wptr - j) mod 4 in R_j
+        logic [1:0] j;
+        j = (t < 6'd8) ? 2'd1 : (t < 6'd16) ? 2'd2 : 2'd3;
+        return (t < 6'd24) && (s == ptr - j);
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            win_p <= '0;
+            bvn_p <= '0;
+            s_p   <= 1'b0;
+            w_p   <= '0;
+            r_p   <= '0;
+        end else begin
+            for (int w = 0; w < 4; w++) begin
+                win_p[w] <= in_win(cnt_nx, w);
+                bvn_p[w] <= cnt_nx >= ws(w);
+            end
+            s_p <= cnt_nx >= 6'd24;
+            for (int b = 0; b < 2; b++)
+                for (int s = 0; s < 4; s++) begin
+                    w_p[b*4+s] <= wptr_nx[b] == 2'(s);
+                    r_p[b*4+s] <= reads(cnt_nx, wptr_nx[b], 2'(s));
+                end
+        end
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
+            win_n <= '0;
+            bvp_n <= '0;
+            avn_n <= '0;
+            bvn_n <= '0;
+            s_n   <= 1'b0;
+            e39_n <= 1'b0;
+            w_n   <= '0;
+            r_n   <= '0;
+            bp_n  <= '0;
+        end else if (run) begin
+            for (int w = 0; w < 4; w++) begin
+                win_n[w] <= in_win(cnt, w);
+                bvp_n[w] <= cnt >= we(w) - 6'd1;
+                avn_n[w] <= cnt == we(w) - 6'd1;
+                bvn_n[w] <= cnt >= ws(w);
+            end
+            s_n   <= cnt >= 6'd24;
+            e39_n <= cnt == 6'd39;
+            for (int b = 0; b < 2; b++)
+                for (int s = 0; s < 4; s++) begin
+                    w_n[b*4+s]  <= wptr[b] == 2'(s);
+                    r_n[b*4+s]  <= reads(cnt, wptr[b], 2'(s));
+                    bp_n[b*4+s] <= (par == 1'(b)) && (cnt == 6'd23) && (wptr[b] == 2'(s));
+                end
+        end
+
+    // ---- phases -----------------------------------------------------------------------------
+    logic [3:0] main, avp_on, bvp_on, avn_on, bvn_on;
+    always_comb
+        for (int w = 0; w < 4; w++) begin
+            main[w]   = win_p[w] & win_n[w];
+            avp_on[w] = ~(win_p[w] | win_n[w]);
+            bvp_on[w] = ~bvp_n[w];
+            avn_on[w] = ~avn_n[w];
+            bvn_on[w] = ~(bvn_p[w] | bvn_n[w]);
+        end
+    wire s_on   = s_p & s_n;        // [24+1/2, 40)
+    wire s_off  = ~(s_p | s_n);     // outside [24, 40+1/2)
+    wire smp_on = s_p & ~e39_n;     // [24, 39+1/2)
+
+    // ---- switch controls, gated by the static pins ------------------------------------------
+    wire [27:0] c = {c6, c5, c4, c3, c2, c1, c0};    // tap k in c[4k+3 : 4k]
+    wire cf_on = |cf;               // CF = 0: the summer stays parked
+
+    logic [159:0] on;               // 1 = switch closed
+    always_comb begin
+        on = '0;
+        // hold banks: W, BP, R of bank b, slot s
+        for (int b = 0; b < 2; b++)
+            for (int s = 0; s < 4; s++) begin
+                on[b*12 + s*3 + 0] = w_p[b*4+s] & w_n[b*4+s];
+                on[b*12 + s*3 + 1] = ~bp_n[b*4+s];
+                on[b*12 + s*3 + 2] = r_p[b*4+s] & r_n[b*4+s];
+            end
+        // tap sections: AT AV BV BT BS of tap k, section i
+        // (window of tap k: (k + 1) / 2, which is 0 for tap 0)
+        for (int k = 0; k < 7; k++)
+            for (int i = 0; i < 3; i++) begin
+                on[24 + k*15 + i*5 + 0] = c[4*k+i] & ~c[4*k+3] & main[(k + 1) / 2];  // AT
+                on[24 + k*15 + i*5 + 1] = ~c[4*k+i] |
+                                          (c[4*k+3] ? avn_on[(k + 1) / 2]
+                                                    : avp_on[(k + 1) / 2]);          // AV
+                on[24 + k*15 + i*5 + 2] = ~c[4*k+i] |
+                                          (c[4*k+3] ? bvn_on[(k + 1) / 2]
+                                                    : bvp_on[(k + 1) / 2]);          // BV
+                on[24 + k*15 + i*5 + 3] = c[4*k+i] &  c[4*k+3] & main[(k + 1) / 2];  // BT
+                on[24 + k*15 + i*5 + 4] = c[4*k+i] & cf_on & s_on;                   // BS
+            end
+        // parity mux of taps 1..6: an even tap reads the own bank (par), an odd tap the other;
+        // bank 0 feeds BE (ME), bank 1 feeds BO (MO). Not gated by the coefficients, so every
+        // slot is read in every period whatever the programme (the read loss stays fixed).
+        // par changes at tick 0, where main's N register still holds the switch open.
+        for (int k = 1; k < 7; k++) begin
+            on[129 + (k-1)*2 + 0] = main[(k + 1) / 2] & (par ^ (k % 2 == 0));          // ME
+            on[129 + (k-1)*2 + 1] = main[(k + 1) / 2] & (par ^ (k % 2 == 1));          // MO
+        end
+        // feedback sections: XS XV YO YV of section j
+        for (int j = 0; j < 4; j++) begin
+            on[141 + j*4 + 0] = cf[j] & s_on;                                           // XS
+            on[141 + j*4 + 1] = ~cf[j] | s_off;                                         // XV
+            on[141 + j*4 + 2] = cf[j] & s_on;                                           // YO
+            on[141 + j*4 + 3] = ~cf[j] | s_off;                                         // YV
+        end
+        on[157] = cf_on & s_on;                                                         // LSS
+        on[158] = ~cf_on | s_off;                                                       // LSR
+        on[159] = smp_on;                                                               // SMP
+    end
+
+    assign sw_n = ~on;
+
+endmodule

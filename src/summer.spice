@@ -1,0 +1,75 @@
+* summer: the summer op-amp, the switches of the feedback capacitor CF, and the parking capacitor C_LS.
+* CF's sections j = 0..3 (1, 2, 4, 8 Cu; the capacitors sit in the coefficient array) have plate X
+* (top) toward the summing node and plate Y (bottom) toward the op-amp output:
+*   XS_j: X_j <-> SUMN (NMOS), XV_j: X_j <-> VCM (NMOS), YO_j: Y_j <-> OUT (wide CMOS TG),
+*   YV_j: Y_j <-> VOCM (TG).
+* Outside S every section sits with X on VCM and Y on VOCM (kT/CF is its only reset noise); in S the
+* enabled sections join the loop. C_LS parks the op-amp at ~VOCM while CF is away: during S it is
+* precharged to VOCM - VCM (LSS: P1 <-> VOCM by TG, P2 <-> VCM by NMOS), during R1..R3 it closes the
+* loop alone (LSR: P1 <-> OUT by TG, P2 <-> SUMN by NMOS), so S carries only the signal step.
+* Gate inputs active high, *_N active low, from kit cells. Switches scale with their section's
+* weight, so every section's switch R times C is the same (X_j and Y_j of enabled sections stay
+* equipotential).
+* Op-amp: the summer sizing of the opamp cell (first stage 28 units, class-A second stage 25 units,
+* Cc = 12 pF).
+.subckt summer SUMN OUT VCM VOCM VBP VDD VSS X0 X1 X2 X3 Y0 Y1 Y2 Y3
++ XS0 XV0 YO0 YO0_N YV0 YV0_N XS1 XV1 YO1 YO1_N YV1 YV1_N XS2 XV2 YO2 YO2_N YV2 YV2_N
++ XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N
+*
+* summer op-amp: INP on VCM, INM on the summing node
+XOP VCM SUMN OUT VBP VDD VSS opamp wi=160u li=0.5u ngi=16 n1=28 n2=25 wc=89.4u lc=89.4u
++ wz=40u lz=0.5u w6f=30u l6=2u wb=125u nb=16
+*
+* ---- CF section switches --------------------------------------------------------------------
+* XS_j: 4 um per Cu (about 100 ohm x Cu at 0.25 V, V_GS ~ 0.9 V): adds far less than the loop's
+*   crossover; XV_j: 1 um per Cu (reset during the 300 ns of R1..R3).
+* YO_j: TG of 20 um + 20 um per Cu (5 um fingers): 3.4 kohm for 10 um + 10 um at 0.6 V at ss_cold
+*   (1.14 V, -40 C), so the default CF (6 Cu) sees 290 ohm (DR-3); any CF keeps R_on x CF.
+* YV_j: TG of 2 um + 2 um per Cu (reset to VOCM, tau ~ 17 ns a pF at ss_cold).
+* section 0: 1 Cu
+XMXS0 X0 XS0 SUMN VSS sg13_lv_nmos w=4u l=0.13u ng=1
++ ad={4u*0.34u} as={4u*0.34u} pd={2*(4u+0.34u)} ps={2*(4u+0.34u)}
+XMXV0 X0 XV0 VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
++ ad={1u*0.34u} as={1u*0.34u} pd={2*(1u+0.34u)} ps={2*(1u+0.34u)}
+XYO0 Y0 OUT YO0 YO0_N VDD VSS tg wn=20u wp=20u l=0.13u ng=4
+XYV0 Y0 VOCM YV0 YV0_N VDD VSS tg wn=2u wp=2u l=0.13u ng=1
+* section 1: 2 Cu
+XMXS1 X1 XS1 SUMN VSS sg13_lv_nmos w=8u l=0.13u ng=1
++ ad={8u*0.34u} as={8u*0.34u} pd={2*(8u+0.34u)} ps={2*(8u+0.34u)}
+XMXV1 X1 XV1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
++ ad={2u*0.34u} as={2u*0.34u} pd={2*(2u+0.34u)} ps={2*(2u+0.34u)}
+XYO1 Y1 OUT YO1 YO1_N VDD VSS tg wn=40u wp=40u l=0.13u ng=8
+XYV1 Y1 VOCM YV1 YV1_N VDD VSS tg wn=4u wp=4u l=0.13u ng=1
+* section 2: 4 Cu
+XMXS2 X2 XS2 SUMN VSS sg13_lv_nmos w=16u l=0.13u ng=1
++ ad={16u*0.34u} as={16u*0.34u} pd={2*(16u+0.34u)} ps={2*(16u+0.34u)}
+XMXV2 X2 XV2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=1
++ ad={4u*0.34u} as={4u*0.34u} pd={2*(4u+0.34u)} ps={2*(4u+0.34u)}
+XYO2 Y2 OUT YO2 YO2_N VDD VSS tg wn=80u wp=80u l=0.13u ng=16
+XYV2 Y2 VOCM YV2 YV2_N VDD VSS tg wn=8u wp=8u l=0.13u ng=1
+* section 3: 8 Cu
+XMXS3 X3 XS3 SUMN VSS sg13_lv_nmos w=32u l=0.13u ng=1
++ ad={32u*0.34u} as={32u*0.34u} pd={2*(32u+0.34u)} ps={2*(32u+0.34u)}
+XMXV3 X3 XV3 VCM VSS sg13_lv_nmos w=8u l=0.13u ng=1
++ ad={8u*0.34u} as={8u*0.34u} pd={2*(8u+0.34u)} ps={2*(8u+0.34u)}
+XYO3 Y3 OUT YO3 YO3_N VDD VSS tg wn=160u wp=160u l=0.13u ng=32
+XYV3 Y3 VOCM YV3 YV3_N VDD VSS tg wn=16u wp=16u l=0.13u ng=1
+*
+* ---- parking capacitor C_LS -----------------------------------------------------------------
+* C_LS = 1 pF: during R1..R3 the op-amp's loop is C_LS against SUMN's own capacitance (~2 pF, mostly
+* the input pair), feedback factor ~0.35, no faster than in S; top plate P2 on the SUMN side.
+XCLS P2 P1 cap_cmim w=25.82u l=25.82u
+* LSS (during S): P1 <-> VOCM (TG), P2 <-> VCM (NMOS)
+XLSS1 P1 VOCM LSS LSS_N VDD VSS tg wn=2u wp=2u l=0.13u ng=1
+XMLSS2 P2 LSS VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
++ ad={2u*0.34u} as={2u*0.34u} pd={2*(2u+0.34u)} ps={2*(2u+0.34u)}
+* LSR (during R1..R3): P1 <-> OUT (TG), P2 <-> SUMN (NMOS)
+XLSR1 P1 OUT LSR LSR_N VDD VSS tg wn=4u wp=4u l=0.13u ng=1
+XMLSR2 P2 LSR SUMN VSS sg13_lv_nmos w=2u l=0.13u ng=1
++ ad={2u*0.34u} as={2u*0.34u} pd={2*(2u+0.34u)} ps={2*(2u+0.34u)}
+*
+* wiring inside the block (estimates): OUT to the YO switches and C_LS ~20 fF, SUMN to XS and the
+* op-amp ~10 fF (the array's own summing-node route is in coefarray)
+XWOUT OUT VSS cap_cmim w=3.65u l=3.65u
+XWSUM SUMN VSS cap_cmim w=2.58u l=2.58u
+.ends summer
