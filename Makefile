@@ -1,4 +1,5 @@
 # dabtapfilter: build, tests, the main job, and sign-off.
+#   make setup      install the pinned Python packages (requirements.txt)
 #   make            build what the benches need (the sequencer for ngspice's d_cosim)
 #   make test       the project's own tests (measurement code, post scripts)
 #   make demo       the filter at the typical corner on a two-tone sine: output printed and plotted
@@ -8,19 +9,22 @@ IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test demo signoff clean
+.PHONY: all setup test demo signoff clean
 all: build/rtl/seq_cosim.vvp
 
 build/rtl/seq_cosim.vvp: rtl/seq_cosim.sv rtl/sequencer.sv
 	mkdir -p build/rtl
-	$(IVERILOG) -g2012 -o $@ rtl/seq_cosim.sv rtl/sequencer.sv
+	$(IVERILOG) -g2012 -s seq_cosim -o $@ rtl/seq_cosim.sv rtl/sequencer.sv
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
 demo: all
-	signoff sim signoff/dabtapfilter.toml func --corner tt
-	$(PYTHON) benches/post/plot_func.py build/signoff/dabtapfilter.sim.func/spec/func/tt docs/func_tt.png
+	signoff sim signoff/dabtapfilter.toml func --corner tt --at hs=1
+	$(PYTHON) benches/post/plot_func.py build/signoff/dabtapfilter.sim.func/spec/func/tt_hs_1 docs/func_tt.png
 
 signoff: all
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done

@@ -7,6 +7,7 @@ dabtapfilter func: the whole filter filtering a two-tone sine (rows function_tt,
 .param cs0=0 cm0=0 cs1=0 cm1=1 cs2=0 cm2=3 cs3=0 cm3=7 cs4=0 cm4=3 cs5=0 cm5=1 cs6=0 cm6=0 cfu=6
 .include $ROOT/src/dabtapfilter.spice
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/prog.inc
 .param f1={fs/20} f2={0.385*fs} a1=0.05 a2=0.05
 .csparam f1={f1}
 .csparam f2={f2}

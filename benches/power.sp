@@ -8,6 +8,7 @@ dabtapfilter power: average supply power with a sine running (rows power_fast, p
 .param cs0=0 cm0=0 cs1=0 cm1=1 cs2=0 cm2=3 cs3=0 cm3=7 cs4=0 cm4=3 cs5=0 cm5=1 cs6=0 cm6=0 cfu=6
 .include $ROOT/src/dabtapfilter.spice
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/prog.inc
 .param tstop={4.5*tck + 8*40*tck}
 .csparam tstop={tstop}
 .csparam tmaxs={tck/8}

@@ -9,6 +9,7 @@ dabtapfilter settle: settling of a full-scale output in the summing phase (rows 
 .param cs0=0 cm0=0 cs1=0 cm1=1 cs2=0 cm2=3 cs3=0 cm3=7 cs4=0 cm4=3 cs5=0 cm5=1 cs6=0 cm6=0 cfu=6
 .include $ROOT/src/dabtapfilter.spice
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/prog.inc
 * period n starts at 4.5 + 40 n ticks; the clock is held low from just before tick 30 of a hold period
 .param tp0={4.5*tck}
 .param th1={tp0 + 10*40*tck + 30*tck - 0.25*tck}

@@ -18,13 +18,14 @@ XC1 T1 G1 cap_cmim w=81.65u l=81.65u
 XC2 T2 G2 cap_cmim w=81.65u l=81.65u
 XC3 T3 G3 cap_cmim w=81.65u l=81.65u
 
-* Write TGs: NMOS 10 um (4 fingers) gives R_on ~ 130 ohm over 0.15..0.35 V at ss_cold (DR-8:
-* <= 150 ohm, tracking HD2 below -72 dBc at fs/20); the PMOS half is off at these levels and kept
+* Write TGs: NMOS 11 um (4 fingers) gives R_on = 135 ohm at 0.25 V at ss_cold (wtrack run; DR-8:
+* <= 150 ohm at mid-range; 251 ohm at 0.36 V). Its off-state leakage sets the hold droop (DR-12,
+* docs/failures.md F1): wider costs droop, narrower tracking. The PMOS half is off at these levels, kept
 * at 1 um, the least that still helps at the top of the range.
-XW0 VIN T0 W0 W_N0 VDD VSS tg wn=10u wp=1u ng=4
-XW1 VIN T1 W1 W_N1 VDD VSS tg wn=10u wp=1u ng=4
-XW2 VIN T2 W2 W_N2 VDD VSS tg wn=10u wp=1u ng=4
-XW3 VIN T3 W3 W_N3 VDD VSS tg wn=10u wp=1u ng=4
+XW0 VIN T0 W0 W_N0 VDD VSS tg wn=11u wp=1u ng=4
+XW1 VIN T1 W1 W_N1 VDD VSS tg wn=11u wp=1u ng=4
+XW2 VIN T2 W2 W_N2 VDD VSS tg wn=11u wp=1u ng=4
+XW3 VIN T3 W3 W_N3 VDD VSS tg wn=11u wp=1u ng=4
 
 * Bottom-plate switches to VCM (0.25 V: an NMOS with 0.9 V of drive). 4 um: ~250 ohm, so the
 * plate follows VCM within the read window; its injection is signal-independent (an offset).

@@ -385,6 +385,37 @@ def test_step_post_missing_programme_fails(tmp_path):
     assert_fails("step_post.py", tmp_path)
 
 
+def test_step_post_programmes_in_one_file(tmp_path):
+    # two programmes one after another in one transient (a reset between them), one data file
+    # named by data_p; programme 1 has 0.8 % at tap 2, programme 2 has 1.2 % at tap 5
+    nper, n0 = 20, 6
+    parts, meta = [], {"vdd": VDD, "nprog": 2}
+    for p, (coef, cf, step, e) in enumerate([(COEF, CF, 0.1, err_at(2, 0.008 * 15 / 6)),
+                                              ([0, -1, -1, -1, -1, -1, 7], 3, 0.1,
+                                               err_at(5, -0.012 * 12 / 3))], 1):
+        g = np.array(coef) / cf + e
+        parts.append(VOCM + step * np.concatenate((np.zeros(n0), np.cumsum(g),
+                                                  np.full(nper - n0 - 7, g.sum()))))
+        meta.update({f"coef_{p}": ",".join(map(str, coef)), f"cf_{p}": cf,
+                     f"tstep_{p}": f"{((p - 1) * nper + n0 + 10 / 40) * T:.6e}",
+                     f"step_{p}": step, f"data_{p}": "step.dat"})
+    t, vo, sm = synth(np.concatenate(parts))
+    write_wrdata(os.path.join(tmp_path, "step.dat"), t, vo, sm)
+    write_log(tmp_path, meta)
+    rc, f, _, err = post("step_post.py", tmp_path)
+    assert rc == 0, err
+    assert f["tap_err_pct_1"] == pytest.approx(0.8, abs=1e-4) and f["tap_worst_1"] == 2
+    assert f["tap_err_pct_2"] == pytest.approx(1.2, abs=1e-4) and f["tap_worst_2"] == 5
+    assert f["tap_err_pct"] == pytest.approx(1.2, abs=1e-4) and f["prog_worst"] == 2
+
+
+def test_step_post_data_outside_run_folder_fails(tmp_path):
+    step_case(tmp_path, [(COEF, CF, 0.1, np.zeros(7))])
+    with open(tmp_path / "run.log", "a") as f:
+        f.write("meta data_1 ../step_1.dat\n")
+    assert_fails("step_post.py", tmp_path)
+
+
 def thd_case(d, a2, a3, n=256, cyc=13, skip=8, a1=0.25):
     k = np.arange(n + skip + 3)
     w = 2 * np.pi * cyc * k / n

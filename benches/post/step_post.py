@@ -1,7 +1,8 @@
 """Bench step: each tap of each programme from a step response.
 
 run.log's meta: vdd, nprog P, and for p = 1..P coef_p (seven signed units), cf_p, tstep_p (time of
-the input step, s) and step_p (its size, V); data step_p.dat (wrdata v(vout) v(smp)). With y[n] the
+the input step, s) and step_p (its size, V); data step_p.dat (wrdata v(vout) v(smp)), or the file that
+meta data_p names (several programmes may run one after another in one transient). With y[n] the
 samples (VOUT at SMP's falls) and n0 the first sample after tstep_p:
 
     tap_k = (y[n0+k] - y[n0+k-1]) / step_p,          k = 0..6
@@ -39,7 +40,10 @@ def main():
         scale = np.sum(np.abs(coef)) / cf
         if scale == 0:
             raise m.MeasureError(f"coef_{p} all zero: no scale for the error")
-        t, (vout, smp) = m.read_wrdata(os.path.join(d, f"step_{p}.dat"), 2)
+        data = meta.get(f"data_{p}", f"step_{p}.dat")
+        if os.path.basename(data) != data:
+            raise m.MeasureError(f"data_{p} {data}: a file name in the run folder")
+        t, (vout, smp) = m.read_wrdata(os.path.join(d, data), 2)
         tn, y = m.smp_samples(t, vout, smp, vdd)
         taps = m.taps_from_step(y, m.first_after(tn, tstep), step)
         err = np.abs(taps - coef / cf) / scale * 100

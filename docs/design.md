@@ -47,8 +47,11 @@ one bit per switch control. Each bit reaches its switch through a kit cell at tr
 | `158` | `LSR` | C_LS in the loop: its plates to the op-amp output (TG) and SUMN (NMOS) |
 | `159` | `SMP` | the converter's strobe (active low in the vector; the pin SMP is active high) |
 
-The d_cosim shell presents one input vector, `{CLK, RST_N, C0[3:0], …, C6[3:0], CF[3:0]}` (34 bits),
-and the one output vector `sw_n[159:0]`.
+The d_cosim shell (rtl/seq_cosim.sv) presents one input list, `{CLK, RST_N, C0[3:0], …, C6[3:0],
+CF[3:0]}` (34 bits), and one output list, `sw_n[159:0]`, most significant bit first. ngspice's Icarus
+shim carries at most 32 bits a port (a 160-bit port drove only 32 pins, from the wrong bits), so the
+shell declares the lists as ports of at most 32 bits, from the most significant down; the pins of the
+d_cosim instance keep the order above.
 
 ## Timing
 
@@ -83,7 +86,16 @@ XV, YV back on at 40½. LSR (C_LS in the loop) off at 24, on at 40½; LSS on at 
 high from 24 to 39½: the converter samples VOUT at SMP's falling edge, half a tick before any
 summing or feedback switch opens; every bench that samples VOUT does so at that edge.
 
-CF = 0: no section joins (BS stays off for every tap), LSR stays on, VOUT stays at ≈ VOCM.
+CF = 0: no section joins (BS stays off for every tap), LSR stays on and LSS off (both on would short
+the loop), VOUT stays at ≈ VOCM; SMP still runs.
+
+Points the table leaves to the sequencer, as built: after RST_N rises, the first rising CLK edge
+starts tick 0 of period 0. The reads (R, ME, MO) run whatever the coefficients, so the read loss a
+slot sees does not depend on the programme. A negative section of tap 0, 1 or 2 never returns its
+plate B to VCM: its BV would close at 40½ and open again at 40 of the next period, so B goes from
+SUMN (virtual ground, at VCM) straight to the tap node. At the first instant of a simulation, before
+reset reaches the sequencer, d_cosim drives every output low, so every switch is closed for about
+0.4 ns; benches hold RST_N low from the start.
 
 Reset (RST_N low): every switch idle: AV, BV, BP, XV, YV, LSR on; W, R, AT, BT, BS, ME, MO, XS, YO, LSS
 off; SMP low; counter, parity and slot pointers zero.

@@ -4,22 +4,28 @@ Each entry says what failed, in which run, why, and what was done. Open entries 
 missed limit are numbered; a row that stays out of reach after three recorded attempts says so here
 and stays printed as unmet in signoff/pending.
 
-## F1. Hold-slot droop at ff_hot, 12x over the plan's budget (DR-12): open
+## F1. Hold-slot droop at ff_hot, 12x over the plan's budget (DR-12): out of reach after three attempts
 
 - Seen: `signoff sim signoff/dabtapfilter.toml droop --corner ff_hot` (schematic, slow-mode hold of
-  24 us): 558 uV (0.36 V held against 0.14 V) and 625 uV (0.14 V against 0.36 V); tt: 5.5 uV. The
-  plan's budget is 50 uV.
-- Cause: off-state leakage of the write TG (10 um NMOS, sized for R_on <= 150 ohm, DR-8): about 500 uV
-  of the 625; the four read TGs about 90 uV; the bottom-plate switches the rest (runs with one kind of
-  switch shrunk to 0.15 um, in a scratch copy).
-- Attempt 1 (longer channel, as the review proposed): write TG at L = 0.26 um gave 1815 uV, three
-  times worse. A bias-point run of a 10 um NMOS with 0.22 V across it and its gate at 0 V, ff_hot:
-  310 pA at L = 0.13 um, 1175 pA at 0.26 um, 1809 pA at 0.5 um, 1726 pA at 1 um: the kit's lv NMOS shows
-  a strong reverse short-channel effect, so a longer L raises the leakage.
-- Not yet tried: a T-switch (helps only when the slot sits above VCM, since only then does the
-  switch's source move to VCM); a narrower write switch (DR-8's tracking distortion limits it).
-- Effect on the binding rows: the error is (held - present input) x leakage; it bears on the
-  function row in slow mode at ff_hot, which is measured at every corner.
+  24 us): 558 uV (0.36 V held against 0.14 V) and 625 uV (0.14 V against 0.36 V) with a 10 um write
+  switch; tt: 5.5 uV. The plan's budget is 50 uV (the project's row hold_droop).
+- Cause: off-state leakage of the write TG's NMOS (sized for R_on <= 150 ohm, DR-8): about 500 uV of
+  the 625; the four read TGs about 90 uV; the bottom-plate switches the rest (runs with one kind of
+  switch shrunk to 0.15 um, in a scratch copy). With its gate at 0 V and a slot at 0.14 V, the NMOS
+  sees V_GS = -0.14 V at best: the signal range (0.15..0.35 V, the specification's) leaves no margin.
+- Attempt 1 (longer channel, the review's proposal): write TG at L = 0.26 um: 1815 uV, three times
+  worse. A bias-point run of a 10 um NMOS with 0.22 V across it and its gate at 0 V, ff_hot: 310 pA
+  at L = 0.13 um, 1175 pA at 0.26 um, 1809 pA at 0.5 um, 1726 pA at 1 um: the kit's lv NMOS has a
+  strong reverse short-channel effect, so a longer L raises the leakage.
+- Attempt 2 (T-switch, the review's proposal): two write TGs in series (22 um each, for the same
+  R_on), their middle node on VCM through a 1 um NMOS while the slot holds: 99 uV for a slot held at
+  0.36 V (the slot-side switch's source moves to VCM, V_GS = -0.25 V), but 1027 uV for a slot at 0.14 V
+  (the slot stays the source, V_GS = -0.14 V, and the switch is twice as wide). Not kept.
+- Attempt 3 (narrower write switch): 5.5 um: 397 uV, but R_on at mid-range 269 ohm at ss_cold
+  (write_ron row: 150) and an estimated tracking HD2 of -60 dBc (wtrack). Not kept.
+- Kept: 11 um (R_on 135 ohm mid-range at ss_cold, meets DR-8): droop 688 uV at ff_hot (droop run). The row
+  hold_droop stays in signoff/pending as out of reach with its best figure; the binding rows it bears
+  on (function at ff_hot in slow mode) are measured at every corner.
 
 ## F2. Op-amp DC gain below 60 dB at the hot corners
 
@@ -42,3 +48,16 @@ and stays printed as unmet in signoff/pending.
 - Seen: the bias cell at tt delivered 11.8 uA a unit instead of 10.
 - Cause: DIBL: the mirror outputs sit at a higher V_DS than the NMOS diode.
 - Fix: the input diode widened to 4.7 units; a unit carries 9.8 uA at tt.
+
+## F5. Read loss 3x the plan's; the taps row misses on a late-tap programme (DR-6, second review S-1)
+
+- Seen: `signoff sim ... readloss --corner tt`: a read takes 0.54% of the difference between the
+  slot and the bus (54 fF of bus on 10 pF), against the plan's 0.18%. `signoff sim ... step --corner
+  tt`: taps 0.54% (default programme), 0.94% (signed, -7 on tap 3), 2.01% (0, -1, -1, -1, -1, -1, 7
+  over 3; tap 6 3.4% low) of the coefficient sum, against 1%.
+- Cause: the follower's input pair (80 um PMOS) puts its gate-drain capacitance, about 40 fF, on the
+  bus (half the pair's width: 34 fF of bus in all, scratch run); the read TGs' junctions add about
+  1 fF each side, the unguarded wire 3 fF. The gate-source part is bootstrapped once the follower has
+  settled, the gate-drain part is not: stage 1's output hardly moves. The bus keeps the last value
+  read, so a sample loses most on the reads right after a step.
+- Open: a smaller or drain-bootstrapped input pair (with the op-amp's gain work), or larger slots.
