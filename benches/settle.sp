@@ -10,19 +10,22 @@ dabtapfilter settle: settling of a full-scale output in the summing phase (rows 
 .include $ROOT/src/dabtapfilter.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/prog.inc
-* period n starts at 4.5 + 40 n ticks; the clock is held low from just before tick 30 of a hold period
+* period n starts at 4.5 + 40 n ticks, and 80 ticks later once the first hold is over (the input's
+* step and the second hold count from the clock, not from time); the clock is held low from just
+* before tick 30 of a hold period
 .param tp0={4.5*tck}
+.param tp1={tp0 + 80*tck}
 .param th1={tp0 + 10*40*tck + 30*tck - 0.25*tck}
-.param th2={tp0 + 19*40*tck + 30*tck - 0.25*tck}
+.param th2={tp1 + 19*40*tck + 30*tck - 0.25*tck}
 .param thold={80*tck}
-.param tsw={tp0 + 11*40*tck + 12*tck}
-.param tstop={tp0 + 21*40*tck + 2*80*tck}
+.param tsw={tp1 + 11*40*tck + 12*tck}
+.param tstop={tp1 + 21*40*tck + 80*tck}
 .csparam tstop={tstop}
 .csparam tmaxs={tck/8}
 .csparam wa1={tp0 + 10*40*tck + 20*tck}
 .csparam wb1={tp0 + 10*40*tck + 42*tck + 80*tck}
-.csparam wa2={tp0 + 19*40*tck + 20*tck}
-.csparam wb2={tp0 + 19*40*tck + 42*tck + 80*tck}
+.csparam wa2={tp1 + 19*40*tck + 20*tck}
+.csparam wb2={tp1 + 19*40*tck + 42*tck + 80*tck}
 .csparam tvcm={tp0 + 9*40*tck + 39.25*tck}
 VIN vin_src 0 pwl(0 {vcm+0.1} {tsw} {vcm+0.1} {tsw+1n} {vcm-0.1})
 * the bench's clock generator: a pulse train, gated low during the two holds

@@ -1,90 +1,122 @@
-* opamp: PMOS-input two-stage Miller op-amp, one cell with two sizings (bank buffer, summer).
+* opamp: PMOS-input folded-cascode first stage, PMOS common-source second stage, Miller compensated.
+* One cell with two sizings (bank buffer, summer).
 *
-* Stage 1: PMOS pair M1 (INP) / M2 (INM), n-well on the common source (no body effect, and the
-* gate-to-well capacitance is bootstrapped in the follower); NMOS mirror load M3/M4 with low-voltage
-* cascodes M3C/M4C (the sg13_lv NMOS keeps only 15..30 of intrinsic gain at 0.15..0.3 V, so the
-* uncascoded mirror would hold stage 1 near 26 dB). Node N1 (M1's drain) drives stage 2.
-* Stage 2: NMOS common source M6 at gm/Id ~ 19 (V_dsat < 0.1 V, so a follower output at 0.14 V keeps
-* M6 saturated), its own PMOS current source M7. Limit of this topology: N1 = V_GS6 is only
-* 0.17..0.28 V (ff_hot..tt), which leaves the cascoded mirror little room at hot corners.
-* Compensation: Cc (cap_cmim, top plate on the nulling device side) in series with MZ, an NMOS in
-* triode. MZ's gate comes from VBP through a replica of stage 2: M11 (PMOS source) feeds diode M10
-* stacked on diode M9, M9 at M6's current density, so MZ's source (N1, at V_GS6) sits where M10's source
-* sits and MZ's overdrive equals M10's. Rz then follows 1/gm of the stage-2 replica in both modes.
+* Stage 1: PMOS pair M1 (INP) / M2 (INM), n-well on the common source (no body effect; the gate-to-
+* well capacitance is bootstrapped in the follower). Their drains fold at FR/FL into NMOS sinks
+* MS4/MS3 (single devices, L = 2 um); NMOS cascodes MC4/MC3 carry the branch current up to a PMOS
+* mirror MP3 (diode side) / MP4, L = 2 um. N1 (MP4's drain) drives stage 2.
+* Why this topology: the sg13_lv NMOS keeps only gm/gds ~ 20..40 (V_A ~ 1..2 V), and a stage-1 output
+* at an NMOS V_GS (0.16..0.28 V over the corners) left no room for a cascoded NMOS load. Here N1 sits at
+* VDD - V_SG7 (0.6..1.0 V over the corners): the PMOS mirror (V_A ~ 13 V at L = 2 um) and the NMOS
+* cascode both keep 0.15 V or more of margin at every corner, and the fold nodes sit at the sinks' own
+* V_GS (their bias is a stacked diode pair, MBS under MBC, at the sinks' and cascodes' densities), so the
+* sinks stay saturated and the input device keeps >= 0.05 V of V_SD margin at an input of 0.14 V.
+* Stage 2: PMOS common source M7 (its gate is N1), its current set by the NMOS sink M6 (class A).
+* M6 at gm/Id ~ 19, V_dsat < 0.1 V: a follower output at 0.14 V keeps it saturated (DR-1).
+* Compensation: Cc (cap_cmim) in series with MZ, a PMOS in triode from N1. MZ's gate comes from a
+* replica of stage 2: diode M9 at M7's density (its drain sits where N1 sits) over diode M10 (MZ's
+* replica), sunk by MN11 at M6's density; so MZ's overdrive equals M10's and Rz follows 1/gm of the
+* stage-2 replica in both modes (DR-4).
 *
-* Current: all PMOS sources are units of the bias cell's PMOS diode (unit: 12 um / 1 um,
-* 10 uA at HS = 1, 1.25 uA at HS = 0).
-*   n1: stage-1 tail, in units; n2: stage 2, in units (class A).
-* Sizing parameters: wi/li/ngi input pair; wc/lc compensation capacitor (1.5 fF/um^2);
-* wz/lz nulling MOS; w6f/l6: M6 width per unit and length; wb/nb: MB1 of the cascode bias.
-* Defaults: the bank buffer (n1 = 8, n2 = 12: 200 uA nominal, ~210 uA with the bias branches;
-* Cc = 5 pF; follower unity-gain ~15 MHz with the 7 pF tap at tt). The summer passes its own sizing
-* (n1 = 28, n2 = 25, Cc = 12 pF, wider input pair), see summer.spice.
+* Current: every PMOS source is a unit of the bias cell's PMOS diode (unit: 12 um / 1 um, 10 uA at
+* HS = 1, 1.25 uA at HS = 0); NMOS currents are mirrored from quarter units (3 um / 1 um, 2.5 uA) into
+* diodes whose finger width equals their mirror's (the kit's PSP model sets current per finger).
+*   n1: tail, in units; nf: branch current of the folded stage (mirror and cascodes), in units;
+*   n2: stage 2, in units (class A). The sinks carry n1/2 + nf units each.
+* Slewing: N1 slews with the sink current (n1/2 + nf units) into Cc in both directions; the output
+* falls with M6's current into load + Cc and rises with M7 (not limited).
+* Fingers stay <= 10 um wide: in this kit's PSP model a single finger much wider than ~15 um conducts
+* far less than its width says (a 40 um finger in triode gave 1/6 of a 10 um one; simulated at tt).
+* Sizing parameters: wi/li/ngi input pair; wc/lc compensation capacitor (1.5 fF/um^2); nz nulling MOS
+* fingers (5 um / lz); w10 its replica; wsn sink W per quarter unit (L = 2 um); w7f M7 W per unit;
+* w6f/l6 M6 W per unit and L.
+* Defaults: the bank buffer (n1 = 8, nf = 1, n2 = 12: 227..246 uA at inputs 0.14..0.36 V, tt, with
+* 7.5 uA of bias branches; M6's current rises with V_DS, the NMOS V_A being ~1..2 V; Cc = 4 pF, nz = 6:
+* crossover 15..22 MHz with the 1..7 pF taps at tt). The summer passes its own sizing, see summer.spice.
 * Junction areas: fingers of W/ng, 0.34 um diffusion beside each finger, as in tg.spice.
 .subckt opamp INP INM OUT VBP VDD VSS
-+ wi=80u li=1u ngi=8 n1=8 n2=12 wc=57.7u lc=57.7u wz=16u lz=0.5u w6f=30u l6=2u wb=125u nb=16
++ wi=80u li=1u ngi=8 n1=8 nf=1 n2=12 wc=51.6u lc=51.6u nz=6 lz=0.5u w10=3u
++ wsn=2u w7f=24u w6f=30u l6=2u
 *
 * ---- stage 1 -------------------------------------------------------------------------------
 * M5: tail, n1 units (n1 x 12 um / 1 um), V_SD >= 0.35 V at an input of 0.36 V, ss_cold
 XM5 TAIL VBP VDD VDD sg13_lv_pmos w={n1*12u} l=1u ng={2*n1}
 + ad={n1*12u*0.34u*(2*n1+1)/(4*n1)} as={n1*12u*0.34u*(2*n1+1)/(4*n1)}
 + pd={(6u+0.34u)*(2*n1+1)} ps={(6u+0.34u)*(2*n1+1)}
-* M1/M2: input pair, gm/Id ~ 13; L = 1 um for gm1*ro1 (stage 1 is limited by M1's ro once the load is
-* cascoded); W = 80 um in the buffer: M1's C_gd (~0.3 fF/um) loads the bank bus (read loss, DR-6)
-XM1 N1 INP TAIL TAIL sg13_lv_pmos w={wi} l={li} ng={ngi}
+* M1/M2: input pair, gm/Id ~ 13; W = 80 um, L = 1 um in the buffer: M1's C_gd (~0.3 fF/um) loads the
+* bank bus (read loss, DR-6); its drain sits on the low-impedance fold node
+XM1 FR INP TAIL TAIL sg13_lv_pmos w={wi} l={li} ng={ngi}
 + ad={wi*0.34u*(ngi+1)/(2*ngi)} as={wi*0.34u*(ngi+1)/(2*ngi)}
 + pd={(wi/ngi+0.34u)*(ngi+1)} ps={(wi/ngi+0.34u)*(ngi+1)}
-XM2 D2 INM TAIL TAIL sg13_lv_pmos w={wi} l={li} ng={ngi}
+XM2 FL INM TAIL TAIL sg13_lv_pmos w={wi} l={li} ng={ngi}
 + ad={wi*0.34u*(ngi+1)/(2*ngi)} as={wi*0.34u*(ngi+1)/(2*ngi)}
 + pd={(wi/ngi+0.34u)*(ngi+1)} ps={(wi/ngi+0.34u)*(ngi+1)}
-* M3C/M4C: cascodes, L = 0.5 um, twice the squares of M3/M4 (low overdrive); gates on VCN
-XM3C D2 VCN S3 VSS sg13_lv_nmos w={n1*7.5u} l=0.5u ng={n1}
-+ ad={n1*7.5u*0.34u*(n1+1)/(2*n1)} as={n1*7.5u*0.34u*(n1+1)/(2*n1)}
-+ pd={(7.5u+0.34u)*(n1+1)} ps={(7.5u+0.34u)*(n1+1)}
-XM4C N1 VCN S4 VSS sg13_lv_nmos w={n1*7.5u} l=0.5u ng={n1}
-+ ad={n1*7.5u*0.34u*(n1+1)/(2*n1)} as={n1*7.5u*0.34u*(n1+1)/(2*n1)}
-+ pd={(7.5u+0.34u)*(n1+1)} ps={(7.5u+0.34u)*(n1+1)}
-* M3/M4: mirror, L = 1 um, gm/Id ~ 20 (V_GS ~ 0.24 V at tt); gate on the diode side's cascode drain
-XM3 S3 D2 VSS VSS sg13_lv_nmos w={n1*7.5u} l=1u ng={n1}
-+ ad={n1*7.5u*0.34u*(n1+1)/(2*n1)} as={n1*7.5u*0.34u*(n1+1)/(2*n1)}
-+ pd={(7.5u+0.34u)*(n1+1)} ps={(7.5u+0.34u)*(n1+1)}
-XM4 S4 D2 VSS VSS sg13_lv_nmos w={n1*7.5u} l=1u ng={n1}
-+ ad={n1*7.5u*0.34u*(n1+1)/(2*n1)} as={n1*7.5u*0.34u*(n1+1)/(2*n1)}
-+ pd={(7.5u+0.34u)*(n1+1)} ps={(7.5u+0.34u)*(n1+1)}
-* cascode bias, tracking N1: a quarter unit (2.5 uA fast) through MB2 (M3C/M4C's density) stacked on
-* MB1 (L of M6, wb wide: ~1/20 of M6's density, V_GS ~ 0.1 V below V_GS6). So S3/S4 sit ~0.1 V
-* (about 4 kT/q, PTAT like the weak-inversion V_dsat) below N1 = V_GS6 at every corner.
-XM8 VCN VBP VDD VDD sg13_lv_pmos w=3u l=1u ng=1
+* MS3/MS4: fold sinks, n1/2 + nf units each (4 (n1/2 + nf) quarter units of wsn / 2 um); L = 2 um for
+* ro (the sink's ro sets the cascoded side's resistance); gm/Id ~ 13 (buffer), ~ 10 (summer): their
+* noise current adds gm_s/gm1 to the input pair's
+XMS3 FL VBN VSS VSS sg13_lv_nmos w={4*(n1/2+nf)*wsn} l=2u ng={4*(n1/2+nf)}
++ ad={wsn*0.34u*(4*(n1/2+nf)+1)/2} as={wsn*0.34u*(4*(n1/2+nf)+1)/2}
++ pd={(wsn+0.34u)*(4*(n1/2+nf)+1)} ps={(wsn+0.34u)*(4*(n1/2+nf)+1)}
+XMS4 FR VBN VSS VSS sg13_lv_nmos w={4*(n1/2+nf)*wsn} l=2u ng={4*(n1/2+nf)}
++ ad={wsn*0.34u*(4*(n1/2+nf)+1)/2} as={wsn*0.34u*(4*(n1/2+nf)+1)/2}
++ pd={(wsn+0.34u)*(4*(n1/2+nf)+1)} ps={(wsn+0.34u)*(4*(n1/2+nf)+1)}
+* MC3/MC4: NMOS cascodes, nf units at gm/Id ~ 20 (4 um / 1 um per quarter unit); L = 1 um: gm/gds ~ 30
+* at V_DS ~ 0.4 V; gates on VCN
+XMC3 DL VCN FL VSS sg13_lv_nmos w={nf*16u} l=1u ng={4*nf}
++ ad={4u*0.34u*(4*nf+1)/2} as={4u*0.34u*(4*nf+1)/2}
++ pd={(4u+0.34u)*(4*nf+1)} ps={(4u+0.34u)*(4*nf+1)}
+XMC4 N1 VCN FR VSS sg13_lv_nmos w={nf*16u} l=1u ng={4*nf}
++ ad={4u*0.34u*(4*nf+1)/2} as={4u*0.34u*(4*nf+1)/2}
++ pd={(4u+0.34u)*(4*nf+1)} ps={(4u+0.34u)*(4*nf+1)}
+* MP3/MP4: PMOS mirror, nf units of 24 um / 2 um (gm/Id ~ 12, V_A ~ 13 V: ~ 1.3 Mohm at 10 uA);
+* MP4's V_SD is V_SG7 (0.35..0.5 V)
+XMP3 DL DL VDD VDD sg13_lv_pmos w={nf*24u} l=2u ng={2*nf}
++ ad={nf*24u*0.34u*(2*nf+1)/(4*nf)} as={nf*24u*0.34u*(2*nf+1)/(4*nf)}
++ pd={(12u+0.34u)*(2*nf+1)} ps={(12u+0.34u)*(2*nf+1)}
+XMP4 N1 DL VDD VDD sg13_lv_pmos w={nf*24u} l=2u ng={2*nf}
++ ad={nf*24u*0.34u*(2*nf+1)/(4*nf)} as={nf*24u*0.34u*(2*nf+1)/(4*nf)}
++ pd={(12u+0.34u)*(2*nf+1)} ps={(12u+0.34u)*(2*nf+1)}
+* fold bias: a quarter unit through MBC (cascode density) stacked on MBS (sink density): the fold nodes
+* sit at the sinks' own V_GS (0.2..0.4 V over the corners, always >= their V_dsat)
+XMB1 VCN VBP VDD VDD sg13_lv_pmos w=3u l=1u ng=1
 + ad={3u*0.34u} as={3u*0.34u} pd={2*(3u+0.34u)} ps={2*(3u+0.34u)}
-XMB2 VCN VCN NB VSS sg13_lv_nmos w=3.1u l=0.5u ng=1
-+ ad={3.1u*0.34u} as={3.1u*0.34u} pd={2*(3.1u+0.34u)} ps={2*(3.1u+0.34u)}
-XMB1 NB NB VSS VSS sg13_lv_nmos w={wb} l={l6} ng={nb}
-+ ad={wb*0.34u*(nb+1)/(2*nb)} as={wb*0.34u*(nb+1)/(2*nb)}
-+ pd={(wb/nb+0.34u)*(nb+1)} ps={(wb/nb+0.34u)*(nb+1)}
+XMBC VCN VCN VBN VSS sg13_lv_nmos w=4u l=1u ng=1
++ ad={4u*0.34u} as={4u*0.34u} pd={2*(4u+0.34u)} ps={2*(4u+0.34u)}
+XMBS VBN VBN VSS VSS sg13_lv_nmos w={wsn} l=2u ng=1
++ ad={wsn*0.34u} as={wsn*0.34u} pd={2*(wsn+0.34u)} ps={2*(wsn+0.34u)}
 *
 * ---- stage 2 -------------------------------------------------------------------------------
-* M6: NMOS common source, L = 2 um (ro at V_DS = 0.14 V), w6f per unit: gm/Id ~ 19, V_dsat < 0.1 V
-XM6 OUT N1 VSS VSS sg13_lv_nmos w={n2*w6f} l={l6} ng={2*n2}
-+ ad={n2*w6f*0.34u*(2*n2+1)/(4*n2)} as={n2*w6f*0.34u*(2*n2+1)/(4*n2)}
-+ pd={(w6f/2+0.34u)*(2*n2+1)} ps={(w6f/2+0.34u)*(2*n2+1)}
-* M7: stage-2 source, n2 units (class A)
-XM7 OUT VBP VDD VDD sg13_lv_pmos w={n2*12u} l=1u ng={2*n2}
-+ ad={n2*12u*0.34u*(2*n2+1)/(4*n2)} as={n2*12u*0.34u*(2*n2+1)/(4*n2)}
-+ pd={(6u+0.34u)*(2*n2+1)} ps={(6u+0.34u)*(2*n2+1)}
+* M7: PMOS common source, w7f per unit, L = 1 um: gm/Id ~ 15 (V_SG 0.35..0.5 V over the corners)
+XM7 OUT N1 VDD VDD sg13_lv_pmos w={n2*w7f} l=1u ng={4*n2}
++ ad={w7f/4*0.34u*(4*n2+1)/2} as={w7f/4*0.34u*(4*n2+1)/2}
++ pd={(w7f/4+0.34u)*(4*n2+1)} ps={(w7f/4+0.34u)*(4*n2+1)}
+* M6: NMOS sink, n2 units, L = 2 um (ro at V_DS = 0.14 V), w6f per unit: gm/Id ~ 19, V_dsat < 0.1 V
+* (DR-1); gate from diode MB6 at the same density
+XM6 OUT VB6 VSS VSS sg13_lv_nmos w={n2*w6f} l={l6} ng={4*n2}
++ ad={w6f/4*0.34u*(4*n2+1)/2} as={w6f/4*0.34u*(4*n2+1)/2}
++ pd={(w6f/4+0.34u)*(4*n2+1)} ps={(w6f/4+0.34u)*(4*n2+1)}
+XMB2 VB6 VBP VDD VDD sg13_lv_pmos w=3u l=1u ng=1
++ ad={3u*0.34u} as={3u*0.34u} pd={2*(3u+0.34u)} ps={2*(3u+0.34u)}
+XMB6 VB6 VB6 VSS VSS sg13_lv_nmos w={w6f/4} l={l6} ng=1
++ ad={w6f/4*0.34u} as={w6f/4*0.34u} pd={2*(w6f/4+0.34u)} ps={2*(w6f/4+0.34u)}
 *
 * ---- compensation --------------------------------------------------------------------------
-* replica: half a unit (5 uA fast) through M10 (replica of MZ's overdrive) and M9 (M6's density)
-XM11 VGZ VBP VDD VDD sg13_lv_pmos w=6u l=1u ng=1
-+ ad={6u*0.34u} as={6u*0.34u} pd={2*(6u+0.34u)} ps={2*(6u+0.34u)}
-XM10 VGZ VGZ NR VSS sg13_lv_nmos w=1u l={lz} ng=1
-+ ad={1u*0.34u} as={1u*0.34u} pd={2*(1u+0.34u)} ps={2*(1u+0.34u)}
-XM9 NR NR VSS VSS sg13_lv_nmos w={w6f/2} l={l6} ng=1
-+ ad={w6f/2*0.34u} as={w6f/2*0.34u} pd={2*(w6f/2+0.34u)} ps={2*(w6f/2+0.34u)}
-* MZ: nulling MOS in triode (no DC current); wz sets Rz (buffer: 16 um, ~0.6 kohm at tt fast, zero
-* in the left half-plane near the crossover; from simulated phase margin)
-XMZ N1 VGZ NZ VSS sg13_lv_nmos w={wz} l={lz} ng=1
-+ ad={wz*0.34u} as={wz*0.34u} pd={2*(wz+0.34u)} ps={2*(wz+0.34u)}
-* Cc: cap_cmim, top plate (PLUS) on NZ, bottom plate on OUT (its parasitic to substrate on the
+* replica: a quarter unit (2.5 uA fast) through M9 (M7's density: NR sits where N1 sits), M10 (MZ's
+* replica, diode) and MN11 (M6's density)
+XM9 NR NR VDD VDD sg13_lv_pmos w={w7f/4} l=1u ng=1
++ ad={w7f/4*0.34u} as={w7f/4*0.34u} pd={2*(w7f/4+0.34u)} ps={2*(w7f/4+0.34u)}
+XM10 VGZ VGZ NR NR sg13_lv_pmos w={w10} l={lz} ng=1
++ ad={w10*0.34u} as={w10*0.34u} pd={2*(w10+0.34u)} ps={2*(w10+0.34u)}
+XMN11 VGZ VB6 VSS VSS sg13_lv_nmos w={w6f/4} l={l6} ng=1
++ ad={w6f/4*0.34u} as={w6f/4*0.34u} pd={2*(w6f/4+0.34u)} ps={2*(w6f/4+0.34u)}
+* MZ: nulling PMOS in triode (no DC current), n-well on its N1 side like M10's on its source; nz
+* sets Rz (buffer: 6 fingers, about 2 kohm at tt fast, scaled from a 20-finger DC test: 630 ohm): a
+* left-half-plane zero near the crossover, chosen on simulated phase margin (nz = 20 gave 54 deg at
+* ff_hot with Cc = 5 pF; nz = 6 with Cc = 4 pF gives 64 deg)
+XMZ NZ VGZ N1 N1 sg13_lv_pmos w={nz*5u} l={lz} ng={nz}
++ ad={5u*0.34u*(nz+1)/2} as={5u*0.34u*(nz+1)/2} pd={(5u+0.34u)*(nz+1)} ps={(5u+0.34u)*(nz+1)}
+* Cc: cap_cmim (buffer 4 pF: 5 pF left a 0.67 V first read in the readloss bench unsettled in 87.5 ns),
+* top plate (PLUS) on NZ, bottom plate on OUT (its parasitic to substrate on the
 * low-impedance node)
 XCC NZ OUT cap_cmim w={wc} l={lc}
 .ends opamp

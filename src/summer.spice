@@ -10,15 +10,21 @@
 * Gate inputs active high, *_N active low, from kit cells. Switches scale with their section's
 * weight, so every section's switch R times C is the same (X_j and Y_j of enabled sections stay
 * equipotential).
-* Op-amp: the summer sizing of the opamp cell (first stage 28 units, class-A second stage 25 units,
-* Cc = 12 pF).
+* Op-amp: the summer sizing of the opamp cell (tail 30 units, folded branches 1.5 units, class-A
+* second stage 15 units: 512..556 uA over outputs 0.35..0.85 V at tt; Cc = 12 pF).
 .subckt summer SUMN OUT VCM VOCM VBP VDD VSS X0 X1 X2 X3 Y0 Y1 Y2 Y3
 + XS0 XV0 YO0 YO0_N YV0 YV0_N XS1 XV1 YO1 YO1_N YV1 YV1_N XS2 XV2 YO2 YO2_N YV2 YV2_N
 + XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N
 *
-* summer op-amp: INP on VCM, INM on the summing node
-XOP VCM SUMN OUT VBP VDD VSS opamp wi=160u li=0.5u ngi=16 n1=28 n2=25 wc=89.4u lc=89.4u
-+ wz=40u lz=0.5u w6f=30u l6=2u wb=125u nb=16
+* summer op-amp: INP on VCM, INM on the summing node. Input pair 160 um / 0.5 um (SUMN's capacitance
+* sets beta); tail 30 units for gm1 (the fold nodes keep ~80 % of M1's signal current: M1 and the
+* sinks' conductance against the cascodes' gm); sinks at gm/Id ~ 10 (wsn = 1 um) for their noise;
+* n2 = 15: M6 sinks ~175 uA at 0.35 V at tt, above the ~130 uA that load + Cc take on a 0.25 V step
+* settling with the loop's 30 ns time constant (an estimate; the settle bench was not run on this
+* sizing); nz = 42 from simulated phase margin and the noise bench (a smaller Rz lowered the summer's
+* noise term)
+XOP VCM SUMN OUT VBP VDD VSS opamp wi=160u li=0.5u ngi=16 n1=30 nf=1.5 n2=15 wc=89.4u lc=89.4u
++ nz=42 lz=0.5u w10=3u wsn=1u w7f=24u w6f=30u l6=2u
 *
 * ---- CF section switches --------------------------------------------------------------------
 * XS_j: 4 um per Cu (about 100 ohm x Cu at 0.25 V, V_GS ~ 0.9 V): adds far less than the loop's
