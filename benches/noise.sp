@@ -11,16 +11,26 @@ noise: output noise of the default programme, an estimate from .noise and kT/C
 *                  (H_tg from an AC run with a 0 V source in series with the TG; R_on of the TG at
 *                  0.25 V from an operating point with +-0.5 mV across it)
 *   bank_buffers   sum_k (h_k/CF)^2 * (white part of the .noise of the follower at tap k's capacitor,
-*                  minus the read TG's part above): the buffer's noise tracked on the tap and sampled
+*                  less the tap's own switches (mux, AT, BV: their kT/C is tap_sampling) and less the
+*                  read TG's part above): the buffer's noise tracked on the tap and sampled
 *   summer         the summer's closed-loop .noise at VOUT in S (op-amp, CF and tap transfer
 *                  switches, beta = CF/(CF + 15 pF + parasitics) from the real loop), integrated from
-*                  1/(2 pi T_S) (T_S = 200 ns fast, 1.6 us slow) to 10 GHz: SUMN floats in S, and
-*                  below that frequency .noise shows current noise integrated on SUMN for ever,
-*                  which CF's reset every period removes; so this term holds no summer 1/f
+*                  1 kHz to 10 GHz like the followers: no phase subtracts the op-amp's input (SUMN's
+*                  plates are set against VCM, not against the op-amp's input), so its 1/f and white
+*                  noise reach VOUT through 1/beta at every frequency, as its offset does. SUMN floats
+*                  in S, so the gate-current noise on SUMN shows as 1/f^2 below ~10 kHz (integrated
+*                  for ever, where CF's reset every period removes it); it is kept: about 10 uVrms in
+*                  quadrature at tt, an overestimate
 *   flicker        the buffers' 1/f: the .noise density at the 7 Cu tap in excess of its floor,
 *                  integrated from 1 kHz to fs/2, at the low-frequency gain (sum of the even taps'
-*                  h/CF)^2 + (odd taps')^2 = 1 + 2.25 (no CDS cancels it); the summer's 1/f is not
-*                  in this estimate (see summer)
+*                  h/CF)^2 + (odd taps')^2 = 1 + 2.25 (no CDS cancels it); the summer's 1/f is in
+*                  the summer term
+* Fixed here (they had made the terms wrong): the followers' tap nodes were named as the summer's S
+* sections (a1_1, b1_1, a3_x, b3_x), which tied followers 1 and 3 to VCM and SUMN through switches
+* (the three followers then disagreed 4x at 1 MHz, and SUMN had a ~1 kohm path to VCM that raised
+* the summer's noise gain below ~10 MHz); the summer's term started at 1/(2 pi T_S) (and with a factor
+* 2 wrong, 5 fs/(2 pi)), which dropped its 1/f and ~25 uVrms of its white noise; bank_buffers held the
+* tap switches' kT/C a second time.
 * The white parts are the .noise output integrated from 1 kHz to 10 GHz less the flicker excess.
 * Below 1 kHz (the bench's servo acts there) nothing is counted: drift slower than 1 ms is left to
 * the offset budget.
@@ -71,9 +81,9 @@ xbuf1 bus1 out1 out1 vbp vdd 0 opamp
 xwo1 out1 0 cap_cmim w=5.77u l=5.77u
 * tap of 1 Cu: parity mux switch, then its enabled sections (AT on, plate B on VCM by BV)
 xm1 out1 gon t1 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xat1_1 t1 gon a1_1 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc1_1 b1_1 a1_1 cap_cmim w=25.82u l=25.82u
-xbv1_1 b1_1 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+xat1_1 t1 gon fa1_1 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+xc1_1 fb1_1 fa1_1 cap_cmim w=25.82u l=25.82u
+xbv1_1 fb1_1 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
 
 * ---- buffer 3: follower reading a slot, loaded with a tap of 3 Cu --------------------------
 rslt3 slotsrc st3 10meg noisy=0
@@ -85,12 +95,12 @@ xbuf3 bus3 out3 out3 vbp vdd 0 opamp
 xwo3 out3 0 cap_cmim w=5.77u l=5.77u
 * tap of 3 Cu: parity mux switch, then its enabled sections (AT on, plate B on VCM by BV)
 xm3 out3 gon t3 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xat3_1 t3 gon a3_1 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc3_1 b3_1 a3_1 cap_cmim w=25.82u l=25.82u
-xbv3_1 b3_1 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xat3_2 t3 gon a3_2 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc3_2 b3_2 a3_2 cap_cmim w=36.51u l=36.51u
-xbv3_2 b3_2 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+xat3_1 t3 gon fa3_1 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+xc3_1 fb3_1 fa3_1 cap_cmim w=25.82u l=25.82u
+xbv3_1 fb3_1 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+xat3_2 t3 gon fa3_2 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+xc3_2 fb3_2 fa3_2 cap_cmim w=36.51u l=36.51u
+xbv3_2 fb3_2 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
 
 * ---- buffer 7: follower reading a slot, loaded with a tap of 7 Cu --------------------------
 rslt7 slotsrc st7 10meg noisy=0
@@ -102,15 +112,15 @@ xbuf7 bus7 out7 out7 vbp vdd 0 opamp
 xwo7 out7 0 cap_cmim w=5.77u l=5.77u
 * tap of 7 Cu: parity mux switch, then its enabled sections (AT on, plate B on VCM by BV)
 xm7 out7 gon t7 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xat7_1 t7 gon a7_1 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc7_1 b7_1 a7_1 cap_cmim w=25.82u l=25.82u
-xbv7_1 b7_1 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xat7_2 t7 gon a7_2 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc7_2 b7_2 a7_2 cap_cmim w=36.51u l=36.51u
-xbv7_2 b7_2 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xat7_4 t7 gon a7_4 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc7_4 b7_4 a7_4 cap_cmim w=51.64u l=51.64u
-xbv7_4 b7_4 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+xat7_1 t7 gon fa7_1 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+xc7_1 fb7_1 fa7_1 cap_cmim w=25.82u l=25.82u
+xbv7_1 fb7_1 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+xat7_2 t7 gon fa7_2 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+xc7_2 fb7_2 fa7_2 cap_cmim w=36.51u l=36.51u
+xbv7_2 fb7_2 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+xat7_4 t7 gon fa7_4 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+xc7_4 fb7_4 fa7_4 cap_cmim w=51.64u l=51.64u
+xbv7_4 fb7_4 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
 
 *
 * ---- TG on-resistance at 0.25 V: the read TG's sizing with +-0.5 mV across it ---------------------
@@ -217,9 +227,6 @@ set num_threads=1
 * scalars are carried between plots as strings (set), since each analysis opens a new plot
 let fsv = 250e3*(1 + 7*hsc)
 set fhalf = "$&fsv"
-* the summer: lower limit 1/(2 pi T_S), T_S = 200 ns fast, 1.6 us slow (SUMN is reset every period)
-let fslo = fsv*5/(2*pi)
-set fslo = "$&fslo"
 set fail = 0
 save v(tk) i(vra) v(out)
 op
@@ -240,7 +247,7 @@ alter vcuh ac=1
 alter vtg1 ac=1
 alter vtg3 ac=1
 alter vtg7 ac=1
-save i(vcu1) i(vcu2) i(vcu4) i(vcuh) v(a1_1) v(b1_1) v(a3_2) v(b3_2) v(a7_4) v(b7_4)
+save i(vcu1) i(vcu2) i(vcu4) i(vcuh) v(fa1_1) v(fb1_1) v(fa3_2) v(fb3_2) v(fa7_4) v(fb7_4)
 ac dec 20 1 1e10
 let fr = real(frequency)
 let nf = length(fr)
@@ -259,9 +266,9 @@ let cuh = abs(imag(i(vcuh)[k1]))/(2*pi*fr[k1])
 let ctap = 5*cu1 + 3*cu2 + cu4
 let cf = cu2 + cu4
 echo "info: C(1 Cu) $&cu1, C(2 Cu) $&cu2, C(4 Cu) $&cu4, C_H $&cuh F; sum of tap sections $&ctap F, CF $&cf F"
-let m1 = mag(v(a1_1) - v(b1_1))^2
-let m3 = mag(v(a3_2) - v(b3_2))^2
-let m7 = mag(v(a7_4) - v(b7_4))^2
+let m1 = mag(v(fa1_1) - v(fb1_1))^2
+let m3 = mag(v(fa3_2) - v(fb3_2))^2
+let m7 = mag(v(fa7_4) - v(fb7_4))^2
 let g1 = 0
 let g3 = 0
 let g7 = 0
@@ -298,6 +305,9 @@ set tg1 = "$&tg1"
 set tg3 = "$&tg3"
 set tg7 = "$&tg7"
 set w1 = "$&w1"
+set cu1 = "$&cu1"
+set cu2 = "$&cu2"
+set cu4 = "$&cu4"
 set w3 = "$&w3"
 set w7 = "$&w7"
 destroy all
@@ -329,14 +339,28 @@ end
 * integral of the density (trapezoid, 1 kHz..10 GHz) and its excess over its floor (the lowest
 * density from 1 kHz to fs/2) from 1 kHz to fs/2: the flicker part
 set j = 0
-foreach onode v(a1_1,b1_1) v(a3_2,b3_2) v(a7_4,b7_4) v(out)
+foreach onode v(fa1_1,fb1_1) v(fa3_2,fb3_2) v(fa7_4,fb7_4) v(out)
   set flo = 1e3
-  if $j = 3
-    set flo = $fslo
-  end
-  noise $onode vslot dec 20 $flo 1e10
+* pts_per_summary 1: each device's own density, so the tap switches' part can be taken out
+  noise $onode vslot dec 20 $flo 1e10 1
   setplot noise1
   let s = onoise_spectrum^2
+* the tap's own switches (parity mux, AT, BV of its sections): their noise on the section is its
+* kT/C, counted in tap_sampling
+  let ssw = 0*s
+  if $j = 0
+    let ssw = onoise_n.xm1.nsg13_lv_nmos^2 + onoise_n.xat1_1.nsg13_lv_nmos^2 + onoise_n.xbv1_1.nsg13_lv_nmos^2
+  end
+  if $j = 1
+    let ssw = onoise_n.xm3.nsg13_lv_nmos^2 + onoise_n.xat3_1.nsg13_lv_nmos^2 + onoise_n.xbv3_1.nsg13_lv_nmos^2
+    let ssw = ssw + onoise_n.xat3_2.nsg13_lv_nmos^2 + onoise_n.xbv3_2.nsg13_lv_nmos^2
+  end
+  if $j = 2
+    let ssw = onoise_n.xm7.nsg13_lv_nmos^2 + onoise_n.xat7_1.nsg13_lv_nmos^2 + onoise_n.xbv7_1.nsg13_lv_nmos^2
+    let ssw = ssw + onoise_n.xat7_2.nsg13_lv_nmos^2 + onoise_n.xbv7_2.nsg13_lv_nmos^2
+    let ssw = ssw + onoise_n.xat7_4.nsg13_lv_nmos^2 + onoise_n.xbv7_4.nsg13_lv_nmos^2
+  end
+  let s = s - ssw
   let fn = real(frequency)
   let nn = length(fn)
   let fl = s[0]
@@ -361,9 +385,35 @@ foreach onode v(a1_1,b1_1) v(a3_2,b3_2) v(a7_4,b7_4) v(out)
     end
     let k = k + 1
   end
+  let isw = 0
+  let k = 1
+  while k < nn
+    let km = k - 1
+    let isw = isw + 0.5*(ssw[k] + ssw[km])*(fn[k] - fn[km])
+    let k = k + 1
+  end
+  let iswu = sqrt(isw)*1e6
+  if $j < 3
+    echo "info: tap switches' part at $onode (taken out): $&iswu uVrms"
+* it must be about the section's kT/C (0.76, 0.86, 0.92 of it at tt: the rest reaches the section
+* through the follower's output impedance); outside 0.5..1.2 (a renamed device reads as zero) no
+* total is printed
+    let csec = $cu1
+    if $j = 1
+      let csec = $cu2
+    end
+    if $j = 2
+      let csec = $cu4
+    end
+    let rsw = isw*csec/$kt
+    if rsw < 0.5 or rsw > 1.2
+      set fail = 1
+      echo "error: the tap switches' part at $onode is $&rsw of kT/C; no total printed"
+    end
+  end
   let itu = sqrt(it)*1e6
   let ixu = sqrt(ix)*1e6
-  echo "info: .noise at $onode: $&itu uVrms (from $flo Hz to 10 GHz), flicker excess to fs/2 $&ixu uVrms"
+  echo "info: .noise at $onode (less the tap switches): $&itu uVrms (from $flo Hz to 10 GHz), flicker excess to fs/2 $&ixu uVrms"
   if $j < 3
     let d1k = onoise_spectrum[0]*1e9
     let d100k = onoise_spectrum[40]*1e9

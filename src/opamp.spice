@@ -29,22 +29,24 @@
 * far less than its width says (a 40 um finger in triode gave 1/6 of a 10 um one; simulated at tt).
 * Sizing parameters: wi/li/ngi input pair; wc/lc compensation capacitor (1.5 fF/um^2); nz nulling MOS
 * fingers (5 um / lz); w10 its replica; wsn sink W per quarter unit (L = 2 um); w7f M7 W per unit;
-* w6f/l6 M6 W per unit and L.
+* w6f/l6 M6 W per unit and L; nb6 units through VB6's diode.
 * Defaults: the bank buffer (n1 = 8, nf = 1, n2 = 12: 227..246 uA at inputs 0.14..0.36 V, tt, with
 * 7.5 uA of bias branches; M6's current rises with V_DS, the NMOS V_A being ~1..2 V; Cc = 4 pF, nz = 6:
 * crossover 15..22 MHz with the 1..7 pF taps at tt). The summer passes its own sizing, see summer.spice.
 * Junction areas: fingers of W/ng, 0.34 um diffusion beside each finger, as in tg.spice.
 .subckt opamp INP INM OUT VBP VDD VSS
-+ wi=80u li=1u ngi=8 n1=8 nf=1 n2=12 wc=51.6u lc=51.6u nz=6 lz=0.5u w10=3u
-+ wsn=2u w7f=24u w6f=30u l6=2u
++ wi=48u li=1u ngi=6 n1=8 nf=1 n2=12 wc=51.6u lc=51.6u nz=6 lz=0.5u w10=3u
++ wsn=2u w7f=24u w6f=30u l6=2u nb6=2
 *
 * ---- stage 1 -------------------------------------------------------------------------------
 * M5: tail, n1 units (n1 x 12 um / 1 um), V_SD >= 0.35 V at an input of 0.36 V, ss_cold
 XM5 TAIL VBP VDD VDD sg13_lv_pmos w={n1*12u} l=1u ng={2*n1}
 + ad={n1*12u*0.34u*(2*n1+1)/(4*n1)} as={n1*12u*0.34u*(2*n1+1)/(4*n1)}
 + pd={(6u+0.34u)*(2*n1+1)} ps={(6u+0.34u)*(2*n1+1)}
-* M1/M2: input pair, gm/Id ~ 13; W = 80 um, L = 1 um in the buffer: M1's C_gd (~0.3 fF/um) loads the
-* bank bus (read loss, DR-6); its drain sits on the low-impedance fold node
+* M1/M2: input pair; W = 48 um (6 fingers of 8 um), L = 1 um in the buffer: M1's C_gd (~0.3 fF/um)
+* loads the bank bus (read loss, DR-6), and its drain sits on the fixed fold node, so it is not
+* bootstrapped; 80 um gave a bus of 60 fF (0.60 % a read at tt), 48 um gives 40 fF (0.40 %) for
+* ~5 uVrms more of the filter's output noise at tt (the pair's 1/f and a lower gm/Id)
 XM1 FR INP TAIL TAIL sg13_lv_pmos w={wi} l={li} ng={ngi}
 + ad={wi*0.34u*(ngi+1)/(2*ngi)} as={wi*0.34u*(ngi+1)/(2*ngi)}
 + pd={(wi/ngi+0.34u)*(ngi+1)} ps={(wi/ngi+0.34u)*(ngi+1)}
@@ -95,10 +97,16 @@ XM7 OUT N1 VDD VDD sg13_lv_pmos w={n2*w7f} l=1u ng={4*n2}
 XM6 OUT VB6 VSS VSS sg13_lv_nmos w={n2*w6f} l={l6} ng={4*n2}
 + ad={w6f/4*0.34u*(4*n2+1)/2} as={w6f/4*0.34u*(4*n2+1)/2}
 + pd={(w6f/4+0.34u)*(4*n2+1)} ps={(w6f/4+0.34u)*(4*n2+1)}
-XMB2 VB6 VBP VDD VDD sg13_lv_pmos w=3u l=1u ng=1
-+ ad={3u*0.34u} as={3u*0.34u} pd={2*(3u+0.34u)} ps={2*(3u+0.34u)}
-XMB6 VB6 VB6 VSS VSS sg13_lv_nmos w={w6f/4} l={l6} ng=1
-+ ad={w6f/4*0.34u} as={w6f/4*0.34u} pd={2*(w6f/4+0.34u)} ps={2*(w6f/4+0.34u)}
+* VB6's diode carries nb6 units (2: 20 uA fast): M6's gates are 5..9 pF (n2 x w6f at L = 2 um), and
+* the output's swing kicks VB6 through M6's C_gd; from a quarter-unit diode (~13 kOhm) VB6 recovered
+* with tau ~ 100 ns, a 1 mV overshoot that decayed through the summing phase (settle 269 ns at tt) and
+* leaked one read into the next in the followers; at 2 units tau ~ 15 ns (settle 141 ns at tt)
+XMB2 VB6 VBP VDD VDD sg13_lv_pmos w={nb6*12u} l=1u ng={2*nb6}
++ ad={nb6*12u*0.34u*(2*nb6+1)/(4*nb6)} as={nb6*12u*0.34u*(2*nb6+1)/(4*nb6)}
++ pd={(6u+0.34u)*(2*nb6+1)} ps={(6u+0.34u)*(2*nb6+1)}
+XMB6 VB6 VB6 VSS VSS sg13_lv_nmos w={nb6*w6f} l={l6} ng={4*nb6}
++ ad={nb6*w6f*0.34u*(4*nb6+1)/(8*nb6)} as={nb6*w6f*0.34u*(4*nb6+1)/(8*nb6)}
++ pd={(w6f/4+0.34u)*(4*nb6+1)} ps={(w6f/4+0.34u)*(4*nb6+1)}
 *
 * ---- compensation --------------------------------------------------------------------------
 * replica: a quarter unit (2.5 uA fast) through M9 (M7's density: NR sits where N1 sits), M10 (MZ's

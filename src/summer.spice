@@ -21,8 +21,9 @@
 * sinks' conductance against the cascodes' gm); sinks at gm/Id ~ 10 (wsn = 1 um) for their noise;
 * n2 = 15: M6 sinks ~175 uA at 0.35 V at tt, above the ~130 uA that load + Cc take on a 0.25 V step
 * settling with the loop's 30 ns time constant (an estimate; the settle bench was not run on this
-* sizing); nz = 42 from simulated phase margin and the noise bench (a smaller Rz lowered the summer's
-* noise term)
+* sizing); nz = 42 from simulated phase margin and the noise bench of that time (a smaller Rz lowered
+* the summer's noise term; that bench tied SUMN to VCM through a follower's tap switches, and nz was
+* not swept again on the corrected bench)
 XOP VCM SUMN OUT VBP VDD VSS opamp wi=160u li=0.5u ngi=16 n1=30 nf=1.5 n2=15 wc=89.4u lc=89.4u
 + nz=42 lz=0.5u w10=3u wsn=1u w7f=24u w6f=30u l6=2u
 *
