@@ -60,10 +60,11 @@ XSUM SUMN VOUT VCM VOCM VBP VDD VSS X0 X1 X2 X3 Y0 Y1 Y2 Y3
 + XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N summer
 
 * ---- reference decaps (DR-11: >= 50 pF each on chip). VCM at 0.25 V: PMOS, gate on VCM and
-* channel on VDD (0.95 V of inversion); VOCM at 0.6 V: NMOS, channel on VSS. 20 x (20 um x 10 um),
-* about 55 pF each at ~14 fF/um^2; 10 um long fingers keep the channel's RC below 1 ns.
-XMDCM VDD VCM VDD VDD sg13_lv_pmos w=20u l=10u m=20 ad=6.8p as=6.8p pd=40.68u ps=40.68u
-XMDCO VSS VOCM VSS VSS sg13_lv_nmos w=20u l=10u m=20 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+* channel on VDD (0.95 V of inversion); VOCM at 0.6 V: NMOS, channel on VSS. Fingers of 20 um x 10 um
+* (10 um long: the channel's RC stays below 1 ns); 22 of them on VCM give 51.3..54.8 pF, 23 on VOCM
+* 51.6..55.9 pF over the four corners (small-signal at 1 MHz, scratch run; 20 fingers gave 46..49 pF).
+XMDCM VDD VCM VDD VDD sg13_lv_pmos w=20u l=10u m=22 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+XMDCO VSS VOCM VSS VSS sg13_lv_nmos w=20u l=10u m=23 ad=6.8p as=6.8p pd=40.68u ps=40.68u
 
 * ---- estimated wiring (not extracted)
 * bank buses: ~15 fF of route, 12 fF of it over a guard strip driven by the buffer output (DR-6)

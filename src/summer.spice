@@ -17,14 +17,14 @@
 + XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N
 *
 * summer op-amp: INP on VCM, INM on the summing node. Input pair 160 um / 0.5 um (SUMN's capacitance
-* sets beta); tail 30 units for gm1 (the fold nodes keep ~80 % of M1's signal current: M1 and the
-* sinks' conductance against the cascodes' gm); sinks at gm/Id ~ 10 (wsn = 1 um) for their noise;
-* n2 = 15: M6 sinks ~175 uA at 0.35 V at tt, above the ~130 uA that load + Cc take on a 0.25 V step
-* settling with the loop's 30 ns time constant (an estimate; the settle bench was not run on this
-* sizing); nz = 42 from simulated phase margin and the noise bench of that time (a smaller Rz lowered
-* the summer's noise term; that bench tied SUMN to VCM through a follower's tap switches, and nz was
-* not swept again on the corrected bench)
-XOP VCM SUMN OUT VBP VDD VSS opamp wi=160u li=0.5u ngi=16 n1=30 nf=1.5 n2=15 wc=89.4u lc=89.4u
+* sets beta); tail 36 units and fold branches of 2 units for gm1: with 30 / 1.5 units the full-scale
+* step settled to 0.5 mV in 207 ns at ss_hot, with 36 / 2 / 18 in 180.5 ns (settle bench, fast mode;
+* 1.42 mW for the filter at tt); the fold nodes keep ~80 % of M1's signal current (M1 and the sinks'
+* conductance against the cascodes' gm); sinks at gm/Id ~ 10 (wsn = 1 um) for their noise; n2 = 18:
+* M6 sinks more than the ~130 uA that load + Cc take on a 0.25 V step settling with the loop's 30 ns
+* time constant (the falling output is M6-limited); nz = 42 from simulated phase margin (70..76
+* degrees over the corners) and the noise bench of that time, not swept again on the corrected bench
+XOP VCM SUMN OUT VBP VDD VSS opamp wi=160u li=0.5u ngi=16 n1=36 nf=2 n2=18 wc=89.4u lc=89.4u
 + nz=42 lz=0.5u w10=3u wsn=1u w7f=24u w6f=30u l6=2u
 *
 * ---- CF section switches --------------------------------------------------------------------
