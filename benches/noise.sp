@@ -395,9 +395,9 @@ foreach onode v(fa1_1,fb1_1) v(fa3_2,fb3_2) v(fa7_4,fb7_4) v(out)
   let iswu = sqrt(isw)*1e6
   if $j < 3
     echo "info: tap switches' part at $onode (taken out): $&iswu uVrms"
-* it must be about the section's kT/C (0.76, 0.86, 0.92 of it at tt: the rest reaches the section
-* through the follower's output impedance); outside 0.5..1.2 (a renamed device reads as zero) no
-* total is printed
+* it must be about the section's kT/C (0.76, 0.86, 0.92 of it at tt fast: the rest reaches the
+* section through the follower's output impedance, which is higher in slow mode: 0.50 for the 1 pF
+* section at ff_hot slow); outside 0.3..1.2 (a renamed device reads as zero) no total is printed
     let csec = $cu1
     if $j = 1
       let csec = $cu2
@@ -406,7 +406,7 @@ foreach onode v(fa1_1,fb1_1) v(fa3_2,fb3_2) v(fa7_4,fb7_4) v(out)
       let csec = $cu4
     end
     let rsw = isw*csec/$kt
-    if rsw < 0.5 or rsw > 1.2
+    if rsw < 0.3 or rsw > 1.2
       set fail = 1
       echo "error: the tap switches' part at $onode is $&rsw of kT/C; no total printed"
     end

@@ -10,7 +10,7 @@ detailed design below it.
 | cell | ports | content |
 |---|---|---|
 | `bias` | `IBIAS HS HS_N VBP VDD VSS` | NMOS diode on IBIAS (10 µA), mirrored to a PMOS diode that sets VBP; HS = 1: ×1, HS = 0: ×1/8 |
-| `opamp` | `INP INM OUT VBP VDD VSS` (+ instance parameters for its two sizings) | PMOS-input two-stage Miller; nulling MOS biased from VBP through a replica of the second stage |
+| `opamp` | `INP INM OUT VBP VDD VSS` (+ instance parameters for its two sizings) | PMOS-input folded-cascode first stage, class-A PMOS common-source second stage with an NMOS sink (V_dsat ≤ 0.1 V), Miller compensation with a PMOS nulling MOS biased through a replica of the second stage; defaults: bank buffer; the summer passes its own sizing |
 | `tg` | `A B EN EN_N VDD VSS` (+ `wn`, `wp`) | CMOS transmission gate |
 | `holdbank` | `VIN VCM BUS VDD VSS W0..W3 W_N0..W_N3 BP0..BP3 R0..R3 R_N0..R_N3` | 4 slots C_H = 10 pF; write TG VIN↔top plate, bottom plate NMOS to VCM, read TG top plate↔BUS |
 | `coefarray` | `VIN BE BO VCM SUMN X0..X3 Y0..Y3 VSS` + 117 gates (below) | 7 taps × (1, 2, 4 Cu) sections with their switches, parity mux of taps 1..6, CF's 1, 2, 4, 8 Cu caps (switches are in `summer`) |

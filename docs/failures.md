@@ -75,7 +75,19 @@ and stays printed as unmet in signoff/pending.
   1 fF each side, the unguarded wire 3 fF. The gate-source part is bootstrapped once the follower has
   settled, the gate-drain part is not: stage 1's output hardly moves. The bus keeps the last value
   read, so a sample loses most on the reads right after a step.
-- Open: a smaller or drain-bootstrapped input pair (with the op-amp's gain work), or larger slots.
+- Attempt 1: the follower's pair narrowed from 80 to 48 um: 40 fF of bus, 0.40% a read (readloss at
+  tt; 0.42% at ff_hot), for ~5 uVrms more output noise at tt.
+- Not built: bootstrapping the pair's drains (a PMOS cascode under each input device whose gate follows
+  the tail): at ss_cold with a 0.14 V input the pair has only ~0.05 V of V_SD to spare. Without it the
+  TGs and wiring alone make ~20 fF (~0.2%). Larger slots (20 pF) would halve the loss at twice the
+  write switch (droop in volts unchanged) and 80 pF more MIM.
+- Also seen at the slow corners (step at ss_cold and ss_hot, default programme): tap 1 reads 12..13%
+  high and tap 3 2..3% low, as if part of a read passed into the next read of the same follower; the
+  VB6 fix (F8) did not remove it at ss_cold. The readloss bench in the sign-off run shows why: 0.38%
+  at tt and 0.43% at ff_hot, but 4.0% at ss_cold and 2.5% at ss_hot: at the slow corners the follower
+  has not settled when the read ends, so the charge on its input pair's gate-source capacitance
+  (~0.45 pF, bootstrapped only once the follower has settled) is not returned to the slot. Next: a
+  faster follower at the slow corners (its falling output is limited by M6's current).
 
 ## F6. Bench faults met on the way (fixed)
 
@@ -107,3 +119,36 @@ and stays printed as unmet in signoff/pending.
   87.5 ns (read loss 3.3%). Attempt 2: fold sinks at 1 um: 1 uV better fast, worse slow. Not kept.
 - Levers left: a larger Cc with more gm (power headroom ~0.25 mW at tt), a quieter nulling device,
   decoupling on the bias lines, a longer summer input pair for 1/f.
+
+## F8. The summer's settling had a slow tail (269 ns at tt)
+
+- Seen: settle bench (schematic, tt fast) with the folded-cascode op-amp: the output was within 0.2 mV
+  after 100 ns, then overshot by 1..1.4 mV and came back with a time constant of ~100 ns: 269 ns to
+  0.5 mV. More summer current (40 units) or a smaller Cc moved it only to 240..260 ns.
+- Cause: VB6, the gate line of the second stage's NMOS sink M6 (5..9 pF of gate), came from a
+  quarter-unit diode (~13 kOhm): tau ~ 100 ns. The output's swing kicks VB6 through M6's gate-drain
+  capacitance, and the loop can only partly hold the slow recovery.
+- Fix: the VB6 diode at 2 units (20 uA fast): 141 ns at tt; with the summer's tail at 36 units and its
+  folds at 2 units, 180.5 ns at ss_hot and 186.8 ns at ss_cold (the latter before the summer's current
+  step). 4 units gave no more (146 ns at tt).
+
+## F9. THD at the slow corners: open
+
+- Seen: thd bench (schematic, fast mode): -75 dBc at tt, -64 at ff_hot, but -49 at ss_cold and -50 at
+  ss_hot, nearly all HD2. The follower's headroom at the top of the input range is 0.28 V at ss_cold
+  (bias-point run), so it is not the input pair's tail; the summer's settling tail (F8) was fixed and
+  ss_cold stayed at -49.0 dBc. The followers' unfinished reads at the same corners (F5: read loss
+  2.5..4%) are the likely cause.
+
+## F10. The output drifts in a held summing phase at ff_hot: open
+
+- Seen: settle bench (schematic) at ff_hot: after the step has settled (within 0.5 mV by ~120 ns),
+  the output moves by about -0.6 mV/us, in both polarities, through the held summing phase; the final
+  value, taken after the 80-tick hold, lies 0.5 mV (fast, 1 us) or ~5 mV (slow, 8 us) from the value
+  at the converter's sampling instant, so the measured settling is 358 ns fast and 8.6 us slow. At tt,
+  ss_cold and ss_hot it is 121..181 ns fast and 554..744 ns slow.
+- Cause, probable: leakage into the floating summing node at 85 C (about 3.6 nA on CF = 6 pF), which the
+  summer integrates; not yet traced to a device (the summer pair's gate, the switches' junctions).
+- In normal operation the drift over one summing phase is ~0.1 mV; it is the held phase of the
+  settling measurement that exposes it. Next: find the leaking device, and keep the hold long enough
+  for settling and short enough against drift, or separate drift from settling in the measurement.
