@@ -34,7 +34,46 @@ Design failures: [docs/failures.md](docs/failures.md).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), from the sign-off run that CI makes
+(`signoff run signoff/dabtapfilter.toml`, ngspice, transistors with the RTL sequencer in d_cosim), on a
+clean clone of commit 8faf3f5 (the circuit as committed here; the noise row from the same run on
+commit 8b57e7f, whose only change to the benches is the noise estimate's sanity bound). Corners: tt;
+ss_cold (ss, 1.14 V, -40 C); ss_hot (ss, 1.14 V, 85 C); ff_hot (ff, 1.32 V, 85 C). Fast = 2 MS/s on
+high bias, slow = 250 kS/s on low bias. The plot is docs/func_tt.png (the same run, tt fast).
+
+| row | limit | worst (corner, mode) | range over the runs | status |
+|---|---|---|---|---|
+| function_tt: response error at fs/20 and 0.385 fs | <= 2 % | 0.60 % (tt, fast) | | met |
+| function: the same, every corner, both modes | <= 2 % | 1.18 % (ss_cold, fast) | 0.60 .. 1.18 % | met |
+| taps: each tap from a step, three programmes | <= 1 % of the sum | 3.39 % (ss_hot) | 1.27 .. 3.39 % | not met |
+| thd at 0.5 Vpp, fs/20, fast | <= -60 dBc | -49.0 dBc (ss_cold) | -71.7 (tt) .. -49.0 dBc | not met |
+| settle_fast: 0.5 mV, full-scale step | <= 200 ns | 358 ns (ff_hot) | 121 (tt) .. 181 (ss_hot), 358 ns | not met (ff_hot) |
+| settle_slow | <= 1600 ns | 8646 ns (ff_hot) | 554 (tt) .. 744 (ss_hot), 8646 ns | not met (ff_hot) |
+| sum_gain: summer open-loop gain, real loads | >= 60 dB | 77.3 dB (ss_hot, fast) | 77.3 .. 87.5 dB | met |
+| sum_pm: summer phase margin | >= 55 deg | 70.0 deg (ff_hot, fast) | 70.0 .. 76.3 deg | met |
+| buf_gain: bank buffers, 0.14..0.36 V | >= 60 dB | 68.2 dB (ff_hot, fast) | 68.2 .. 82.9 dB | met |
+| buf_pm: bank buffers, 1 and 7 pF taps | >= 55 deg | 62.5 deg (ff_hot, slow) | 62.5 .. 81.5 deg | met |
+| noise: estimate (.noise + kT/C) | <= 150 uVrms | NOISE_WORST | NOISE_RANGE | not met |
+| offset: mean +- 3 sigma, 30 samples (tt, fast) | +-50 mV | -13.9 .. -0.7 mV | | met |
+| power_fast (tt) | <= 1.5 mW | 1.42 mW | | met |
+| power_slow (tt) | <= 0.4 mW | 0.21 mW | | met |
+| thd_stretch (gates nothing) | <= -70 dBc | -49.0 dBc (ss_cold) | -71.7 dBc at tt | met at tt only |
+| model_taps, sndr_model, sequencer bench, reset test, flow rows | | | | not built yet |
+
+The project's own rows (review findings; docs/review.md):
+
+| row | limit | worst (corner) | range | status |
+|---|---|---|---|---|
+| settle_closed_fast: settled by SMP's fall | <= 193.75 ns | 358 ns (ff_hot) | as settle_fast | not met (ff_hot) |
+| settle_closed_slow | <= 1550 ns | 8646 ns (ff_hot) | as settle_slow | not met (ff_hot) |
+| seq_edges: gate edges off their tick (tt) | 0 | 0 of 1146 checked | | met |
+| read_loss: share of the slot-bus difference a read takes | <= 0.18 % | 3.98 % (ss_cold) | 0.38 (tt) .. 3.98 % | not met |
+| hold_droop: 24 us hold | <= 50 uV | 688 uV (ff_hot) | 1.5 .. 688 uV | not met (out of reach, F1) |
+| write_ron: write TG at mid-range | <= 150 ohm | 138 ohm (ss_hot) | 79 .. 138 ohm | met |
+
+What is not met, and why, is in [signoff/pending](signoff/pending) and [docs/failures.md](docs/failures.md).
+
+![VOUT and its samples against the ideal FIR, tt, fast mode](docs/func_tt.png)
 
 ## Use
 
