@@ -96,9 +96,18 @@ def fir(x, h=COEF, cf=CF):
 # ---- Readers ----------------------------------------------------------------------------------
 
 
-def test_read_wrdata_ngspice_layout():
-    # tests/cases/meas_wrdata_ngspice.dat is what ngspice-45 wrote from meas_wrdata_ngspice.sp
-    t, (vout, smp, vin) = m.read_wrdata(os.path.join(CASES, "meas_wrdata_ngspice.dat"), 3)
+def ngspice_case(tmp_path):
+    """Run tests/cases/meas_wrdata_ngspice.sp (two sources, one wrdata line) in tmp_path: the reader
+    is held to what the installed ngspice writes. No ngspice is a failure, not a skip."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    shutil.copy(os.path.join(CASES, "meas_wrdata_ngspice.sp"), tmp_path)
+    subprocess.run(["ngspice", "-b", "meas_wrdata_ngspice.sp"], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=60)
+    return m.read_wrdata(str(tmp_path / "meas_wrdata_ngspice.dat"), 3)
+
+
+def test_read_wrdata_ngspice_layout(tmp_path):
+    t, (vout, smp, vin) = ngspice_case(tmp_path)
     assert len(t) > 10 and t[-1] == pytest.approx(1e-6)
     assert np.allclose(vout, 0.6 + 0.25 * np.sin(2 * np.pi * 1e6 * t), atol=1e-7)
     assert np.allclose(vin, 0.25)
@@ -106,16 +115,6 @@ def test_read_wrdata_ngspice_layout():
     assert np.allclose(tn, [301.5e-9, 801.5e-9], atol=1e-12)   # falls, not rises (100.5, 600.5 ns)
     assert np.allclose(y, 0.6 + 0.25 * np.sin(2 * np.pi * 1e6 * tn), atol=1e-4)
     assert np.allclose(m.crossings(t, smp, 0.6, "rise"), [100.5e-9, 600.5e-9], atol=1e-12)
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
-def test_read_wrdata_live_ngspice(tmp_path):
-    shutil.copy(os.path.join(CASES, "meas_wrdata_ngspice.sp"), tmp_path)
-    subprocess.run(["ngspice", "-b", "meas_wrdata_ngspice.sp"], cwd=tmp_path, check=True,
-                   capture_output=True, timeout=60)
-    t, (vout, smp, vin) = m.read_wrdata(str(tmp_path / "meas_wrdata_ngspice.dat"), 3)
-    assert np.allclose(vout, 0.6 + 0.25 * np.sin(2 * np.pi * 1e6 * t), atol=1e-7)
-    assert np.allclose(m.smp_samples(t, vout, smp, 1.2)[0], [301.5e-9, 801.5e-9], atol=1e-12)
 
 
 @pytest.mark.parametrize("text", [
