@@ -36,8 +36,7 @@ Design failures: [docs/failures.md](docs/failures.md).
 
 Every figure below is from the schematic (no block is drawn yet), from the sign-off run that CI makes
 (`signoff run signoff/dabtapfilter.toml`, ngspice, transistors with the RTL sequencer in d_cosim), on a
-clean clone of commit 8faf3f5 (the circuit as committed here; the noise row from the same run on
-commit 8b57e7f, whose only change to the benches is the noise estimate's sanity bound). Corners: tt;
+clean clone of commit 63b6e0f, the circuit as committed here (46 minutes on 8 cores). Corners: tt;
 ss_cold (ss, 1.14 V, -40 C); ss_hot (ss, 1.14 V, 85 C); ff_hot (ff, 1.32 V, 85 C). Fast = 2 MS/s on
 high bias, slow = 250 kS/s on low bias. The plot is docs/func_tt.png (the same run, tt fast).
 
@@ -53,7 +52,7 @@ high bias, slow = 250 kS/s on low bias. The plot is docs/func_tt.png (the same r
 | sum_pm: summer phase margin | >= 55 deg | 70.0 deg (ff_hot, fast) | 70.0 .. 76.3 deg | met |
 | buf_gain: bank buffers, 0.14..0.36 V | >= 60 dB | 68.2 dB (ff_hot, fast) | 68.2 .. 82.9 dB | met |
 | buf_pm: bank buffers, 1 and 7 pF taps | >= 55 deg | 62.5 deg (ff_hot, slow) | 62.5 .. 81.5 deg | met |
-| noise: estimate (.noise + kT/C) | <= 150 uVrms | NOISE_WORST | NOISE_RANGE | not met |
+| noise: estimate (.noise + kT/C) | <= 150 uVrms | 222 uVrms (ff_hot, slow) | 151 (ss_cold, fast) .. 222 uVrms; tt 181 fast, 193 slow | not met |
 | offset: mean +- 3 sigma, 30 samples (tt, fast) | +-50 mV | -13.9 .. -0.7 mV | | met |
 | power_fast (tt) | <= 1.5 mW | 1.42 mW | | met |
 | power_slow (tt) | <= 0.4 mW | 0.21 mW | | met |

@@ -4,7 +4,7 @@ Each entry says what failed, in which run, why, and what was done. Open entries 
 missed limit are numbered; a row that stays out of reach after three recorded attempts says so here
 and stays printed as unmet in signoff/pending.
 
-## F1. Hold-slot droop at ff_hot, 12x over the plan's budget (DR-12): out of reach after three attempts
+## F1. Hold-slot droop at ff_hot, 14x over the plan's budget (DR-12): out of reach after three attempts
 
 - Seen: `signoff sim signoff/dabtapfilter.toml droop --corner ff_hot` (schematic, slow-mode hold of
   24 us): 558 uV (0.36 V held against 0.14 V) and 625 uV (0.14 V against 0.36 V) with a 10 um write
@@ -41,8 +41,8 @@ and stays printed as unmet in signoff/pending.
   so the input device went into triode at ss_cold).
 - Fix: a folded-cascode first stage (NMOS sinks at L = 2 um, NMOS cascodes, PMOS mirror at L = 2 um)
   driving a class-A PMOS common-source second stage with an NMOS sink at gm/Id ~ 19 (DR-1 kept): stage
-  1's output sits at VDD - V_SG (0.6..1.0 V). Buffer >= 68 dB and summer >= 78 dB at every corner in
-  both modes; phase margin >= 64 degrees.
+  1's output sits at VDD - V_SG (0.6..1.0 V). In the sign-off run: buffer >= 68.2 dB and summer >= 77.3 dB
+  at every corner in both modes; phase margin >= 62.5 degrees.
 
 ## F2a. Wide single fingers conduct far less than their width says
 
@@ -109,9 +109,11 @@ and stays printed as unmet in signoff/pending.
 
 ## F7. Output noise above 150 uVrms: open
 
-- Seen: noise bench (estimate, schematic) with the corrected estimate: 167.8 uVrms fast, 178.0 slow at
-  tt; 197.6 / 205.5 at ff_hot (limit 150). Terms at tt fast: bank buffers 109, summer 109, tap sampling
-  42, flicker 29, hold slots 28, CF reset 26, read switches 14.
+- Seen: noise bench (estimate, schematic) with the corrected estimate, before the VB6 and summer
+  current changes: 167.8 uVrms fast, 178.0 slow at tt; 197.6 / 205.5 at ff_hot. In the sign-off run of
+  the circuit as committed: 180.9 fast, 192.8 slow at tt, 151..222 over the corners (limit 150); terms
+  at tt fast: bank buffers 118, summer 120, tap sampling 42, flicker 29, hold slots 28, CF reset 26,
+  read switches 16. The VB6 diode at 2 units (F8) added noise of its own to the second stages.
 - Cause: the op-amps' noise is about 1.4x the plan's kT/Cc budget in each: in the buffer the input
   pair, the fold sinks, the nulling MOS, the second stage and the bias devices share it; in the summer
   the input pair's thermal (46) and 1/f (41) and the second stage with its nulling MOS (55).

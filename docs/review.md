@@ -14,7 +14,7 @@ or in docs/failures.md; "not built" means the run does not exist yet.
 | DR-4 nulling resistor fixed while slow mode divides the currents | nulling MOS biased through a replica of the second stage; ac_buf and ac_sum at hs = 0 and 1, 1 and 7 pF, every corner | buf_pm >= 62.5 deg, sum_pm >= 70.0 deg (slow and fast) | met |
 | DR-5 logic power not derived | power bench: VDD's power with the kit-cell drivers at transistor level (the RTL in d_cosim draws nothing) | 1.42 mW fast, 0.21 mW slow at tt | partly: the logic's own power needs the gate-level sequencer (not built) |
 | DR-6 read loss: a 5 fF bus cannot be built | C_H = 10 pF, read TG 2 um; readloss bench (one slot read six times, alternating with another); taps row | 0.38 % tt, 0.43 % ff_hot, 4.0 % ss_cold, 2.5 % ss_hot (limit 0.18 %) | not met (F5) |
-| DR-7 noise budget missed the read switch and 1/f | noise bench prints every term by name (.noise of the followers and the summer in their loops plus kT/C, an estimate) | NOISE_REVIEW | not met (F7) |
+| DR-7 noise budget missed the read switch and 1/f | noise bench prints every term by name (.noise of the followers and the summer in their loops plus kT/C, an estimate) | 151..222 uVrms (tt: 181 fast, 193 slow; ff_hot slow worst); at tt fast: buffers 118, summer 120, tap sampling 42, flicker 29, hold slots 28, CF reset 26, read switches 16 | not met (F7) |
 | DR-8 write TG a lone NMOS: tracking distortion | write TG 11 um NMOS + 1 um PMOS; wtrack bench (R_on over 0.14..0.36 V); thd at ss_cold | 135 ohm at 0.25 V, ss_cold; thd -49.0 dBc at ss_cold | R_on met; thd at ss_cold open (F9) |
 | DR-9 negative taps are not parasitic-insensitive | small NMOS switches on plate B (0.5 um per Cu); step bench programme 2 (-7 on tap 3) | programme 2: 0.46 % ss_hot .. 0.77 % ff_hot (default programme 0.32 .. 1.46 %) | met for the signed programme |
 | DR-10 read windows shorter than budgeted, tap 0 worst | tap 0 samples VIN directly; three reads of 87.5 ns; seq_edges checks every gate edge's tick at the kit drivers | 0 mismatches of 1146 edges (tt) | met (edges); taps at ss_hot open |
