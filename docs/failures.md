@@ -113,7 +113,8 @@ and stays printed as unmet in signoff/pending.
   current changes: 167.8 uVrms fast, 178.0 slow at tt; 197.6 / 205.5 at ff_hot. In the sign-off run of
   the circuit as committed: 180.9 fast, 192.8 slow at tt, 151..222 over the corners (limit 150); terms
   at tt fast: bank buffers 118, summer 120, tap sampling 42, flicker 29, hold slots 28, CF reset 26,
-  read switches 16. The VB6 diode at 2 units (F8) added noise of its own to the second stages.
+  read switches 16. Between the runs at tt fast the total rose from 167.8 to 181.5 uVrms with the VB6
+  diode at 2 units (F8), the only change between those two runs.
 - Cause: the op-amps' noise is about 1.4x the plan's kT/Cc budget in each: in the buffer the input
   pair, the fold sinks, the nulling MOS, the second stage and the bias devices share it; in the summer
   the input pair's thermal (46) and 1/f (41) and the second stage with its nulling MOS (55).
