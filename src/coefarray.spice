@@ -15,7 +15,10 @@
 *   AT, AV (plate A): 0.8 um per unit: ~1.5 kOhm x 1 pF, 1.5 ns, well inside the 87.5 ns read;
 *   BT, BS (plate B): 0.5 um per unit: B's own parasitic (their junctions, BV's, the route over its
 *     own section) stays near 0.15% of the section (DR-9: <= 0.2%); 1.5 kOhm x 1 pF in the sum path;
-*   BV (reference of positive reads): 0.5 um in every section: its injection is signal-independent.
+*   BV (reference of positive reads): 0.5 um per unit, as BT and BS: in a positive read it carries
+*     the section's whole charging current in series with AT and the mux, so a fixed 0.5 um left the
+*     4 Cu section ~4.5 tau of the read at ss_hot (review finding R-1); its injection per unit is
+*     unchanged, and signal-independent (it opens on VCM).
 *   ME, MO (mux): 4 um, ~300 ohm in series with up to 7 pF.
 * Estimated wiring (not extracted), commented capacitors: A plates 6 fF per unit (MIM bottom plate
 * over substrate), B plates 0.5 fF per unit (route over its own section), tap nodes 30 fF,
@@ -45,7 +48,7 @@ XC010 B01 A01 cap_cmim w=25.82u l=25.82u
 XC011 B01 A01 cap_cmim w=25.82u l=25.82u
 XMAT01 A01 AT01 VIN VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XMAV01 A01 AV01 VCM VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMBV01 B01 BV01 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBV01 B01 BV01 VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBT01 B01 BT01 VIN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBS01 B01 BS01 SUMN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 CA01 A01 VSS 12f
@@ -56,7 +59,7 @@ XC022 B02 A02 cap_cmim w=25.82u l=25.82u
 XC023 B02 A02 cap_cmim w=25.82u l=25.82u
 XMAT02 A02 AT02 VIN VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u ps=7.08u
 XMAV02 A02 AV02 VCM VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMBV02 B02 BV02 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBV02 B02 BV02 VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBT02 B02 BT02 VIN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBS02 B02 BS02 SUMN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 CA02 A02 VSS 24f
@@ -74,7 +77,7 @@ XC110 B11 A11 cap_cmim w=25.82u l=25.82u
 XC111 B11 A11 cap_cmim w=25.82u l=25.82u
 XMAT11 A11 AT11 T1 VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XMAV11 A11 AV11 VCM VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMBV11 B11 BV11 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBV11 B11 BV11 VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBT11 B11 BT11 T1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBS11 B11 BS11 SUMN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 CA11 A11 VSS 12f
@@ -85,7 +88,7 @@ XC122 B12 A12 cap_cmim w=25.82u l=25.82u
 XC123 B12 A12 cap_cmim w=25.82u l=25.82u
 XMAT12 A12 AT12 T1 VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u ps=7.08u
 XMAV12 A12 AV12 VCM VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMBV12 B12 BV12 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBV12 B12 BV12 VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBT12 B12 BT12 T1 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBS12 B12 BS12 SUMN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 CA12 A12 VSS 24f
@@ -106,7 +109,7 @@ XC210 B21 A21 cap_cmim w=25.82u l=25.82u
 XC211 B21 A21 cap_cmim w=25.82u l=25.82u
 XMAT21 A21 AT21 T2 VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XMAV21 A21 AV21 VCM VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMBV21 B21 BV21 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBV21 B21 BV21 VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBT21 B21 BT21 T2 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBS21 B21 BS21 SUMN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 CA21 A21 VSS 12f
@@ -117,7 +120,7 @@ XC222 B22 A22 cap_cmim w=25.82u l=25.82u
 XC223 B22 A22 cap_cmim w=25.82u l=25.82u
 XMAT22 A22 AT22 T2 VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u ps=7.08u
 XMAV22 A22 AV22 VCM VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMBV22 B22 BV22 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBV22 B22 BV22 VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBT22 B22 BT22 T2 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBS22 B22 BS22 SUMN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 CA22 A22 VSS 24f
@@ -138,7 +141,7 @@ XC310 B31 A31 cap_cmim w=25.82u l=25.82u
 XC311 B31 A31 cap_cmim w=25.82u l=25.82u
 XMAT31 A31 AT31 T3 VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XMAV31 A31 AV31 VCM VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMBV31 B31 BV31 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBV31 B31 BV31 VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBT31 B31 BT31 T3 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBS31 B31 BS31 SUMN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 CA31 A31 VSS 12f
@@ -149,7 +152,7 @@ XC322 B32 A32 cap_cmim w=25.82u l=25.82u
 XC323 B32 A32 cap_cmim w=25.82u l=25.82u
 XMAT32 A32 AT32 T3 VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u ps=7.08u
 XMAV32 A32 AV32 VCM VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMBV32 B32 BV32 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBV32 B32 BV32 VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBT32 B32 BT32 T3 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBS32 B32 BS32 SUMN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 CA32 A32 VSS 24f
@@ -170,7 +173,7 @@ XC410 B41 A41 cap_cmim w=25.82u l=25.82u
 XC411 B41 A41 cap_cmim w=25.82u l=25.82u
 XMAT41 A41 AT41 T4 VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XMAV41 A41 AV41 VCM VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMBV41 B41 BV41 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBV41 B41 BV41 VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBT41 B41 BT41 T4 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBS41 B41 BS41 SUMN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 CA41 A41 VSS 12f
@@ -181,7 +184,7 @@ XC422 B42 A42 cap_cmim w=25.82u l=25.82u
 XC423 B42 A42 cap_cmim w=25.82u l=25.82u
 XMAT42 A42 AT42 T4 VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u ps=7.08u
 XMAV42 A42 AV42 VCM VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMBV42 B42 BV42 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBV42 B42 BV42 VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBT42 B42 BT42 T4 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBS42 B42 BS42 SUMN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 CA42 A42 VSS 24f
@@ -202,7 +205,7 @@ XC510 B51 A51 cap_cmim w=25.82u l=25.82u
 XC511 B51 A51 cap_cmim w=25.82u l=25.82u
 XMAT51 A51 AT51 T5 VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XMAV51 A51 AV51 VCM VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMBV51 B51 BV51 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBV51 B51 BV51 VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBT51 B51 BT51 T5 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBS51 B51 BS51 SUMN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 CA51 A51 VSS 12f
@@ -213,7 +216,7 @@ XC522 B52 A52 cap_cmim w=25.82u l=25.82u
 XC523 B52 A52 cap_cmim w=25.82u l=25.82u
 XMAT52 A52 AT52 T5 VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u ps=7.08u
 XMAV52 A52 AV52 VCM VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMBV52 B52 BV52 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBV52 B52 BV52 VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBT52 B52 BT52 T5 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBS52 B52 BS52 SUMN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 CA52 A52 VSS 24f
@@ -234,7 +237,7 @@ XC610 B61 A61 cap_cmim w=25.82u l=25.82u
 XC611 B61 A61 cap_cmim w=25.82u l=25.82u
 XMAT61 A61 AT61 T6 VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XMAV61 A61 AV61 VCM VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMBV61 B61 BV61 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBV61 B61 BV61 VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBT61 B61 BT61 T6 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBS61 B61 BS61 SUMN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 CA61 A61 VSS 12f
@@ -245,7 +248,7 @@ XC622 B62 A62 cap_cmim w=25.82u l=25.82u
 XC623 B62 A62 cap_cmim w=25.82u l=25.82u
 XMAT62 A62 AT62 T6 VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u ps=7.08u
 XMAV62 A62 AV62 VCM VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMBV62 B62 BV62 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBV62 B62 BV62 VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBT62 B62 BT62 T6 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBS62 B62 BS62 SUMN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 CA62 A62 VSS 24f
