@@ -24,7 +24,7 @@ test: all
 
 demo: all
 	signoff sim signoff/dabtapfilter.toml func --corner tt --at hs=1
-	$(PYTHON) benches/post/plot_func.py $$(ls -d build/signoff/dabtapfilter.sim.func/spec/func/tt_hs_1* | head -n 1) docs/func_tt.png
+	$(PYTHON) benches/post/plot_func.py $$(ls -d build/signoff/dabtapfilter.sim.func/spec/func/tt_hs_1* | head -n 1) doc/func_tt.png
 
 signoff: all
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done

@@ -7,7 +7,7 @@ seq_edges: the sequencer with its kit drivers, every switch gate's edge against 
 * route; every gate carries its switch's gate capacitance (sizes from src/holdbank.spice,
 * src/coefarray.spice, src/summer.spice) and an estimated route. The gate waveforms go to
 * seq_edges.dat in the run folder; benches/post/seq_edges_post.py finds each edge at vdd/2 and
-* checks it against docs/design.md's table.
+* checks it against the timing table of the design notes ("Timing").
 .include $ROOT/src/seqdrv.spice
 .param hs=1
 .param tck={hs*12.5n + (1-hs)*100n}

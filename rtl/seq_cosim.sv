@@ -5,7 +5,8 @@
 // bit. ngspice's Icarus shim (ivlng) carries each port in one 32-bit word: a wider port loses
 // its upper bits (seen with ngspice 45: a 160-bit output port drove only 32 pins, wrongly).
 // So the 34 input bits and the 160 output bits are cut into ports of at most 32 bits, declared
-// from the most significant down. The instance then reads, as in docs/design.md:
+// from the most significant down. The instance then reads, as in the design notes ("The
+// switch-control vector"):
 //   inputs  [CLK RST_N C0_3 C0_2 C0_1 C0_0 ... C6_0 CF_3 .. CF_0]  = din[33] .. din[0]
 //   outputs [sw_n[159] sw_n[158] ... sw_n[0]]                        = dout[159] .. dout[0]
 `timescale 1ns/1ps

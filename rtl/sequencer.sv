@@ -1,5 +1,5 @@
-// sequencer: the switch controls of dabtapfilter (docs/design.md, "The switch-control vector"
-// and "Timing").
+// sequencer: the switch controls of dabtapfilter (design notes, "dabtapfilter: design notes",
+// sections "The switch-control vector" and "Timing").
 //
 // One period is 40 ticks of clk; tick c starts at a rising edge, c + 1/2 is the falling edge.
 // The first rising edge after rst_n rises starts tick 0 of period 0 (parity 0, both slot

@@ -24,7 +24,7 @@
 * over substrate), B plates 0.5 fF per unit (route over its own section), tap nodes 30 fF,
 * the summing node 40 fF, CF's Y plates 6 fF per unit.
 *
-* Gates are active high, in the order of the switch-control vector (docs/design.md).
+* Gates are active high, in the order of the switch-control vector (design notes, "The switch-control vector").
 .subckt coefarray VIN BE BO VCM SUMN X0 X1 X2 X3 Y0 Y1 Y2 Y3 VSS
 + AT00 AV00 BV00 BT00 BS00 AT01 AV01 BV01 BT01 BS01 AT02 AV02 BV02 BT02 BS02
 + AT10 AV10 BV10 BT10 BS10 AT11 AV11 BV11 BT11 BS11 AT12 AV12 BV12 BT12 BS12

@@ -5,7 +5,7 @@
 * (XBUFE, XBUFO) into the tap sections of the coefficient array; the summer adds the tap charges
 * into CF in the summing phase. The sequencer (d_cosim) and its kit-cell drivers are in seqdrv.
 *
-* Ports: see the port table of docs/design.md and the architecture. C<k>_3 is tap k's sign
+* Ports: see "Cells and ports" in the design notes and the architecture's port table. C<k>_3 is tap k's sign
 * (1 = negative), C<k>_2..0 its magnitude in Cu; CF_3..0 the feedback capacitor in Cu.
 .include seqdrv.spice
 

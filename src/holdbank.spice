@@ -20,7 +20,7 @@ XC3 T3 G3 cap_cmim w=81.65u l=81.65u
 
 * Write TGs: NMOS 11 um (4 fingers) gives R_on = 135 ohm at 0.25 V at ss_cold (wtrack run; DR-8:
 * <= 150 ohm at mid-range; 251 ohm at 0.36 V). Its off-state leakage sets the hold droop (DR-12,
-* docs/failures.md F1): wider costs droop, narrower tracking. The PMOS half is off at these levels, kept
+* failure note F1): wider costs droop, narrower tracking. The PMOS half is off at these levels, kept
 * at 1 um, the least that still helps at the top of the range.
 XW0 VIN T0 W0 W_N0 VDD VSS tg wn=11u wp=1u ng=4
 XW1 VIN T1 W1 W_N1 VDD VSS tg wn=11u wp=1u ng=4

@@ -27,7 +27,7 @@ def span(a, b):
     return list(range(a, b))
 
 
-# ---- the table, typed in from docs/design.md (half ticks: x + 1/2 -> 2x + 1) ---------------------
+# ---- the table, typed in from the design notes, "Timing" (half ticks: x + 1/2 -> 2x + 1) -------------
 
 def test_positive_tap_3_in_r2():
     # C3 = +7: main on [8.5, 16), reference BV off at 15.5 until 40.5, AV off [8, 16.5), BS [24.5, 40)

@@ -1,6 +1,6 @@
 """Post script of the seq_edges bench: every switch gate's edges against the timing table.
 
-The expected state of each switch is written here from docs/design.md ("The switch-control
+The expected state of each switch is written here from the design notes ("The switch-control
 vector" and "Timing"), not from the RTL. The bench writes, with wrdata, one time column and the
 voltages of VDD, CLK, RST_N and every gate output of seqdrv into $SIGNOFF_DIR/seq_edges.dat.
 

@@ -29,8 +29,8 @@ Blocks, one file each: [src/holdbank.spice](src/holdbank.spice), [src/opamp.spic
 [src/summer.spice](src/summer.spice), [src/bias.spice](src/bias.spice), [src/tg.spice](src/tg.spice),
 the top [src/dabtapfilter.spice](src/dabtapfilter.spice), the sequencer
 [rtl/sequencer.sv](rtl/sequencer.sv) with its drivers [src/seqdrv.spice](src/seqdrv.spice). Switch
-table and timing: [docs/design.md](docs/design.md). Design review: [docs/review.md](docs/review.md).
-Design failures: [docs/failures.md](docs/failures.md).
+table and timing: [doc/design.md](doc/design.md). Design review: [doc/review.md](doc/review.md).
+Design failures: [doc/failures.md](doc/failures.md).
 
 ## Results
 
@@ -38,7 +38,7 @@ Every figure below is from the schematic (no block is drawn yet), from the sign-
 (`signoff run signoff/dabtapfilter.toml`, ngspice, transistors with the RTL sequencer in d_cosim), on a
 clean clone of commit 63b6e0f, the circuit as committed here (46 minutes on 8 cores). Corners: tt;
 ss_cold (ss, 1.14 V, -40 C); ss_hot (ss, 1.14 V, 85 C); ff_hot (ff, 1.32 V, 85 C). Fast = 2 MS/s on
-high bias, slow = 250 kS/s on low bias. The plot is docs/func_tt.png (the same run, tt fast).
+high bias, slow = 250 kS/s on low bias. The plot is doc/func_tt.png (the same run, tt fast).
 
 | row | limit | worst (corner, mode) | range over the runs | status |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ high bias, slow = 250 kS/s on low bias. The plot is docs/func_tt.png (the same r
 | thd_stretch (gates nothing) | <= -70 dBc | -49.0 dBc (ss_cold) | -71.7 dBc at tt | met at tt only |
 | model_taps, sndr_model, sequencer bench, reset test, flow rows | | | | not built yet |
 
-The project's own rows (review findings; docs/review.md):
+The project's own rows (review findings; doc/review.md):
 
 | row | limit | worst (corner) | range | status |
 |---|---|---|---|---|
@@ -70,9 +70,9 @@ The project's own rows (review findings; docs/review.md):
 | hold_droop: 24 us hold | <= 50 uV | 688 uV (ff_hot) | 1.5 .. 688 uV | not met (out of reach, F1) |
 | write_ron: write TG at mid-range | <= 150 ohm | 138 ohm (ss_hot) | 79 .. 138 ohm | met |
 
-What is not met, and why, is in [signoff/pending](signoff/pending) and [docs/failures.md](docs/failures.md).
+What is not met, and why, is in [signoff/pending](signoff/pending) and [doc/failures.md](doc/failures.md).
 
-![VOUT and its samples against the ideal FIR, tt, fast mode](docs/func_tt.png)
+![VOUT and its samples against the ideal FIR, tt, fast mode](doc/func_tt.png)
 
 ## Use
 
@@ -80,7 +80,7 @@ On a fresh machine of this kind (ngspice, Icarus Verilog, the IHP SG13G2 kit in 
 `signoff` command installed), from the project's root:
 
     make setup demo     # installs the Python packages, builds the sequencer, runs the filter at the
-                        # typical corner on a two-tone sine, prints its samples, plots docs/func_tt.png
+                        # typical corner on a two-tone sine, prints its samples, plots doc/func_tt.png
     make setup test     # the project's tests (pytest)
 
 `make signoff` runs the sign-off. The project needs the sign-off command `signoff`, the machine's

@@ -7,7 +7,7 @@ clone of commit 63b6e0f ran it (the CI run the README's results come from), at t
 given. Two figures are from single-bench runs outside it, and say so: the YO TG's 3.4 kOhm (a DC run
 of one 10 + 10 um TG at ss_cold) and the decaps' capacitance (a small-signal run at 1 MHz).
 "Met" means the figure holds its bound in the runs listed; "not met" rows stand in signoff/pending
-or in docs/failures.md; "not built" means the run does not exist yet.
+or in doc/failures.md; "not built" means the run does not exist yet.
 
 | finding | run or test | figure (schematic) | status |
 |---|---|---|---|
