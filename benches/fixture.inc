@@ -4,8 +4,18 @@
 * ohm) and node clk_src (the clock source), and drives reset (rst_src, before 1 kOhm) and the programme pins c<k>_<b>, cf_<b>: with
 * benches/prog.inc (static, from .param cs<k> sign, cm<k> magnitude, cfu) or its own sources.
 *
-* Clock: CLK = 40 fs: 80 MHz fast (12.5 ns tick), 10 MHz slow (100 ns tick).
+* Clock: CLK = 40 fs: 80 MHz fast (12.5 ns tick), 10 MHz slow (100 ns tick), edges of tedge (1 ns,
+* 8 % of the fast tick) through 50 ohm. Simulation step: at most tmaxs (a quarter tick) between
+* events. Both set the run's cost more than anything else: each clock edge is a breakpoint after which
+* ngspice restarts from a step of a tenth of the edge, some ten time points a half tick whether
+* anything switches or not. Scratch runs against 0.5 ns edges and tck/8: the thd deck at ss_cold
+* (fast mode, 20 samples from period 10) moved from -64.22 to -64.00 dBc (at reltol = 1e-4 the old
+* settings' samples were unchanged: the same THD to 0.01 dB over periods 8..27); the power deck at
+* tt, run with xtrtol = 7 in both, went from 10014 to 8594 time points with power.p_mw at 1.41574
+* and 1.41578 mW.
 .param tck={12.5n + (1-hs)*87.5n}
+.param tedge=1n
+.csparam tmaxs={tck/4}
 .param fs={1/(40*tck)}
 .param vcm=0.25 vocm=0.6
 .csparam tck={tck}

@@ -15,10 +15,9 @@ dabtapfilter func: the whole filter filtering a two-tone sine (rows function_tt,
 * measured (one whole cycle of the fs/20 tone)
 .param tstop={4.5*tck + 28*40*tck + 2*tck}
 .csparam tstop={tstop}
-.csparam tmaxs={tck/8}
 VIN1 vin_a 0 sin({vcm} {a1} {f1})
 VIN2 vin_src vin_a sin(0 {a2} {f2})
-VCLK clk_src 0 pulse(0 {vdd} {0.5*tck} 0.5n 0.5n {0.5*tck-0.5n} {tck})
+VCLK clk_src 0 pulse(0 {vdd} {0.5*tck} {tedge} {tedge} {0.5*tck-tedge} {tck})
 .control
 set num_threads=1
 save v(vout) v(smp)

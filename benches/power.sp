@@ -11,11 +11,10 @@ dabtapfilter power: average supply power with a sine running (rows power_fast, p
 .include $ROOT/benches/prog.inc
 .param tstop={4.5*tck + 8*40*tck}
 .csparam tstop={tstop}
-.csparam tmaxs={tck/8}
 .csparam ta={4.5*tck + 4*40*tck}
 .csparam tb={4.5*tck + 8*40*tck}
 VIN vin_src 0 sin({vcm} 0.1 {fs/20})
-VCLK clk_src 0 pulse(0 {vdd} {0.5*tck} 0.5n 0.5n {0.5*tck-0.5n} {tck})
+VCLK clk_src 0 pulse(0 {vdd} {0.5*tck} {tedge} {tedge} {0.5*tck-tedge} {tck})
 .control
 set num_threads=1
 save v(vout) i(VDD) i(VVCM) i(VVOCM)

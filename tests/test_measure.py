@@ -378,6 +378,23 @@ def test_step_post_worst(tmp_path, wk, wp):
     assert f[f"tap_{wp}_3"] == pytest.approx(7 / 4, abs=1e-6)
 
 
+def test_step_post_pre_step_drift(tmp_path):
+    # the output still moves by +40 uV in the period before the step (programme 1) and by -15 uV
+    # (programme 2): pre_uv_p reports it with its sign
+    step_case(tmp_path, [(COEF, CF, 0.1, np.zeros(7)), (COEF, CF, -0.1, np.zeros(7))])
+    for p, dv in ((1, 40e-6), (2, -15e-6)):
+        path = os.path.join(tmp_path, f"step_{p}.dat")
+        a = np.loadtxt(path)
+        t, vo, sm = a[:, 0], a[:, 1], a[:, 3]
+        # period 5 (the last before the step, n0 = 6) sits dv above period 4: shift periods 0..4
+        vo = np.where(t < 5 * T, vo - dv, vo)
+        write_wrdata(path, t, vo, sm)
+    rc, f, _, err = post("step_post.py", tmp_path)
+    assert rc == 0, err
+    assert f["pre_uv_1"] == pytest.approx(40.0, abs=0.5)
+    assert f["pre_uv_2"] == pytest.approx(-15.0, abs=0.5)
+
+
 def test_step_post_missing_programme_fails(tmp_path):
     step_case(tmp_path, [(COEF, CF, 0.1, np.zeros(7))] * 2)
     os.remove(tmp_path / "step_2.dat")
@@ -492,17 +509,30 @@ def test_settle_post_window_with_two_edges_fails(tmp_path):
     assert_fails("settle_post.py", tmp_path)
 
 
-@pytest.mark.parametrize("nsamp,skip", [(12, 1), (12, 2)])
-def test_offset_post_even_odd(tmp_path, nsamp, skip):
-    # even periods +30 mV, odd -10 mV: mean over equal numbers of each is +10 mV
-    y = VOCM + np.where(np.arange(nsamp) % 2 == 0, 0.030, -0.010)
-    y[0] = VOCM + 0.5                             # dropped by skip
+@pytest.mark.parametrize("skip", [1, 2, 5])
+@pytest.mark.parametrize("even_mv,odd_mv", [(30.0, -10.0), (-10.0, 30.0), (10.0, -30.0)])
+def test_offset_post_parities(tmp_path, skip, even_mv, odd_mv):
+    # y[n] is period n: even periods at even_mv, odd at odd_mv; sample 0 is far off and dropped
+    y = VOCM + np.where(np.arange(10) % 2 == 0, even_mv, odd_mv) / 1000
+    y[0] = VOCM + 0.5
     t, vo, sm = synth(y)
     write_wrdata(str(tmp_path / "offset.dat"), t, vo, sm)
     write_log(tmp_path, {"vdd": VDD, "vocm": VOCM, "skip": skip})
     rc, f, _, err = post("offset_post.py", tmp_path)
     assert rc == 0, err
-    assert f["vos_mv"] == pytest.approx(10.0, abs=1e-5)
+    assert f["vos_even_mv"] == pytest.approx(even_mv, abs=1e-5)
+    assert f["vos_odd_mv"] == pytest.approx(odd_mv, abs=1e-5)
+    assert f["vos_mv"] == pytest.approx(even_mv if abs(even_mv) >= abs(odd_mv) else odd_mv,
+                                        abs=1e-5)
+    assert f["fs2_mv"] == pytest.approx((even_mv - odd_mv) / 2, abs=1e-5)
+
+
+def test_offset_post_needs_two_samples(tmp_path):
+    y = np.full(5, VOCM + 0.002)
+    t, vo, sm = synth(y)
+    write_wrdata(str(tmp_path / "offset.dat"), t, vo, sm)
+    write_log(tmp_path, {"vdd": VDD, "vocm": VOCM, "skip": 4})
+    assert_fails("offset_post.py", tmp_path)
 
 
 @pytest.mark.parametrize("script,data", [

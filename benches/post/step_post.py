@@ -10,7 +10,9 @@ samples (VOUT at SMP's falls) and n0 the first sample after tstep_p:
 
 Prints tap_err_pct (the largest |err_k| over taps and programmes), tap_err_pct_p and the index of
 its worst tap tap_worst_p for each programme, tap_worst and prog_worst for the overall worst, and
-each measured tap as tap_p_k.
+each measured tap as tap_p_k. Also pre_uv_p = (y[n0-1] - y[n0-2]) * 1e6, how far the output still
+moved in the last period before the step (the reference of tap 0): a settled reference reads a few
+uV against steps of millivolts.
 """
 
 import os
@@ -45,11 +47,15 @@ def main():
             raise m.MeasureError(f"data_{p} {data}: a file name in the run folder")
         t, (vout, smp) = m.read_wrdata(os.path.join(d, data), 2)
         tn, y = m.smp_samples(t, vout, smp, vdd)
-        taps = m.taps_from_step(y, m.first_after(tn, tstep), step)
+        n0 = m.first_after(tn, tstep)
+        taps = m.taps_from_step(y, n0, step)
+        if n0 < 2:
+            raise m.MeasureError(f"programme {p}: no second sample before the step")
         err = np.abs(taps - coef / cf) / scale * 100
         k = int(np.argmax(err))
         worst.append((err[k], k, p))
-        figs += [(f"tap_err_pct_{p}", err[k]), (f"tap_worst_{p}", k)]
+        figs += [(f"tap_err_pct_{p}", err[k]), (f"tap_worst_{p}", k),
+                 (f"pre_uv_{p}", (y[n0 - 1] - y[n0 - 2]) * 1e6)]
         figs += [(f"tap_{p}_{j}", taps[j]) for j in range(len(taps))]
     e, k, p = max(worst, key=lambda w: w[0])
     return [("tap_err_pct", e), ("tap_worst", k), ("prog_worst", p)] + figs
