@@ -28,35 +28,39 @@ XOP VCM SUMN OUT VBP VDD VSS opamp wi=160u li=0.5u ngi=16 n1=36 nf=2 n2=18 wc=89
 + nz=42 lz=0.5u w10=3u wsn=1u w7f=24u w6f=30u l6=2u
 *
 * ---- CF section switches --------------------------------------------------------------------
-* XS_j: 4 um per Cu (about 100 ohm x Cu at 0.25 V, V_GS ~ 0.9 V): adds far less than the loop's
-*   crossover; XV_j: 1 um per Cu (reset during the 300 ns of R1..R3).
+* XS_j: 1 um per Cu (about 400 ohm x Cu at 0.25 V, V_GS ~ 0.9 V; 0.4 ns a section, far above the
+*   loop's crossover). A closed XS leaks gate current into the floating summing node (gate at VDD,
+*   channel at VCM: ~0.1 nA per um of width at ff_hot), which the summer integrates on CF through S;
+*   at 4 um per Cu the default CF's XS gave 2.4 of the 3.6 nA behind a -0.6 mV/us drift at ff_hot,
+*   at 1 um per Cu 0.54 nA (-0.26 mV/us in all); summer phase margin 68.9 instead of 70.0 degrees
+*   at ff_hot (ac_sum). XV_j: 1 um per Cu (reset during the 300 ns of R1..R3).
 * YO_j: TG of 20 um + 20 um per Cu (5 um fingers): 3.4 kohm for 10 um + 10 um at 0.6 V at ss_cold
 *   (1.14 V, -40 C), so the default CF (6 Cu) sees 290 ohm (DR-3); any CF keeps R_on x CF.
 * YV_j: TG of 2 um + 2 um per Cu (reset to VOCM, tau ~ 17 ns a pF at ss_cold).
 * section 0: 1 Cu
-XMXS0 X0 XS0 SUMN VSS sg13_lv_nmos w=4u l=0.13u ng=1
-+ ad={4u*0.34u} as={4u*0.34u} pd={2*(4u+0.34u)} ps={2*(4u+0.34u)}
+XMXS0 X0 XS0 SUMN VSS sg13_lv_nmos w=1u l=0.13u ng=1
++ ad={1u*0.34u} as={1u*0.34u} pd={2*(1u+0.34u)} ps={2*(1u+0.34u)}
 XMXV0 X0 XV0 VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 + ad={1u*0.34u} as={1u*0.34u} pd={2*(1u+0.34u)} ps={2*(1u+0.34u)}
 XYO0 Y0 OUT YO0 YO0_N VDD VSS tg wn=20u wp=20u l=0.13u ng=4
 XYV0 Y0 VOCM YV0 YV0_N VDD VSS tg wn=2u wp=2u l=0.13u ng=1
 * section 1: 2 Cu
-XMXS1 X1 XS1 SUMN VSS sg13_lv_nmos w=8u l=0.13u ng=1
-+ ad={8u*0.34u} as={8u*0.34u} pd={2*(8u+0.34u)} ps={2*(8u+0.34u)}
+XMXS1 X1 XS1 SUMN VSS sg13_lv_nmos w=2u l=0.13u ng=1
++ ad={2u*0.34u} as={2u*0.34u} pd={2*(2u+0.34u)} ps={2*(2u+0.34u)}
 XMXV1 X1 XV1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 + ad={2u*0.34u} as={2u*0.34u} pd={2*(2u+0.34u)} ps={2*(2u+0.34u)}
 XYO1 Y1 OUT YO1 YO1_N VDD VSS tg wn=40u wp=40u l=0.13u ng=8
 XYV1 Y1 VOCM YV1 YV1_N VDD VSS tg wn=4u wp=4u l=0.13u ng=1
 * section 2: 4 Cu
-XMXS2 X2 XS2 SUMN VSS sg13_lv_nmos w=16u l=0.13u ng=1
-+ ad={16u*0.34u} as={16u*0.34u} pd={2*(16u+0.34u)} ps={2*(16u+0.34u)}
+XMXS2 X2 XS2 SUMN VSS sg13_lv_nmos w=4u l=0.13u ng=1
++ ad={4u*0.34u} as={4u*0.34u} pd={2*(4u+0.34u)} ps={2*(4u+0.34u)}
 XMXV2 X2 XV2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=1
 + ad={4u*0.34u} as={4u*0.34u} pd={2*(4u+0.34u)} ps={2*(4u+0.34u)}
 XYO2 Y2 OUT YO2 YO2_N VDD VSS tg wn=80u wp=80u l=0.13u ng=16
 XYV2 Y2 VOCM YV2 YV2_N VDD VSS tg wn=8u wp=8u l=0.13u ng=1
 * section 3: 8 Cu
-XMXS3 X3 XS3 SUMN VSS sg13_lv_nmos w=32u l=0.13u ng=1
-+ ad={32u*0.34u} as={32u*0.34u} pd={2*(32u+0.34u)} ps={2*(32u+0.34u)}
+XMXS3 X3 XS3 SUMN VSS sg13_lv_nmos w=8u l=0.13u ng=1
++ ad={8u*0.34u} as={8u*0.34u} pd={2*(8u+0.34u)} ps={2*(8u+0.34u)}
 XMXV3 X3 XV3 VCM VSS sg13_lv_nmos w=8u l=0.13u ng=1
 + ad={8u*0.34u} as={8u*0.34u} pd={2*(8u+0.34u)} ps={2*(8u+0.34u)}
 XYO3 Y3 OUT YO3 YO3_N VDD VSS tg wn=160u wp=160u l=0.13u ng=32
