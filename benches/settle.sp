@@ -27,6 +27,8 @@ dabtapfilter settle: settling of a full-scale output in the summing phase (rows 
 .csparam wa2={tp1 + 19*40*tck + 20*tck}
 .csparam wb2={tp1 + 19*40*tck + 42*tck + 80*tck}
 .csparam tvcm={tp0 + 9*40*tck + 39.25*tck}
+.csparam tfit={24*tck}
+.csparam tclosed={15.5*tck}
 VIN vin_src 0 pwl(0 {vcm+0.1} {tsw} {vcm+0.1} {tsw+1n} {vcm-0.1})
 * the bench's clock generator: a pulse train, gated low during the two holds
 VCLKP clkp 0 pulse(0 {vdd} {0.5*tck} 0.5n 0.5n {0.5*tck-0.5n} {tck})
@@ -44,5 +46,7 @@ echo "vcm_dev_mv = $&vcm_dev_mv"
 echo "meta vdd $&vddv"
 echo "meta holds $&wa1:$&wb1,$&wa2:$&wb2"
 echo "meta tol 0.5e-3"
+echo "meta tfit $&tfit"
+echo "meta tclosed $&tclosed"
 .endc
 .end

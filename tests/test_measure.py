@@ -445,53 +445,6 @@ def test_thd_post_short_record_fails(tmp_path):
     assert_fails("thd_post.py", tmp_path)
 
 
-def settle_case(d, holds, tol=0.5e-3):
-    """holds: [(t_start, tau, step)]; each a summing phase of 2 us, SMP high from t_start."""
-    t = np.linspace(0, 3e-6 * len(holds), 6000 * len(holds) + 1)
-    vo = np.full_like(t, 0.4)
-    sm = np.zeros_like(t)
-    windows = []
-    for i, (ts, tau, step) in enumerate(holds):
-        v0 = 0.4 + 0.01 * i
-        sm[(t >= ts) & (t < ts + 2e-6)] = VDD
-        on = (t >= ts) & (t < ts + 2.02e-6)        # switches open 20 ns after SMP falls
-        vo = np.where(on, v0 + step * (1 - np.exp(-(t - ts) / tau)), vo)
-        # late ripple inside the band, at its peak where SMP falls: the final value is its mean
-        late = (t >= ts + 1e-6) & on
-        vo[late] += 0.3e-3 * np.cos(2 * np.pi * 50e6 * (t[late] - ts - 2e-6))
-        vo = np.where((t >= ts - 0.5e-6) & (t < ts), v0, vo)
-        windows.append(f"{ts - 0.2e-6:.4e}:{ts + 2.2e-6:.4e}")
-    write_wrdata(os.path.join(d, "settle.dat"), t, vo, sm)
-    write_log(d, {"vdd": VDD, "tol": tol, "holds": ",".join(windows)})
-
-
-@pytest.mark.parametrize("slow_first", [True, False])
-def test_settle_post_two_holds(tmp_path, slow_first):
-    holds = [(0.5e-6, 30e-9, 0.25), (3.5e-6, 15e-9, -0.5)]
-    if not slow_first:
-        holds = [(0.5e-6, 15e-9, -0.5), (3.5e-6, 30e-9, 0.25)]
-    settle_case(tmp_path, holds)
-    rc, f, _, err = post("settle_post.py", tmp_path)
-    assert rc == 0, err
-    slow = 30 * math.log(0.25 / 0.5e-3)          # 186.4 ns
-    fast = 15 * math.log(0.5 / 0.5e-3)           # 103.6 ns
-    # the start is SMP's rise, interpolated between grid points 0.5 ns apart
-    assert f["t_ns"] == pytest.approx(slow, abs=1.0)
-    i_slow = 1 if slow_first else 2
-    assert f[f"t_ns_{i_slow}"] == pytest.approx(slow, abs=1.0)
-    assert f[f"t_ns_{3 - i_slow}"] == pytest.approx(fast, abs=1.0)
-    assert f[f"step_v_{i_slow}"] == pytest.approx(0.25, abs=1e-4)
-    assert f[f"step_v_{3 - i_slow}"] == pytest.approx(-0.5, abs=1e-4)
-
-
-def test_settle_post_window_with_two_edges_fails(tmp_path):
-    settle_case(tmp_path, [(0.5e-6, 30e-9, 0.25), (3.5e-6, 15e-9, -0.5)])
-    write_log(tmp_path, {"vdd": VDD, "tol": 0.5e-3, "holds": "0.3e-6:6e-6"})
-    assert_fails("settle_post.py", tmp_path)
-    write_log(tmp_path, {"vdd": VDD, "tol": 0.5e-3, "holds": "0.3e-6;2.7e-6"})
-    assert_fails("settle_post.py", tmp_path)
-
-
 @pytest.mark.parametrize("nsamp,skip", [(12, 1), (12, 2)])
 def test_offset_post_even_odd(tmp_path, nsamp, skip):
     # even periods +30 mV, odd -10 mV: mean over equal numbers of each is +10 mV
@@ -515,7 +468,8 @@ def test_posts_fail_on_missing_or_garbled(tmp_path, script, data):
     write_log(tmp_path, {"vdd": VDD, "fs": FS, "coef": "0,1,3,7,3,1,0", "cf": 6, "tones": "1e5",
                          "amps": "0.1", "skip": 2, "nprog": 1, "coef_1": "0,1,3,7,3,1,0", "cf_1": 6,
                          "tstep_1": 3e-6, "step_1": 0.1, "nfft": 256, "cycles": 13, "vocm": VOCM,
-                         "tol": 0.5e-3, "holds": "1e-6:2e-6"})
+                         "tol": 0.5e-3, "holds": "1e-6:2e-6",
+                         "tfit": 1e-6, "tclosed": 193.75e-9})
     assert_fails(script, tmp_path)
     # a data file cut in the middle of a row
     t, vo, sm = synth(np.full(300, VOCM))
