@@ -7,6 +7,10 @@
 * enabled sections join the loop. C_LS parks the op-amp at ~VOCM while CF is away: during S it is
 * precharged to VOCM - VCM (LSS: P1 <-> VOCM by TG, P2 <-> VCM by NMOS), during R1..R3 it closes the
 * loop alone (LSR: P1 <-> OUT by TG, P2 <-> SUMN by NMOS), so S carries only the signal step.
+* A resistive divider on C_LS's plates (RP1 across it, RP2 from P2 to VSS) gives that parking loop a
+* DC path: whenever LSR is on (R1..R3, CF = 0, reset) VOUT settles at VCM (1 + RP1/RP2) ~ VOCM
+* instead of integrating the summing node's leakage on C_LS alone. In S the divider hangs between
+* VOCM and VCM through the LSS switches and touches neither SUMN nor OUT.
 * Gate inputs active high, *_N active low, from kit cells. Switches scale with their section's
 * weight, so every section's switch R times C is the same (X_j and Y_j of enabled sections stay
 * equipotential).
@@ -78,6 +82,14 @@ XMLSS2 P2 LSS VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XLSR1 P1 OUT LSR LSR_N VDD VSS tg wn=4u wp=4u l=0.13u ng=1
 XMLSR2 P2 LSR SUMN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 + ad={2u*0.34u} as={2u*0.34u} pd={2*(2u+0.34u)} ps={2*(2u+0.34u)}
+* RP1 700 kohm, RP2 500 kohm (rhigh, 1360 ohm/sq, 0.5 um wide; body on VSS): RP1/RP2 = 1.4 =
+*   (VOCM - VCM)/VCM, so the DC level agrees with C_LS's precharge; the same material and width, so the
+*   ratio holds over process and temperature. Large against C_LS's 1 pF over a 300 ns R phase
+*   (RP1 C_LS = 0.7 us), small against the leakage: 0.6 nA at ff_hot through RP1 || RP2 (290 kohm)
+*   moves VOUT by < 0.5 mV. 0.5 uA each from VOCM to VCM and VCM to VSS in S; the op-amp drives
+*   0.5 uA in R.
+XRP1 P1 P2 VSS rhigh w=0.5u l=237u
+XRP2 P2 VSS VSS rhigh w=0.5u l=169u
 *
 * wiring inside the block (estimates): OUT to the YO switches and C_LS ~20 fF, SUMN to XS and the
 * op-amp ~10 fF (the array's own summing-node route is in coefarray)

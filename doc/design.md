@@ -14,7 +14,7 @@ detailed design below it.
 | `tg` | `A B EN EN_N VDD VSS` (+ `wn`, `wp`) | CMOS transmission gate |
 | `holdbank` | `VIN VCM BUS VDD VSS W0..W3 W_N0..W_N3 BP0..BP3 R0..R3 R_N0..R_N3` | 4 slots C_H = 10 pF; write TG VIN↔top plate, bottom plate NMOS to VCM, read TG top plate↔BUS |
 | `coefarray` | `VIN BE BO VCM SUMN X0..X3 Y0..Y3 VSS` + 117 gates (below) | 7 taps × (1, 2, 4 Cu) sections with their switches, parity mux of taps 1..6, CF's 1, 2, 4, 8 Cu caps (switches are in `summer`) |
-| `summer` | `SUMN OUT VCM VOCM VBP VDD VSS X0..X3 Y0..Y3` + gates (below) | summer op-amp, CF switches, C_LS parking capacitor and its switches |
+| `summer` | `SUMN OUT VCM VOCM VBP VDD VSS X0..X3 Y0..Y3` + gates (below) | summer op-amp, CF switches, C_LS parking capacitor, its switches and its DC path (RP1, RP2) |
 | `dabtapfilter` | see the architecture's port table, plus `SMP` | the top: blocks, the sequencer in d_cosim with its kit-cell drivers, VCM/VOCM decaps |
 
 Cu = 1 pF (cap_cmim). Plate A of a tap section is the MIM bottom plate (faces the buffer bus), plate
@@ -86,8 +86,35 @@ XV, YV back on at 40½. LSR (C_LS in the loop) off at 24, on at 40½; LSS on at 
 high from 24 to 39½: the converter samples VOUT at SMP's falling edge, half a tick before any
 summing or feedback switch opens; every bench that samples VOUT does so at that edge.
 
+The summing node floats in S, and the closed switches on it leak: a closed NMOS switch (gate at VDD,
+channel at VCM) passes gate current into its channel, and the op-amp's PMOS input pair passes gate
+current out of its gate. The summer integrates that current on CF, so VOUT moves at a steady rate
+through S, downward at either end of the output range. At ff_hot, for the default programme and a
+full-scale output of 0.85 V, 1.4 nA flows in (XS 0.54, the nine closed BS 0.52, the op-amp's input
+0.35; the open BT switches take 0.01 out, more when their tap nodes sit low); the settle bench shows
+-0.28 mV/µs at 0.85 V and -0.12 at 0.35 V in fast mode (-0.05 and -0.02 mV over one closed time,
+SMP's rise to its fall), -0.22 and -0.19 mV/µs in slow mode (-0.34 and -0.30 mV over a closed
+time); at tt and ss_hot below 0.06 mV/µs. It repeats every period, an offset to the converter, not
+settling; the settle bench times the step against the output's own drifting trajectory and prints
+the drift apart. XS is 1 µm per Cu for this (at 4 µm the drift was -0.6 mV/µs).
+
+C_LS carries a DC path: RP1 across it (700 kΩ), RP2 from its SUMN-side plate to VSS (500 kΩ). Whenever
+LSR is on, the op-amp's loop is C_LS with RP1 and RP2, and VOUT settles at VCM (1 + RP1/RP2) = 2.4 VCM
+≈ VOCM, the level that C_LS's precharge gives, so the summing node's leakage can't ramp it; in S the
+divider hangs between VOCM and VCM through the LSS switches (0.5 µA each) and touches neither SUMN
+nor OUT.
+
+What VOUT does in each state:
+
+| state | summer's loop | VOUT |
+|---|---|---|
+| running, CF ≥ 1 | S: the enabled CF sections; R1..R3: C_LS with its DC path | in S, VOCM + Σ_k h_k (x[n−k] − VCM) / CF, settled by SMP's fall, then drifting with the leakage (above); in R1..R3, parked at ≈ VOCM (C_LS's precharge, then the divider's 2.4 VCM, time constant ~0.7 µs) |
+| running, CF = 0 | C_LS with its DC path, always | 2.4 VCM ≈ 0.60 V with ~2 mV of the switching's kicks; SMP still pulses (park bench, ff_hot, slow: 0.6004..0.6026 V, drift 0.0004 mV/µs) |
+| reset (RST_N low), CLK running or not | C_LS with its DC path | 2.4 VCM ≈ 0.60 V, static (park bench, ff_hot, slow: 0.5988..0.6009 V over 49 µs, drift below 0.0001 mV/µs) |
+| first periods after reset | as running | period 0 starts at the first rising CLK edge; y[n] is the filter of samples taken after reset from n = 6 on (n ≥ the largest tap with a non-zero coefficient); before that, taps k > n read slots written before the reset (or never written since power-up) |
+
 CF = 0: no section joins (BS stays off for every tap), LSR stays on and LSS off (both on would short
-the loop), VOUT stays at ≈ VOCM; SMP still runs.
+the loop), VOUT stays at 2.4 VCM ≈ VOCM through C_LS's DC path; SMP still runs.
 
 Points the table leaves to the sequencer, as built: after RST_N rises, the first rising CLK edge
 starts tick 0 of period 0. The reads (R, ME, MO) run whatever the coefficients, so the read loss a
@@ -98,7 +125,9 @@ reset reaches the sequencer, d_cosim drives every output low, so every switch is
 0.4 ns; benches hold RST_N low from the start.
 
 Reset (RST_N low): every switch idle: AV, BV, BP, XV, YV, LSR on; W, R, AT, BT, BS, ME, MO, XS, YO, LSS
-off; SMP low; counter, parity and slot pointers zero.
+off; SMP low; counter, parity and slot pointers zero. The summer's loop is C_LS with its DC path, so
+VOUT rests at 2.4 VCM ≈ 0.60 V for as long as the reset lasts, with or without CLK (park bench: a
+50 µs reset and 50 µs of CF = 0 at ff_hot).
 
 Output: y[n] = VOCM + Σ_k h_k (x[n−k] − VCM) / CF, valid at SMP's fall in period n; x[n] is the
 input at tick 23½ of period n.
