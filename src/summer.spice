@@ -37,7 +37,9 @@ XOP VCM SUMN OUT VBP VDD VSS opamp wi=160u li=0.5u ngi=16 n1=36 nf=2 n2=18 wc=89
 *   channel at VCM: ~0.1 nA per um of width at ff_hot), which the summer integrates on CF through S;
 *   at 4 um per Cu the default CF's XS gave 2.4 of the 3.6 nA behind a -0.6 mV/us drift at ff_hot,
 *   at 1 um per Cu 0.54 nA (-0.26 mV/us in all); summer phase margin 68.9 instead of 70.0 degrees
-*   at ff_hot (ac_sum). XV_j: 1 um per Cu (reset during the 300 ns of R1..R3).
+*   at ff_hot (ac_sum), output noise estimate within +-1.7 uVrms of 4 um per Cu at every corner
+*   (noise bench: +1.0 at tt fast, -0.9 at ff_hot slow, the worst). XV_j: 1 um per Cu (reset during
+*   the 300 ns of R1..R3).
 * YO_j: TG of 20 um + 20 um per Cu (5 um fingers): 3.4 kohm for 10 um + 10 um at 0.6 V at ss_cold
 *   (1.14 V, -40 C), so the default CF (6 Cu) sees 290 ohm (DR-3); any CF keeps R_on x CF.
 * YV_j: TG of 2 um + 2 um per Cu (reset to VOCM, tau ~ 17 ns a pF at ss_cold).
