@@ -7,6 +7,10 @@
 * enabled sections join the loop. C_LS parks the op-amp at ~VOCM while CF is away: during S it is
 * precharged to VOCM - VCM (LSS: P1 <-> VOCM by TG, P2 <-> VCM by NMOS), during R1..R3 it closes the
 * loop alone (LSR: P1 <-> OUT by TG, P2 <-> SUMN by NMOS), so S carries only the signal step.
+* A resistive divider on C_LS's plates (RP1 across it, RP2 from P2 to VSS) gives that parking loop a
+* DC path: whenever LSR is on (R1..R3, CF = 0, reset) VOUT settles at VCM (1 + RP1/RP2) ~ VOCM
+* instead of integrating the summing node's leakage on C_LS alone. In S the divider hangs between
+* VOCM and VCM through the LSS switches and touches neither SUMN nor OUT.
 * Gate inputs active high, *_N active low, from kit cells. Switches scale with their section's
 * weight, so every section's switch R times C is the same (X_j and Y_j of enabled sections stay
 * equipotential).
@@ -28,35 +32,41 @@ XOP VCM SUMN OUT VBP VDD VSS opamp wi=160u li=0.5u ngi=16 n1=36 nf=2 n2=18 wc=89
 + nz=42 lz=0.5u w10=3u wsn=1u w7f=24u w6f=30u l6=2u
 *
 * ---- CF section switches --------------------------------------------------------------------
-* XS_j: 4 um per Cu (about 100 ohm x Cu at 0.25 V, V_GS ~ 0.9 V): adds far less than the loop's
-*   crossover; XV_j: 1 um per Cu (reset during the 300 ns of R1..R3).
+* XS_j: 1 um per Cu (about 400 ohm x Cu at 0.25 V, V_GS ~ 0.9 V; 0.4 ns a section, far above the
+*   loop's crossover). A closed XS leaks gate current into the floating summing node (gate at VDD,
+*   channel at VCM: ~0.1 nA per um of width at ff_hot), which the summer integrates on CF through S;
+*   at 4 um per Cu the default CF's XS gave 2.4 of the 3.6 nA behind a -0.6 mV/us drift at ff_hot,
+*   at 1 um per Cu 0.54 nA (-0.26 mV/us in all); summer phase margin 68.9 instead of 70.0 degrees
+*   at ff_hot (ac_sum), output noise estimate within +-1.7 uVrms of 4 um per Cu at every corner
+*   (noise bench: +1.0 at tt fast, -0.9 at ff_hot slow, the worst). XV_j: 1 um per Cu (reset during
+*   the 300 ns of R1..R3).
 * YO_j: TG of 20 um + 20 um per Cu (5 um fingers): 3.4 kohm for 10 um + 10 um at 0.6 V at ss_cold
 *   (1.14 V, -40 C), so the default CF (6 Cu) sees 290 ohm (DR-3); any CF keeps R_on x CF.
 * YV_j: TG of 2 um + 2 um per Cu (reset to VOCM, tau ~ 17 ns a pF at ss_cold).
 * section 0: 1 Cu
-XMXS0 X0 XS0 SUMN VSS sg13_lv_nmos w=4u l=0.13u ng=1
-+ ad={4u*0.34u} as={4u*0.34u} pd={2*(4u+0.34u)} ps={2*(4u+0.34u)}
+XMXS0 X0 XS0 SUMN VSS sg13_lv_nmos w=1u l=0.13u ng=1
++ ad={1u*0.34u} as={1u*0.34u} pd={2*(1u+0.34u)} ps={2*(1u+0.34u)}
 XMXV0 X0 XV0 VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 + ad={1u*0.34u} as={1u*0.34u} pd={2*(1u+0.34u)} ps={2*(1u+0.34u)}
 XYO0 Y0 OUT YO0 YO0_N VDD VSS tg wn=20u wp=20u l=0.13u ng=4
 XYV0 Y0 VOCM YV0 YV0_N VDD VSS tg wn=2u wp=2u l=0.13u ng=1
 * section 1: 2 Cu
-XMXS1 X1 XS1 SUMN VSS sg13_lv_nmos w=8u l=0.13u ng=1
-+ ad={8u*0.34u} as={8u*0.34u} pd={2*(8u+0.34u)} ps={2*(8u+0.34u)}
+XMXS1 X1 XS1 SUMN VSS sg13_lv_nmos w=2u l=0.13u ng=1
++ ad={2u*0.34u} as={2u*0.34u} pd={2*(2u+0.34u)} ps={2*(2u+0.34u)}
 XMXV1 X1 XV1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 + ad={2u*0.34u} as={2u*0.34u} pd={2*(2u+0.34u)} ps={2*(2u+0.34u)}
 XYO1 Y1 OUT YO1 YO1_N VDD VSS tg wn=40u wp=40u l=0.13u ng=8
 XYV1 Y1 VOCM YV1 YV1_N VDD VSS tg wn=4u wp=4u l=0.13u ng=1
 * section 2: 4 Cu
-XMXS2 X2 XS2 SUMN VSS sg13_lv_nmos w=16u l=0.13u ng=1
-+ ad={16u*0.34u} as={16u*0.34u} pd={2*(16u+0.34u)} ps={2*(16u+0.34u)}
+XMXS2 X2 XS2 SUMN VSS sg13_lv_nmos w=4u l=0.13u ng=1
++ ad={4u*0.34u} as={4u*0.34u} pd={2*(4u+0.34u)} ps={2*(4u+0.34u)}
 XMXV2 X2 XV2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=1
 + ad={4u*0.34u} as={4u*0.34u} pd={2*(4u+0.34u)} ps={2*(4u+0.34u)}
 XYO2 Y2 OUT YO2 YO2_N VDD VSS tg wn=80u wp=80u l=0.13u ng=16
 XYV2 Y2 VOCM YV2 YV2_N VDD VSS tg wn=8u wp=8u l=0.13u ng=1
 * section 3: 8 Cu
-XMXS3 X3 XS3 SUMN VSS sg13_lv_nmos w=32u l=0.13u ng=1
-+ ad={32u*0.34u} as={32u*0.34u} pd={2*(32u+0.34u)} ps={2*(32u+0.34u)}
+XMXS3 X3 XS3 SUMN VSS sg13_lv_nmos w=8u l=0.13u ng=1
++ ad={8u*0.34u} as={8u*0.34u} pd={2*(8u+0.34u)} ps={2*(8u+0.34u)}
 XMXV3 X3 XV3 VCM VSS sg13_lv_nmos w=8u l=0.13u ng=1
 + ad={8u*0.34u} as={8u*0.34u} pd={2*(8u+0.34u)} ps={2*(8u+0.34u)}
 XYO3 Y3 OUT YO3 YO3_N VDD VSS tg wn=160u wp=160u l=0.13u ng=32
@@ -74,6 +84,14 @@ XMLSS2 P2 LSS VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XLSR1 P1 OUT LSR LSR_N VDD VSS tg wn=4u wp=4u l=0.13u ng=1
 XMLSR2 P2 LSR SUMN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 + ad={2u*0.34u} as={2u*0.34u} pd={2*(2u+0.34u)} ps={2*(2u+0.34u)}
+* RP1 700 kohm, RP2 500 kohm (rhigh, 1360 ohm/sq, 0.5 um wide; body on VSS): RP1/RP2 = 1.4 =
+*   (VOCM - VCM)/VCM, so the DC level agrees with C_LS's precharge; the same material and width, so the
+*   ratio holds over process and temperature. Large against C_LS's 1 pF over a 300 ns R phase
+*   (RP1 C_LS = 0.7 us), small against the leakage: 0.6 nA at ff_hot through RP1 || RP2 (290 kohm)
+*   moves VOUT by < 0.5 mV. 0.5 uA each from VOCM to VCM and VCM to VSS in S; the op-amp drives
+*   0.5 uA in R.
+XRP1 P1 P2 VSS rhigh w=0.5u l=237u
+XRP2 P2 VSS VSS rhigh w=0.5u l=169u
 *
 * wiring inside the block (estimates): OUT to the YO switches and C_LS ~20 fF, SUMN to XS and the
 * op-amp ~10 fF (the array's own summing-node route is in coefarray)
