@@ -1,16 +1,31 @@
 # dabtapfilter: build, tests, the main job, and sign-off.
 #   make setup      install the pinned Python packages (requirements.txt)
-#   make            build what the benches need (the sequencer for ngspice's d_cosim)
+#   make            build what the benches need (the sequencer for ngspice's d_cosim, the drawn
+#                   coefficient array's GDS)
+#   make layout     the coefficient array's layout, build/layout/coefarray.gds (Magic, batch)
 #   make test       the project's own tests (measurement code, post scripts)
 #   make demo       the filter at the typical corner on a two-tone sine: output printed and plotted
 #   make signoff    signoff run on every configuration in signoff/ (long: minutes)
 PYTHON ?= python3
 IVERILOG ?= iverilog
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test demo signoff clean
-all: build/rtl/seq_cosim.vvp
+.PHONY: all setup test demo signoff clean layout
+all: build/rtl/seq_cosim.vvp build/layout/coefarray.gds
+
+layout: build/layout/coefarray.gds
+
+# Magic runs the script from the project's root; a Tcl error leaves no GDS, and make fails.
+build/layout/coefarray.gds: layout/coefarray.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/coefarray.tcl > build/layout/coefarray.log 2>&1
+	@if [ ! -s $@ ] || grep -q "^Error" build/layout/coefarray.log; then cat build/layout/coefarray.log; exit 1; fi
+	@grep "^coefarray:" build/layout/coefarray.log
 
 build/rtl/seq_cosim.vvp: rtl/seq_cosim.sv rtl/sequencer.sv
 	mkdir -p build/rtl

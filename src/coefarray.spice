@@ -20,9 +20,9 @@
 *     4 Cu section ~4.5 tau of the read at ss_hot (review finding R-1); its injection per unit is
 *     unchanged, and signal-independent (it opens on VCM).
 *   ME, MO (mux): 4 um, ~300 ohm in series with up to 7 pF.
-* Estimated wiring (not extracted), commented capacitors: A plates 6 fF per unit (MIM bottom plate
-* over substrate), B plates 0.5 fF per unit (route over its own section), tap nodes 30 fF,
-* the summing node 40 fF, CF's Y plates 6 fF per unit.
+* Drawn: layout/coefarray.tcl. The wiring's capacitance comes from the extraction (the models
+* configuration's layout key), so this netlist, the LVS reference, carries no estimated loads; the
+* layout's dummy units have both plates on VSS and are not compared.
 *
 * Gates are active high, in the order of the switch-control vector (design notes, "The switch-control vector").
 .subckt coefarray VIN BE BO VCM SUMN X0 X1 X2 X3 Y0 Y1 Y2 Y3 VSS
@@ -42,8 +42,6 @@ XMAV00 A00 AV00 VCM VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u
 XMBV00 B00 BV00 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBT00 B00 BT00 VIN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBS00 B00 BS00 SUMN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-CA00 A00 VSS 6f
-CB00 B00 VSS 0.5f
 XC010 B01 A01 cap_cmim w=25.82u l=25.82u
 XC011 B01 A01 cap_cmim w=25.82u l=25.82u
 XMAT01 A01 AT01 VIN VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
@@ -51,8 +49,6 @@ XMAV01 A01 AV01 VCM VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u
 XMBV01 B01 BV01 VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBT01 B01 BT01 VIN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBS01 B01 BS01 SUMN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-CA01 A01 VSS 12f
-CB01 B01 VSS 1f
 XC020 B02 A02 cap_cmim w=25.82u l=25.82u
 XC021 B02 A02 cap_cmim w=25.82u l=25.82u
 XC022 B02 A02 cap_cmim w=25.82u l=25.82u
@@ -62,8 +58,6 @@ XMAV02 A02 AV02 VCM VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u
 XMBV02 B02 BV02 VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBT02 B02 BT02 VIN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBS02 B02 BS02 SUMN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-CA02 A02 VSS 24f
-CB02 B02 VSS 2f
 * tap 1
 XC100 B10 A10 cap_cmim w=25.82u l=25.82u
 XMAT10 A10 AT10 T1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
@@ -71,8 +65,6 @@ XMAV10 A10 AV10 VCM VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u
 XMBV10 B10 BV10 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBT10 B10 BT10 T1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBS10 B10 BS10 SUMN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-CA10 A10 VSS 6f
-CB10 B10 VSS 0.5f
 XC110 B11 A11 cap_cmim w=25.82u l=25.82u
 XC111 B11 A11 cap_cmim w=25.82u l=25.82u
 XMAT11 A11 AT11 T1 VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
@@ -80,8 +72,6 @@ XMAV11 A11 AV11 VCM VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u
 XMBV11 B11 BV11 VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBT11 B11 BT11 T1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBS11 B11 BS11 SUMN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-CA11 A11 VSS 12f
-CB11 B11 VSS 1f
 XC120 B12 A12 cap_cmim w=25.82u l=25.82u
 XC121 B12 A12 cap_cmim w=25.82u l=25.82u
 XC122 B12 A12 cap_cmim w=25.82u l=25.82u
@@ -91,11 +81,8 @@ XMAV12 A12 AV12 VCM VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u
 XMBV12 B12 BV12 VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBT12 B12 BT12 T1 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBS12 B12 BS12 SUMN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-CA12 A12 VSS 24f
-CB12 B12 VSS 2f
 XMME1 T1 ME1 BE VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMMO1 T1 MO1 BO VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-CT1 T1 VSS 30f
 * tap 2
 XC200 B20 A20 cap_cmim w=25.82u l=25.82u
 XMAT20 A20 AT20 T2 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
@@ -103,8 +90,6 @@ XMAV20 A20 AV20 VCM VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u
 XMBV20 B20 BV20 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBT20 B20 BT20 T2 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBS20 B20 BS20 SUMN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-CA20 A20 VSS 6f
-CB20 B20 VSS 0.5f
 XC210 B21 A21 cap_cmim w=25.82u l=25.82u
 XC211 B21 A21 cap_cmim w=25.82u l=25.82u
 XMAT21 A21 AT21 T2 VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
@@ -112,8 +97,6 @@ XMAV21 A21 AV21 VCM VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u
 XMBV21 B21 BV21 VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBT21 B21 BT21 T2 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBS21 B21 BS21 SUMN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-CA21 A21 VSS 12f
-CB21 B21 VSS 1f
 XC220 B22 A22 cap_cmim w=25.82u l=25.82u
 XC221 B22 A22 cap_cmim w=25.82u l=25.82u
 XC222 B22 A22 cap_cmim w=25.82u l=25.82u
@@ -123,11 +106,8 @@ XMAV22 A22 AV22 VCM VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u
 XMBV22 B22 BV22 VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBT22 B22 BT22 T2 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBS22 B22 BS22 SUMN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-CA22 A22 VSS 24f
-CB22 B22 VSS 2f
 XMME2 T2 ME2 BE VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMMO2 T2 MO2 BO VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-CT2 T2 VSS 30f
 * tap 3
 XC300 B30 A30 cap_cmim w=25.82u l=25.82u
 XMAT30 A30 AT30 T3 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
@@ -135,8 +115,6 @@ XMAV30 A30 AV30 VCM VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u
 XMBV30 B30 BV30 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBT30 B30 BT30 T3 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBS30 B30 BS30 SUMN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-CA30 A30 VSS 6f
-CB30 B30 VSS 0.5f
 XC310 B31 A31 cap_cmim w=25.82u l=25.82u
 XC311 B31 A31 cap_cmim w=25.82u l=25.82u
 XMAT31 A31 AT31 T3 VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
@@ -144,8 +122,6 @@ XMAV31 A31 AV31 VCM VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u
 XMBV31 B31 BV31 VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBT31 B31 BT31 T3 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBS31 B31 BS31 SUMN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-CA31 A31 VSS 12f
-CB31 B31 VSS 1f
 XC320 B32 A32 cap_cmim w=25.82u l=25.82u
 XC321 B32 A32 cap_cmim w=25.82u l=25.82u
 XC322 B32 A32 cap_cmim w=25.82u l=25.82u
@@ -155,11 +131,8 @@ XMAV32 A32 AV32 VCM VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u
 XMBV32 B32 BV32 VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBT32 B32 BT32 T3 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBS32 B32 BS32 SUMN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-CA32 A32 VSS 24f
-CB32 B32 VSS 2f
 XMME3 T3 ME3 BE VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMMO3 T3 MO3 BO VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-CT3 T3 VSS 30f
 * tap 4
 XC400 B40 A40 cap_cmim w=25.82u l=25.82u
 XMAT40 A40 AT40 T4 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
@@ -167,8 +140,6 @@ XMAV40 A40 AV40 VCM VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u
 XMBV40 B40 BV40 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBT40 B40 BT40 T4 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBS40 B40 BS40 SUMN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-CA40 A40 VSS 6f
-CB40 B40 VSS 0.5f
 XC410 B41 A41 cap_cmim w=25.82u l=25.82u
 XC411 B41 A41 cap_cmim w=25.82u l=25.82u
 XMAT41 A41 AT41 T4 VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
@@ -176,8 +147,6 @@ XMAV41 A41 AV41 VCM VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u
 XMBV41 B41 BV41 VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBT41 B41 BT41 T4 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBS41 B41 BS41 SUMN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-CA41 A41 VSS 12f
-CB41 B41 VSS 1f
 XC420 B42 A42 cap_cmim w=25.82u l=25.82u
 XC421 B42 A42 cap_cmim w=25.82u l=25.82u
 XC422 B42 A42 cap_cmim w=25.82u l=25.82u
@@ -187,11 +156,8 @@ XMAV42 A42 AV42 VCM VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u
 XMBV42 B42 BV42 VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBT42 B42 BT42 T4 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBS42 B42 BS42 SUMN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-CA42 A42 VSS 24f
-CB42 B42 VSS 2f
 XMME4 T4 ME4 BE VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMMO4 T4 MO4 BO VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-CT4 T4 VSS 30f
 * tap 5
 XC500 B50 A50 cap_cmim w=25.82u l=25.82u
 XMAT50 A50 AT50 T5 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
@@ -199,8 +165,6 @@ XMAV50 A50 AV50 VCM VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u
 XMBV50 B50 BV50 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBT50 B50 BT50 T5 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBS50 B50 BS50 SUMN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-CA50 A50 VSS 6f
-CB50 B50 VSS 0.5f
 XC510 B51 A51 cap_cmim w=25.82u l=25.82u
 XC511 B51 A51 cap_cmim w=25.82u l=25.82u
 XMAT51 A51 AT51 T5 VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
@@ -208,8 +172,6 @@ XMAV51 A51 AV51 VCM VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u
 XMBV51 B51 BV51 VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBT51 B51 BT51 T5 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBS51 B51 BS51 SUMN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-CA51 A51 VSS 12f
-CB51 B51 VSS 1f
 XC520 B52 A52 cap_cmim w=25.82u l=25.82u
 XC521 B52 A52 cap_cmim w=25.82u l=25.82u
 XC522 B52 A52 cap_cmim w=25.82u l=25.82u
@@ -219,11 +181,8 @@ XMAV52 A52 AV52 VCM VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u
 XMBV52 B52 BV52 VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBT52 B52 BT52 T5 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBS52 B52 BS52 SUMN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-CA52 A52 VSS 24f
-CB52 B52 VSS 2f
 XMME5 T5 ME5 BE VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMMO5 T5 MO5 BO VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-CT5 T5 VSS 30f
 * tap 6
 XC600 B60 A60 cap_cmim w=25.82u l=25.82u
 XMAT60 A60 AT60 T6 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
@@ -231,8 +190,6 @@ XMAV60 A60 AV60 VCM VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u
 XMBV60 B60 BV60 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBT60 B60 BT60 T6 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBS60 B60 BS60 SUMN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-CA60 A60 VSS 6f
-CB60 B60 VSS 0.5f
 XC610 B61 A61 cap_cmim w=25.82u l=25.82u
 XC611 B61 A61 cap_cmim w=25.82u l=25.82u
 XMAT61 A61 AT61 T6 VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
@@ -240,8 +197,6 @@ XMAV61 A61 AV61 VCM VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u
 XMBV61 B61 BV61 VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBT61 B61 BT61 T6 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMBS61 B61 BS61 SUMN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-CA61 A61 VSS 12f
-CB61 B61 VSS 1f
 XC620 B62 A62 cap_cmim w=25.82u l=25.82u
 XC621 B62 A62 cap_cmim w=25.82u l=25.82u
 XC622 B62 A62 cap_cmim w=25.82u l=25.82u
@@ -251,11 +206,8 @@ XMAV62 A62 AV62 VCM VSS sg13_lv_nmos w=3.2u l=0.13u ad=1.088p as=1.088p pd=7.08u
 XMBV62 B62 BV62 VCM VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBT62 B62 BT62 T6 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBS62 B62 BS62 SUMN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-CA62 A62 VSS 24f
-CB62 B62 VSS 2f
 XMME6 T6 ME6 BE VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMMO6 T6 MO6 BO VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-CT6 T6 VSS 30f
 
 * feedback capacitor CF: sections of 1, 2, 4, 8 units; X (MIM top) faces SUMN, Y (bottom) the output
 XF00 X0 Y0 cap_cmim w=25.82u l=25.82u
@@ -273,14 +225,4 @@ XF34 X3 Y3 cap_cmim w=25.82u l=25.82u
 XF35 X3 Y3 cap_cmim w=25.82u l=25.82u
 XF36 X3 Y3 cap_cmim w=25.82u l=25.82u
 XF37 X3 Y3 cap_cmim w=25.82u l=25.82u
-CY0 Y0 VSS 6f
-CY1 Y1 VSS 12f
-CY2 Y2 VSS 24f
-CY3 Y3 VSS 48f
-CX0 X0 VSS 0.5f
-CX1 X1 VSS 1f
-CX2 X2 VSS 2f
-CX3 X3 VSS 4f
-* the summing node's route across the array
-CSUM SUMN VSS 40f
 .ends coefarray
