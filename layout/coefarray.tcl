@@ -78,10 +78,14 @@ proc lmin {l} { tcl::mathfunc::min {*}$l }
 proc lmax {l} { tcl::mathfunc::max {*}$l }
 
 # ---------------------------------------------------------------- devices from the kit
-# Cu: cap_cmim 25.82 um square (Metal5 27.02, TopMetal1 pad 25.42). The narrow dummy is 4 um of
-# MIM, enough to give the units next to the strip the same near neighbour as every other unit.
-set UNIT [magic::gencell_makecell sg13g2::cap_cmim w 25.82 l 25.82]
-set NARROW [magic::gencell_makecell sg13g2::cap_cmim w 25.82 l 4.0]
+# Cu: cap_cmim 25.82 um square (Metal5 27.02). Its top-plate contact covers 15% of the plate's
+# width (ccov 15: a TopMetal1 pad 3.8 x 25.4 um in the middle): a full pad's edges put 3.6 fF of
+# B on the substrate (0.36%, Magic's extraction of a lone unit) and face the pads of the units
+# above and below across 3.6 um; this pad gives 2.2 fF (2.1 at 10%), and a seventh of the facing
+# edge. The dummies use the same unit. The narrow dummy is 4 um of MIM, enough to give the units next to
+# the strip the same near neighbour as every other unit.
+set UNIT [magic::gencell_makecell sg13g2::cap_cmim w 25.82 l 25.82 ccov 15]
+set NARROW [magic::gencell_makecell sg13g2::cap_cmim w 25.82 l 4.0 ccov 15]
 # NMOS switches as the schematic sizes them, gate contact at the bottom only and on Metal1 only
 # (the generator's Metal2 gate pad sits 0.12 um from the drain strip of a 0.5 um device)
 foreach w {0.5 0.8 1 1.6 2 3.2 4} {
@@ -91,7 +95,8 @@ load coefarray -force
 select top cell
 
 set M5H 13.51     ;# half the unit's Metal5 plate
-set PADH 12.71    ;# half its TopMetal1 pad
+set PADH 12.71    ;# half its TopMetal1 pad's height
+set PADW 1.9      ;# half its width
 set NM5H 2.6      ;# half the narrow dummy's Metal5 height
 
 # ---------------------------------------------------------------- the placement map
@@ -232,7 +237,7 @@ set Y_ALINE0 2.0        ;# A-row lines: BE, BO, T0..T6, VCM at 0.8 um pitch
 set Y_ADEV 14.0         ;# A-row device origin
 set Y_AVSS 18.0         ;# A-row substrate tie
 set Y_ABUS0 20.0        ;# A bus tracks at 0.6 um pitch
-set Y_XB0 37.0          ;# bottom X band, tracks at 3.6 um pitch
+set Y_XB0 36.8          ;# bottom X band, tracks at 3.6 um pitch
 set YROW(-1) 66.0
 foreach r {0 1 2 3} { set YROW($r) [expr {$YROW(-1) + ($r + 1) * $PY}] }
 set Y_NLO [expr {$YROW(3) + $M5H + 1.98 + $NM5H}]           ;# lower narrow dummy centre
@@ -245,7 +250,7 @@ set LPITCH 2.0
 set Y_NHI [expr {$Y_LANE0 + $LPITCH * $NTRACK + 3.6 + $NM5H}] ;# upper narrow dummy centre
 set YROW(4) [expr {$Y_NHI + $NM5H + 1.98 + $M5H}]
 foreach r {5 6 7 8} { set YROW($r) [expr {$YROW(4) + ($r - 4) * $PY}] }
-set Y_XT0 [expr {$YROW(8) + $M5H + 4.0}]                     ;# top X band
+set Y_XT0 [expr {$YROW(8) + $M5H + 4.2}]                     ;# top X band
 proc yline {name} {
     set i [lsearch {SUMN VCM T0 T1 T2 T3 T4 T5 T6} $name]
     return [expr {$::Y_LINE0 + 0.8 * $i}]
@@ -334,18 +339,18 @@ for {set r 0} {$r < 8} {incr r} {
         set rn [expr {$r == 1 ? 2 : 5}]
         set y1 [expr {min($YROW($r), $YROW($rn)) + $PADH}]
         set y2 [expr {max($YROW($r), $YROW($rn)) - $PADH}]
-        R m6 [expr [xc $c]-6.0] [expr $y1-0.5] [expr [xc $c]+6.0] [expr $y2+0.5]
+        R m6 [expr [xc $c]-1.6] [expr $y1-0.5] [expr [xc $c]+1.6] [expr $y2+0.5]
     }
 }
 foreach sp $SPINES {
     lassign $sp s r c xs
     set y $YROW($r)
     if {$xs > [xc $c]} {
-        set xv [expr {[xc $c] + 11.0}]
+        set xv [expr {[xc $c] + 0.9}]
         V6 $xv $y
         R m7 [expr $xv-0.95] [expr $y-1.0] [expr $xs+1.0] [expr $y+1.0]
     } else {
-        set xv [expr {[xc $c] - 11.0}]
+        set xv [expr {[xc $c] - 0.9}]
         V6 $xv $y
         R m7 [expr $xs-1.0] [expr $y-1.0] [expr $xv+0.95] [expr $y+1.0]
     }
@@ -443,6 +448,12 @@ for {set x [expr $XVP_L + 1.0]} {$x < $XLINES_R - 1.0} {set x [expr $x + 19.0]} 
 set YC1_B [expr {$Y_BDEV + 3.5}]
 set YC1_T [expr {[yline T6] + 0.8}]
 R m6 $XVP_L $YC1_B $XSUMN_R $YC1_T
+# Under the spines in the gaps, from the narrow dummies to the covers, SUMN TopMetal1 patches: no A,
+# gate or tap-node wiring lies in the gap zones there, so the spines see SUMN instead of substrate.
+for {set g 0} {$g <= 7} {incr g} {
+    set x [xch $g]
+    R m6 [expr $x-5.0] [expr $Y_NLO+$NM5H+0.7] [expr $x+5.0] [expr $YC1_B+0.1]
+}
 
 # Lanes (Metal5, 0.62 um) between SUMN shields (Metal5, 0.2 um, 0.59 um away), over a SUMN floor
 # (Metal4) and under a SUMN cover (TopMetal1) cut open only where a B link comes down to its lane.
@@ -622,10 +633,10 @@ proc tie {x y side} {
         n { R m6 [expr $x-0.82] [expr $y-1.3] [expr $x+0.82] [expr $y+1.4]
             R m5 [expr $x-0.5] [expr $y-0.1] [expr $x+0.5] [expr $y+1.2]
             V5 $x [expr $y+0.75] }
-        w { R m6 [expr $x-1.4] [expr $y-0.82] [expr $x+1.3] [expr $y+0.82]
+        w { R m6 [expr $x-1.4] [expr $y-0.82] [expr $x+$::M5H-$::PADW+0.5] [expr $y+0.82]
             R m5 [expr $x-1.2] [expr $y-0.5] [expr $x+0.1] [expr $y+0.5]
             V5 [expr $x-0.75] $y }
-        e { R m6 [expr $x-1.3] [expr $y-0.82] [expr $x+1.4] [expr $y+0.82]
+        e { R m6 [expr $x-$::M5H+$::PADW-0.5] [expr $y-0.82] [expr $x+1.4] [expr $y+0.82]
             R m5 [expr $x-0.1] [expr $y-0.5] [expr $x+1.2] [expr $y+0.5]
             V5 [expr $x+0.75] $y }
     }
@@ -674,7 +685,7 @@ foreach {r yside band} [list 0 -10.8 b 7 10.8 t] {
         set s [sec $r $c]
         if {![is_cf $s]} continue
         set j [string index $s 1]
-        set x [expr {[xc $c] + 4.0}]
+        set x [expr {[xc $c] + 0.9}]
         set yv [expr {$YROW($r) + $yside}]
         set yt [expr {$band eq "b" ? [yxb $j] : [yxt $j]}]
         V6 $x $yv
