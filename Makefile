@@ -3,6 +3,7 @@
 #   make            build what the benches need (the sequencer for ngspice's d_cosim, the drawn
 #                   coefficient array's GDS)
 #   make layout     the coefficient array's layout, build/layout/coefarray.gds (Magic, batch)
+#   make plot-layout  doc/coefarray_layout.png, the layout's picture (KLayout)
 #   make test       the project's own tests (measurement code, post scripts)
 #   make demo       the filter at the typical corner on a two-tone sine: output printed and plotted
 #   make signoff    signoff run on every configuration in signoff/ (long: minutes)
@@ -14,7 +15,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test demo signoff clean layout
+.PHONY: all setup test demo signoff clean layout plot-layout
 all: build/rtl/seq_cosim.vvp build/layout/coefarray.gds
 
 layout: build/layout/coefarray.gds
@@ -26,6 +27,9 @@ build/layout/coefarray.gds: layout/coefarray.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/coefarray.tcl > build/layout/coefarray.log 2>&1
 	@if [ ! -s $@ ] || grep -q "^Error" build/layout/coefarray.log; then cat build/layout/coefarray.log; exit 1; fi
 	@grep "^coefarray:" build/layout/coefarray.log
+
+plot-layout: build/layout/coefarray.gds
+	$(PYTHON) layout/plot_layout.py build/layout/coefarray.gds doc/coefarray_layout.png
 
 build/rtl/seq_cosim.vvp: rtl/seq_cosim.sv rtl/sequencer.sv
 	mkdir -p build/rtl
