@@ -5,16 +5,24 @@ arr_ratio: each section's charge-moving capacitance in the coefficient array (ro
 * SUMN at VCM as the summer's virtual ground, X at VCM and Y at VOCM. Idle: every section off
 * (AV and BV on), every tap node on BO through its mux (MO), so that a tap node that is not driven
 * sits at AC ground. For tap section s (tap k, driven from VIN for k = 0, else from BE through ME_k):
-*   positive path, as in S after a positive read: plate A moves, plate B on SUMN (BS on):
-*     p1: AT on, AV off; p2: AT off, AV on; C_pos = C_SUMN(p1) - C_SUMN(p2)
-*     (the charge into SUMN per volt on A; the tap node's own coupling cancels)
+*   positive path. In the filter, BV opens, then AV brings A from the sample back to VCM while B
+*   floats and SUMN is held by the summer's parking loop, then BS joins B to SUMN. What reaches
+*   CF is C(A, B) less the charge that B's swing pushed into SUMN's coupling meanwhile (which
+*   the parking capacitor took); A's own coupling to SUMN carries nothing. Settings, A driven
+*   (AT on, AV off) or held (AT off, AV on), B on SUMN (BS on), floating, or on VCM (BV on):
+*     p1: A driven, B on SUMN      C_SUMN = C(A,S) + C(A,B) + C(T,S) + C(T,B)
+*     p2: A held,   B on SUMN      C_SUMN = C(T,S) + C(T,B)
+*     p3: A driven, B floating     C_SUMN = C(A,S) + C(T,S) + C(B,S) v_B
+*     n2: A held,   B on VCM       C_SUMN = C(T,S)            (from the negative path below)
+*     C_pos = p1 - p2 - p3 + n2s = C(A,B) - C(B,S) v_B, with p4 (A driven, B on VCM) cancelled
 *   negative path, as a negative read then S: B on the tap node (BT on), A on VCM, then B to SUMN:
 *     n1: BT on, BV off; n2: BT off, BV on; B's whole capacitance is C_drive(n1) - C_drive(n2),
 *     of which C_SUMN(n1) - C_SUMN(n2) couples to SUMN and moves no charge in S:
 *     C_neg = [C_drive(n1) - C_drive(n2)] - [C_SUMN(n1) - C_SUMN(n2)]
 *     It counts BT's on-state channel (about W L Cox, some 1 fF a unit), which S does not have,
 *     and misses the tap node's coupling to B (B follows the tap node in n1), about as much.
-*   CF section j: Y_j driven, X_j held; C = C_X(j).
+*   CF section j: Y_j driven, X_j held: C = C_X(j) + C_SUMN (in S Y moves with the output, X
+*   and SUMN are one node).
 * C_x = Im(I_x) / (2 pi f), each echoed as a meta line; benches/post/arr_ratio_post.py makes the
 * figures: C_unit, the mean unit capacitance of all 64 units from the positive paths and CF, and
 * ratio_err_pct = max over sections and paths of |C / C_unit - n| / 15 x 100 (15 Cu: the default
@@ -209,6 +217,15 @@ foreach k 0 1 2 3 4 5 6
     ac lin 1 $&fm $&fm
     let c = imag(i(vsumn))/w
     echo "meta c_{$s}_p2 $&c"
+    alter vg_at$s dc = $&vg
+    alter vg_av$s dc = 0
+    alter vg_bs$s dc = 0
+    ac lin 1 $&fm $&fm
+    let c = imag(i(vsumn))/w
+    echo "meta c_{$s}_p3 $&c"
+    alter vg_at$s dc = 0
+    alter vg_av$s dc = $&vg
+    alter vg_bs$s dc = $&vg
     alter vg_bs$s dc = 0
     alter vg_bt$s dc = $&vg
     ac lin 1 $&fm $&fm
@@ -236,7 +253,7 @@ end
 foreach j 0 1 2 3
   alter vy$j ac = 1
   ac lin 1 $&fm $&fm
-  let c = imag(i(vx$j))/w
+  let c = imag(i(vx$j) + i(vsumn))/w
   echo "meta c_f{$j} $&c"
   alter vy$j ac = 0
 end

@@ -9,8 +9,7 @@
 #   A bus     one Metal4 track a bottom-plate net (A of each tap section, Y of each CF section)
 #   X band    TopMetal1 tracks that join CF's top plates (X) of row 0
 #   rows 0..3, a narrow dummy row
-#   strip     the B switches (BV, BT, BS) of every tap section, their lines, and the B lanes,
-#             each lane inside a SUMN shield
+#   strip     the B switches (BV, BT, BS) of every tap section, their lines, and the B lanes
 #   a narrow dummy row, rows 4..7, the X band of row 7
 # A full dummy ring surrounds the 8 x 8 units, and the strip's edges get narrow dummies, so that
 # every unit sees MIM at the same spacing on all four sides.
@@ -23,10 +22,11 @@
 # are longest; the 4-unit tap sections are vertical pairs in rows 1-2 and 5-6 (one pair each side
 # of the centre) or a square about the centre; single units sit against the strip.
 #
-# Plate B of a tap section is the plate whose parasitic weighs a negative tap (DR-9). Its route:
-# a TopMetal2 stub over its own unit, a TopMetal2 spine in the gap between columns to the strip,
-# a Metal5 lane between SUMN shields (SUMN floor below, SUMN cover above: coupling to SUMN carries
-# no charge, it only loads the summer while the section is off), and a drop into its switches.
+# Plate B of a tap section floats between its read and S, so its route must stay short and see
+# only static nodes (VCM, VSS, other B plates): its capacitance to ground weighs a negative tap
+# (DR-9), its coupling to SUMN lightens a positive one, its coupling to a tap node mixes taps.
+# Its route: a TopMetal2 stub over its own unit, a TopMetal2 spine in the gap between columns to
+# the strip, a bare Metal5 lane where its units lie in two columns, and a drop into its switches.
 # Plate A (bottom, Metal5) routes underneath the units on Metal3, screened from every B by the
 # plates themselves, to the A row. The tap nodes and VCM reach the strip by risers under the left
 # dummy column; SUMN leaves on the right.
@@ -233,31 +233,31 @@ foreach p $BELOW_ABOVE {
 }
 
 # ---------------------------------------------------------------- y levels, bottom up
-set Y_ALINE0 2.0        ;# A-row lines: BE, BO, T0..T6, VCM at 0.8 um pitch
-set Y_ADEV 14.0         ;# A-row device origin
-set Y_AVSS 18.0         ;# A-row substrate tie
-set Y_ABUS0 20.0        ;# A bus tracks at 0.6 um pitch
-set Y_XB0 36.8          ;# bottom X band, tracks at 3.6 um pitch
-set YROW(-1) 66.0
+set Y_ALINE0 2.0        ;# A-row lines: BE, BO, T0..T6, VCM at 1.2 um pitch
+set Y_ADEV 17.6         ;# A-row device origin
+set Y_AVSS 21.6         ;# A-row substrate tie
+set Y_ABUS0 23.6        ;# A bus tracks at 0.6 um pitch
+set Y_XB0 40.4          ;# bottom X band, tracks at 3.6 um pitch
+set YROW(-1) 69.6
 foreach r {0 1 2 3} { set YROW($r) [expr {$YROW(-1) + ($r + 1) * $PY}] }
 set Y_NLO [expr {$YROW(3) + $M5H + 1.98 + $NM5H}]           ;# lower narrow dummy centre
 set Y_JOG0 [expr {$Y_NLO + $NM5H + 2.3}]                     ;# gate jogs, 0.6 um pitch
 set Y_BVSS [expr {$Y_JOG0 + 6.0}]                            ;# strip substrate tie
 set Y_BDEV [expr {$Y_BVSS + 3.0}]                            ;# strip device origin
-set Y_LINE0 [expr {$Y_BDEV + 3.7}]                           ;# SUMN, VCM, T0..T6 at 0.8 um
-set Y_LANE0 [expr {$Y_LINE0 + 11.0}]                         ;# lane tracks at 2 um pitch
-set LPITCH 2.0
+set Y_LINE0 [expr {$Y_BDEV + 3.7}]                           ;# SUMN, VCM, T0..T6 at 1.2 um
+set Y_LANE0 [expr {$Y_LINE0 + 13.0}]                         ;# lane tracks at 4 um pitch
+set LPITCH 2.5
 set Y_NHI [expr {$Y_LANE0 + $LPITCH * $NTRACK + 3.6 + $NM5H}] ;# upper narrow dummy centre
 set YROW(4) [expr {$Y_NHI + $NM5H + 1.98 + $M5H}]
 foreach r {5 6 7 8} { set YROW($r) [expr {$YROW(4) + ($r - 4) * $PY}] }
 set Y_XT0 [expr {$YROW(8) + $M5H + 4.2}]                     ;# top X band
 proc yline {name} {
     set i [lsearch {SUMN VCM T0 T1 T2 T3 T4 T5 T6} $name]
-    return [expr {$::Y_LINE0 + 0.8 * $i}]
+    return [expr {$::Y_LINE0 + 1.2 * $i}]
 }
 proc yaline {name} {
     set i [lsearch {BE BO T0 T1 T2 T3 T4 T5 T6 VCM} $name]
-    return [expr {$::Y_ALINE0 + 0.8 * $i}]
+    return [expr {$::Y_ALINE0 + 1.2 * $i}]
 }
 proc ylane {s} { expr {$::Y_LANE0 + $::LPITCH * $::TRACK($s)} }
 
@@ -275,8 +275,8 @@ for {set g -1} {$g <= 8} {incr g} { place_narrow [xc $g] $Y_NLO; place_narrow [x
 
 # ---------------------------------------------------------------- plate A: Metal3 under the units
 # Each column keeps one Metal3 track a bottom-plate net, under the plates, where no B can see it.
-# Nets of the upper half cross the strip (tracks at the column's left edge: Metal2 under the lane
-# band's SUMN floor, Metal4 over the switches, below the lines); the rest stay in the lower half.
+# Nets of the upper half cross the strip (tracks at the column's left edge: Metal2 under the
+# lanes and the lines, Metal4 over the switches); the rest stay in the lower half.
 set Y_A_UP [expr {$Y_NHI - $NM5H - 1.0}]       ;# Metal3 -> Metal2 above the lane band
 set Y_A_MID [expr {$Y_LINE0 - 1.0}]            ;# Metal2 -> Metal4 below the lines band
 set Y_A_LO [expr {$Y_JOG0 - 0.6}]              ;# Metal4 -> Metal3 below the gate jogs
@@ -428,94 +428,37 @@ box values [q $XSTRIP_L]um [q [expr $Y_BVSS-0.08]]um [q $XSTRIP_R]um [q [expr $Y
 sg13g2::subconn_draw
 
 # ---------------------------------------------------------------- the strip: lines and lanes
-# Lines (Metal3): SUMN next to the cells, then VCM, then the tap nodes, so that VCM lies between
-# SUMN and every tap node. A VCM plane (Metal4) and a SUMN cover (TopMetal1) lie over them, so
-# that the B links and spines that cross see only SUMN.
+# Lines (Metal3, 0.4 um wide, 1.2 um apart: at 0.8 um each tap line took 84 fF from its
+# neighbour): SUMN next to the cells, then VCM, then the tap nodes, so that VCM lies between SUMN
+# and every tap node. A VCM plane (Metal4) lies over them, so that the B links and spines that
+# cross see VCM, a static node, and neither SUMN nor a tap node. (B's coupling to SUMN is not
+# harmless: after a positive read B floats while AV brings A back to VCM, and the charge its
+# swing pushes into SUMN goes to the summer's parking capacitor, which S leaves behind; the tap
+# loses C(B, SUMN) / C of its weight. A coupling from B to a tap node mixes the taps.)
 set XRISER [expr {[xc -1] - 8.0}]               ;# first riser, under the left dummy column
 proc xriser {name} { expr {$::XRISER + 1.2 * [lsearch {T0 T1 T2 T3 T4 T5 T6 VCM VSS} $name]} }
 set XLINES_R [expr {$TLINE_XMAX + 2.0}]
-set XSUMN_R [expr {[xc 8] + 12.0}]              ;# SUMN's own riser to the lane band
+set XSUMN_R [expr {[xc 8] + 12.0}]              ;# SUMN's pin, right of the array
 foreach n {T0 T1 T2 T3 T4 T5 T6 VCM} {
     R m3 [expr [xriser $n]-0.3] [expr [yline $n]-0.2] $XLINES_R [expr [yline $n]+0.2]
     V3 [xriser $n] [yline $n]
 }
 R m3 [expr $SUMN_XMIN-0.3] [expr [yline SUMN]-0.2] [expr $XSUMN_R+0.3] [expr [yline SUMN]+0.2]
 set XVP_L [expr {[xc 0] - 16.0}]
-R m4 $XVP_L [expr [yline SUMN]-0.35] $XLINES_R [expr [yline T6]+0.35]
+R m4 $XVP_L [expr [yline SUMN]-0.35] $XLINES_R [expr [yline T6]+1.2]
 for {set x [expr $XVP_L + 1.0]} {$x < $XLINES_R - 1.0} {set x [expr $x + 19.0]} {
     V3 $x [yline VCM]
 }
-set YC1_B [expr {$Y_BDEV + 3.5}]
-set YC1_T [expr {[yline T6] + 0.8}]
-R m6 $XVP_L $YC1_B $XSUMN_R $YC1_T
-# Under the spines in the gaps, from the narrow dummies to the covers, SUMN TopMetal1 patches: no A,
-# gate or tap-node wiring lies in the gap zones there, so the spines see SUMN instead of substrate.
-for {set g 0} {$g <= 7} {incr g} {
-    set x [xch $g]
-    R m6 [expr $x-5.0] [expr $Y_NLO+$NM5H+0.7] [expr $x+5.0] [expr $YC1_B+0.1]
-}
 
-# Lanes (Metal5, 0.62 um) between SUMN shields (Metal5, 0.2 um, 0.59 um away), over a SUMN floor
-# (Metal4) and under a SUMN cover (TopMetal1) cut open only where a B link comes down to its lane.
-# The shields stand back so that a lane loads SUMN by about a third of what tight shields would.
-set YL_B [expr {$Y_LANE0 - 1.4}]
-set YL_T [expr {$Y_LANE0 + $LPITCH * ($NTRACK - 1) + 1.4}]
-set XL_L [expr {[xc 0] - 16.0}]
-set XL_R [expr {[xc 8] + 6.0}]
-R m4 [expr $XL_L-1.5] $YL_B $XSUMN_R $YL_T
-R m6 [expr $XL_L-1.5] [expr $YL_B-0.3] $XSUMN_R [expr $YL_T+0.3]
-# holes in the cover, merged where the TopMetal1 left between them would be narrower than 1.64 um
-# (and run out of the cover where they come that close to its edge)
-set HOLES {}
-foreach s $SECTIONS {
-    foreach x [dict get $LANE_X $s] {
-        set h [list [expr $x-2.6] [expr [ylane $s]-2.6] [expr $x+2.6] [expr [ylane $s]+2.6]]
-        if {[lindex $h 1] < $YL_B + 1.4} { lset h 1 [expr $YL_B-1.0] }
-        if {[lindex $h 3] > $YL_T - 1.4} { lset h 3 [expr $YL_T+1.0] }
-        lappend HOLES $h
-    }
-}
-set merged 1
-while {$merged} {
-    set merged 0
-    set n [llength $HOLES]
-    for {set i 0} {$i < $n && !$merged} {incr i} {
-        for {set j [expr $i+1]} {$j < $n && !$merged} {incr j} {
-            lassign [lindex $HOLES $i] a1 b1 a2 b2
-            lassign [lindex $HOLES $j] c1 d1 c2 d2
-            if {$a1 < $c2 + 1.7 && $c1 < $a2 + 1.7 && $b1 < $d2 + 1.7 && $d1 < $b2 + 1.7} {
-                set HOLES [lreplace $HOLES $j $j]
-                lset HOLES $i [list [expr min($a1,$c1)] [expr min($b1,$d1)] [expr max($a2,$c2)] [expr max($b2,$d2)]]
-                set merged 1
-            }
-        }
-    }
-}
-foreach h $HOLES { E m6 {*}$h }
-for {set t 0} {$t <= $NTRACK} {incr t} {
-    set y [expr {$Y_LANE0 + $LPITCH * $t - 1.0}]
-    R m5 $XL_L [expr $y-0.1] $XL_R [expr $y+0.1]
-}
-R m5 [expr $XL_L-0.5] [expr $Y_LANE0-1.1] $XL_L [expr $Y_LANE0+$LPITCH*$NTRACK-0.9]
-R m5 $XL_R [expr $Y_LANE0-1.1] [expr $XL_R+0.5] [expr $Y_LANE0+$LPITCH*$NTRACK-0.9]
+# Lanes (Metal5, 0.3 um, 4 um apart; 0.62 um only under each TopVia1) over nothing but the
+# crossing A lines (Metal2): a lane's capacitance goes to the substrate and to the other lanes,
+# not to SUMN or a tap node. At 2 um apart and 0.62 um wide a lane took about 0.15 fF/um.
 foreach s $SECTIONS {
     set xs [dict get $LANE_X $s]
     set y [ylane $s]
-    R m5 [expr [lmin $xs]-0.31] [expr $y-0.31] [expr [lmax $xs]+0.31] [expr $y+0.31]
+    R m5 [expr [lmin $xs]-0.31] [expr $y-0.15] [expr [lmax $xs]+0.31] [expr $y+0.15]
     foreach x $xs { V5 $x $y; V6 $x $y }
 }
-# SUMN's pieces joined at both ends of the band: the shields' bars to the floor and the cover,
-# the line below by its own Metal4 riser right of the VCM plane, the two covers side by side
-foreach x [list [expr $XL_L-0.25] [expr $XL_R+0.25]] {
-    for {set t 1} {$t < $NTRACK} {incr t 3} {
-        set y [expr {$Y_LANE0 + $LPITCH * $t - 1.0}]
-        V4 $x $y
-        V5 $x $y
-    }
-}
-R m4 [expr $XSUMN_R-0.3] [expr [yline SUMN]-0.2] [expr $XSUMN_R+0.3] $YL_B
-V3 $XSUMN_R [yline SUMN]
-R m6 [expr $XSUMN_R-3.0] $YC1_T [expr $XSUMN_R] [expr $YL_B-0.3]
 
 # ---------------------------------------------------------------- the A row
 # AT (A-tap node) and AV (A-VCM) of each section, W = 0.8 um a unit; the mux ME/MO (tap node to
@@ -706,9 +649,9 @@ foreach j {0 1 2 3} {
     label X$j c m7
     port make
 }
-# SUMN's pin on the lane band's cover
-box values [q [expr $XSUMN_R-1.0]]um [q $Y_LANE0]um [q $XSUMN_R]um [q [expr $Y_LANE0+1.0]]um
-label SUMN c m6
+# SUMN's pin at the right end of its line
+box values [q [expr $XSUMN_R-1.0]]um [q [expr [yline SUMN]-0.2]]um [q [expr $XSUMN_R+0.3]]um [q [expr [yline SUMN]+0.2]]um
+label SUMN c m3
 port make
 
 # ---------------------------------------------------------------- done
