@@ -9,12 +9,14 @@ arr_ratio: each section's charge-moving capacitance in the coefficient array (ro
 *   floats and SUMN is held by the summer's parking loop, then BS joins B to SUMN. What reaches
 *   CF is C(A, B) less the charge that B's swing pushed into SUMN's coupling meanwhile (which
 *   the parking capacitor took); A's own coupling to SUMN carries nothing. Settings, A driven
-*   (AT on, AV off) or held (AT off, AV on), B on SUMN (BS on), floating, or on VCM (BV on):
+*   (AT on, AV off) or held (AT off, AV on), B on SUMN (BS on) or on VCM (BV on):
 *     p1: A driven, B on SUMN      C_SUMN = C(A,S) + C(A,B) + C(T,S) + C(T,B)
 *     p2: A held,   B on SUMN      C_SUMN = C(T,S) + C(T,B)
-*     p3: A driven, B floating     C_SUMN = C(A,S) + C(T,S) + C(B,S) v_B
+*     p4: A driven, B on VCM       C_SUMN = C(A,S) + C(T,S)
 *     n2: A held,   B on VCM       C_SUMN = C(T,S)            (from the negative path below)
-*     C_pos = p1 - p2 - p3 + n2s = C(A,B) - C(B,S) v_B, with p4 (A driven, B on VCM) cancelled
+*     C(A,B) = (p1 - p2) - (p4 - n2s); floating, B swings by C(A,B) / C_B of A's step, C_B its
+*     whole capacitance (n1 - n2 below), so C_pos = C(A,B) (1 - C(B,S) / C_B). (No setting lets
+*     B float: ngspice would find no operating point for it.)
 *   negative path, as a negative read then S: B on the tap node (BT on), A on VCM, then B to SUMN:
 *     n1: BT on, BV off; n2: BT off, BV on; B's whole capacitance is C_drive(n1) - C_drive(n2),
 *     of which C_SUMN(n1) - C_SUMN(n2) couples to SUMN and moves no charge in S:
@@ -220,11 +222,13 @@ foreach k 0 1 2 3 4 5 6
     alter vg_at$s dc = $&vg
     alter vg_av$s dc = 0
     alter vg_bs$s dc = 0
+    alter vg_bv$s dc = $&vg
     ac lin 1 $&fm $&fm
     let c = imag(i(vsumn))/w
-    echo "meta c_{$s}_p3 $&c"
+    echo "meta c_{$s}_p4 $&c"
     alter vg_at$s dc = 0
     alter vg_av$s dc = $&vg
+    alter vg_bv$s dc = 0
     alter vg_bs$s dc = $&vg
     alter vg_bs$s dc = 0
     alter vg_bt$s dc = $&vg

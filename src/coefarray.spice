@@ -13,8 +13,9 @@
 *
 * Switch sizes, per section of u units:
 *   AT, AV (plate A): 0.8 um per unit: ~1.5 kOhm x 1 pF, 1.5 ns, well inside the 87.5 ns read;
-*   BT, BS (plate B): 0.5 um per unit: B's own parasitic (their junctions, BV's, the route over its
-*     own section) stays near 0.15% of the section (DR-9: <= 0.2%); 1.5 kOhm x 1 pF in the sum path;
+*   BT, BS (plate B): 0.5 um per unit, so that their junctions stay small next to B's route (DR-9
+*     asks <= 0.2% of the section for all of B's parasitic; the drawn array gives 1.1 to 2.3%, bench
+*     arr); 1.5 kOhm x 1 pF in the sum path;
 *   BV (reference of positive reads): 0.5 um per unit, as BT and BS: in a positive read it carries
 *     the section's whole charging current in series with AT and the mux, so a fixed 0.5 um left the
 *     4 Cu section ~4.5 tau of the read at ss_hot (review finding R-1); its injection per unit is

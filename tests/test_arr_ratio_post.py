@@ -20,18 +20,19 @@ def meta_lines(pos=None, neg=None, cf=None, tap_node=30e-15, sumn_share=20e-15, 
     """run.log meta for sections with C_pos = pos[s], C_neg = neg[s] (default n Cu), CF j = cf[j].
 
     Every setting carries the tap node's own coupling to SUMN (tap_node), which the deck's
-    differences remove; p1 and p3 carry plate A's coupling to SUMN (a_sumn), which cancels; p3
-    carries B's swing into SUMN (sumn_share), which C_pos loses; n1s - n2s is B's coupling to SUMN,
-    which C_neg leaves out.
+    differences remove; p1 and p4 carry plate A's coupling to SUMN (a_sumn), which cancels;
+    n1s - n2s is B's coupling to SUMN (sumn_share), which C_neg leaves out and which takes
+    sumn_share / C_B of C(A, B) from C_pos: C(A, B) is set so that C_pos comes out as given.
     """
     pos, neg, cf = dict(pos or {}), dict(neg or {}), dict(cf or {})
     lines = {}
     for s in TAPS:
         n = 1 << int(s[1])
         cp, cn = pos.get(s, n * CU), neg.get(s, n * CU)
+        cab = cp / (1 - sumn_share / (cn + sumn_share))
         lines[f"c_{s}_p2"] = tap_node
-        lines[f"c_{s}_p1"] = tap_node + a_sumn + cp + sumn_share
-        lines[f"c_{s}_p3"] = tap_node + a_sumn + sumn_share
+        lines[f"c_{s}_p1"] = tap_node + a_sumn + cab
+        lines[f"c_{s}_p4"] = tap_node + a_sumn
         lines[f"c_{s}_n2"] = 5 * tap_node
         lines[f"c_{s}_n1"] = 5 * tap_node + cn + sumn_share
         lines[f"c_{s}_n2s"] = tap_node
@@ -119,7 +120,7 @@ def test_swapped_settings_fail(tmp_path):
     assert rc != 0 and not f and "not positive" in err
 
 
-@pytest.mark.parametrize("key", ["c_62_n2s", "c_f0", "c_00_p1", "c_12_p3"])
+@pytest.mark.parametrize("key", ["c_62_n2s", "c_f0", "c_00_p1", "c_12_p4"])
 def test_missing_value_fails(tmp_path, key):
     meta = meta_lines()
     del meta[key]

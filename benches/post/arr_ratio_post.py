@@ -3,15 +3,18 @@
 run.log's meta lines, each a capacitance in farads from one AC setting of the deck:
     c_<s>_p1, c_<s>_p2      the charge into SUMN per volt on the tap node, plate B on SUMN and
                             plate A driven / held
-    c_<s>_p3                the same, plate A driven, plate B floating
+    c_<s>_p4                the same, plate A driven, plate B held on VCM
     c_<s>_n1, c_<s>_n2      the tap node's drive, plate B on it (BT on) / held (BV on)
     c_<s>_n1s, c_<s>_n2s    the charge into SUMN in those two settings
     c_f<j>                  CF section j: the charge into X_j and SUMN per volt on Y_j
 for the 21 tap sections s = kI (tap k = 0..6, section i = 0..2 of 1, 2, 4 units) and j = 0..3
 (1, 2, 4, 8 units). With
 
-    C_pos = p1 - p2 - p3 + n2s            positive tap: C(A, B), less what B's swing pushes into
-                                          SUMN while it floats (the parking loop takes it)
+    C_AB  = (p1 - p2) - (p4 - n2s)        plate A to plate B
+    C_pos = C_AB (1 - (n1s - n2s) / (n1 - n2))
+                                          positive tap: C(A, B), less what B's swing (C_AB / C_B
+                                          of A's) pushes into SUMN while B floats after the read
+                                          (the summer's parking capacitor takes it)
     C_neg = (n1 - n2) - (n1s - n2s)       negative tap: B's charge less what it shares with SUMN
     C_unit = (sum C_pos + sum C_f) / 64   the mean unit of the array's sections
 
@@ -43,9 +46,14 @@ def capacitances(meta):
     taps = {}
     for s in TAPS:
         v = {r: m.meta_float(meta, f"c_{s}_{r}")
-             for r in ("p1", "p2", "p3", "n1", "n2", "n1s", "n2s")}
-        pos = v["p1"] - v["p2"] - v["p3"] + v["n2s"]
-        neg = (v["n1"] - v["n2"]) - (v["n1s"] - v["n2s"])
+             for r in ("p1", "p2", "p4", "n1", "n2", "n1s", "n2s")}
+        cab = (v["p1"] - v["p2"]) - (v["p4"] - v["n2s"])
+        cb = v["n1"] - v["n2"]
+        cbs = v["n1s"] - v["n2s"]
+        if cab <= 0 or cb <= 0:
+            raise m.MeasureError(f"section {s}: capacitance not positive (C_AB {cab:.4g}, C_B {cb:.4g} F)")
+        pos = cab * (1 - cbs / cb)
+        neg = cb - cbs
         if pos <= 0 or neg <= 0:
             raise m.MeasureError(f"section {s}: capacitance not positive (pos {pos:.4g}, neg {neg:.4g} F)")
         taps[s] = (pos, neg)

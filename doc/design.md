@@ -102,3 +102,34 @@ off; SMP low; counter, parity and slot pointers zero.
 
 Output: y[n] = VOCM + Σ_k h_k (x[n−k] − VCM) / CF, valid at SMP's fall in period n; x[n] is the
 input at tick 23½ of period n.
+
+## The drawn coefficient array (layout/coefarray.tcl)
+
+The cell `coefarray` is drawn by a Magic script from the kit's generators (`make layout` writes
+build/layout/coefarray.gds; `make plot-layout` draws doc/coefarray_layout.png). Its own sign-off is
+signoff/coefarray.toml (DRC, LVS, extraction, the row arr_ratio); the models configuration
+simulates the extracted netlist in every whole-filter bench.
+
+- 64 units of cap_cmim 25.82 um square in an 8 x 8 array at 38 x 29 um, a ring of dummy units round
+  it and narrow dummies along the switch strip, every dummy's plates on VSS. The top-plate contact
+  covers 15% of the plate's width: a full contact puts 3.6 fF of plate B on the substrate (Magic's
+  extraction of a lone unit), this one 2.2 fF.
+- Common centroid: every section of 2 or more units is point-symmetric about the centre, except the
+  2-unit sections of columns 3 and 4, mirrored about the horizontal axis half a pitch from it. CF
+  takes rows 0 and 7, the 4-unit tap sections are vertical pairs in rows 1-2 and 5-6 (tap 3's a
+  square about the centre), single units sit next to the strip.
+- A switch strip crosses the middle of the array: the B switches (BV, BT, BS) of every tap section,
+  the lines SUMN, VCM, T0..T6 under a VCM plane, and bare Metal5 lanes that join the two halves of a
+  section. The A switches and the parity mux sit under the array, where plate A's Metal3 tracks
+  arrive; every gate pin is on the bottom edge, SUMN and X0..X3 on the right.
+- Plate B floats between its read and S, so what it couples to matters: to VSS or VCM, it adds to a
+  negative tap (DR-9); to SUMN, it takes from a positive tap (after a positive read B swings as AV
+  returns A to VCM, and the charge it pushes into SUMN goes to the parking capacitor C_LS, which S
+  leaves behind); to another tap's node, it mixes the taps. B's routes therefore see only static
+  nodes and stay short; they still give plate B 1.1 to 2.3% of its section (bench arr, tt), against
+  DR-9's 0.2%: the unit alone gives 0.2% (its MIM edge), the switches about 0.2% (junctions), and
+  the routes the rest, about 0.065 fF a um, wherever they run. The row arr_ratio (0.3% of the
+  coefficient sum) reads 0.32 to 0.39% over the corners on the negative paths (0.006% on the
+  positive ones): not met.
+- Extracted wiring (tt): SUMN 63 fF, each tap node 150 to 165 fF (48 fF of it to the next tap
+  node's lines), plate B of a 1 Cu section 12 to 14 fF (22 fF for tap 0's, in row 0).
