@@ -142,16 +142,106 @@ and stays printed as unmet in signoff/pending.
   (bias-point run), so it is not the input pair's tail; the summer's settling tail (F8) was fixed and
   ss_cold stayed at -49.0 dBc. The followers' unfinished reads at the same corners (F5: read loss
   2.5..4%) are the likely cause.
+- Then (review finding R-1, F16): the real cause at the slow corners was the unscaled BV of the 4 Cu
+  sections. With BV at 0.5 um per unit, the same thd deck at ss_cold (40 samples, before any
+  amplifier change) read -64.9 dBc (HD2 -65.9), against -49.0: the finding removed about 16 dB of
+  the HD2.
 
-## F10. The output drifts in a held summing phase at ff_hot: open
+## F10. The output drifted in a held summing phase at ff_hot: fixed
 
-- Seen: settle bench (schematic) at ff_hot: after the step has settled (within 0.5 mV by ~120 ns),
-  the output moves by about -0.6 mV/us, in both polarities, through the held summing phase; the final
-  value, taken after the 80-tick hold, lies 0.5 mV (fast, 1 us) or ~5 mV (slow, 8 us) from the value
-  at the converter's sampling instant, so the measured settling is 358 ns fast and 8.6 us slow. At tt,
-  ss_cold and ss_hot it is 121..181 ns fast and 554..744 ns slow.
-- Cause, probable: leakage into the floating summing node at 85 C (about 3.6 nA on CF = 6 pF), which the
-  summer integrates; not yet traced to a device (the summer pair's gate, the switches' junctions).
-- In normal operation the drift over one summing phase is ~0.1 mV; it is the held phase of the
-  settling measurement that exposes it. Next: find the leaking device, and keep the hold long enough
-  for settling and short enough against drift, or separate drift from settling in the measurement.
+- Seen: settle bench (schematic) at ff_hot: -0.6 mV/us through the held summing phase at both output
+  levels; measured settling 358 ns fast and 8646 ns slow (the final value was taken after an 80-tick
+  hold), against 121..181 ns and 554..744 ns at the other corners.
+- Cause: gate tunnelling of the closed thin-oxide NMOS switches on the floating summing node (gate at
+  VDD, channel at VCM). At ff_hot, default programme (a block run of the summer and the array held in
+  S, a 0 V probe on every terminal): XS 2.39 nA (4 um per Cu), BS 0.52 nA, the summer input pair's
+  gate 0.35 nA; every junction under 2 pA. At tt the leak is 11 times smaller.
+- Fix: XS at 1 um per Cu (1.43 nA in all, -0.26 mV/us; phase margin 68.9 deg at ff_hot, was 70.0; the
+  noise estimate within 1.7 uVrms of its old figures). The settle post script now times the step
+  against the output's own trajectory, a line fitted over the held phase's late part, and prints the
+  drift as its own figures (settle.drift_mv_us, and settle.drift_mv_s over one closed summing
+  phase). The bench holds S in periods 5 and 10 for 32 ticks (was 10 and 19 for 80): the same
+  figures (tt fast 119.8 / 120.3 ns, ff_hot fast 132.1 / 131.6 ns, ff_hot slow 557.7 / 550.6 ns,
+  old / new deck) at half the run time. After the fix (settle runs, schematic array): ff_hot 131.6 ns
+  fast and 550.6 ns slow, ss_hot 178.0 / 771.5 ns, ss_cold fast 163.3 ns, tt fast 120.3 ns.
+- Left: the closed BS switches (0.52 nA) and the summer's input pair (0.35 nA) leak too; narrower BS
+  is bound by DR-9 and the sum path's RC.
+
+## F11. CF = 0 and reset left the summer integrating leakage (review finding R-5): fixed
+
+- Seen: park bench without a DC path (ff_hot, slow mode): VOUT drifted -0.30 mV/us in reset and
+  -0.26 mV/us with CF = 0, and would reach a rail in about 2 ms (the summer's operating point alone
+  puts VOUT at 0.15 mV).
+- Cause: C_LS alone closes the op-amp's loop when LSR is on; nothing sets its charge.
+- Fix: RP1 700 kohm across C_LS and RP2 500 kohm from its summing-node plate to VSS (rhigh): VOUT =
+  2.4 VCM = 0.60 V whenever LSR is on, with or without a clock. Park bench (ff_hot, 100 us): reset
+  0.5988..0.6010 V, CF = 0 0.6004..0.6026 V, drifts 3e-6 and 3.5e-4 mV/us. A planted fault (the
+  divider's foot on VDD) takes VOUT to 2.7 mV and fails the park rows (run on a patched copy).
+
+## F12. Plate B's coupling to the summing node lightened positive taps (drawn array): fixed
+
+- Seen: step bench at tt on the first extracted layout, whose plate-B lanes ran inside summing-node
+  shields: every tap of the default programme about 1 % low (programme error 0.881 % against 0.488 %
+  on the schematic), tap 4 2.3 % low.
+- Cause: after a positive read BV opens and AV returns plate A to VCM while B floats; B's swing pushes
+  C(B, SUMN) x (x - VCM) into the summing node, the parking loop moves it onto C_LS, and S leaves it
+  there: the tap loses C(B, SUMN) / C_AB of its weight (46 fF and 65 fF on two sections).
+- Fix: unshielded B lanes, routed past static nodes only: default programme 0.501 % (extracted).
+
+## F13. The array's ratio row (arr_ratio) missed: five recorded attempts
+
+- Seen: ratio bench (benches/arr_ratio.sp, extracted array): the negative path sets the figure, plate
+  B's parasitic, 1.1..2.3 % of a section against DR-9's 0.2 % (the unit alone about 0.2 %, its
+  switches about 0.2 %, every route about 0.065 fF per um, BT's channel about 1 fF per unit).
+- Attempts (tt unless stated): 1. full top-plate contacts, lanes in SUMN shields: 0.308 %; 2. contact
+  coverage 30: 0.259 %; 3. coverage 15 and SUMN patches under the spines: 0.250 % (0.278 % at
+  ff_hot), withdrawn because the shields caused F12; 4. shields removed, bench corrected: 0.393 %
+  (0.437 % at ff_hot); 5. lanes 0.3 um wide at 2.5 um pitch: 0.356 % (kept: 0.32..0.39 % over the
+  corners).
+- Open: shorter plate-B routes need another floorplan (lane-free 4 Cu sections in the centre columns)
+  or a section whose B node is split per half with its own switch halves. The taps row, which the
+  B parasitic enters through the signed programme, is measured on the extracted array.
+
+## F14. A step in the middle of a read put a millivolt on tap 0 (step bench): fixed in the bench
+
+- Seen: step bench at tt (schematic array, programmes 1 to 5): y[n0] about 1 mV off in every
+  programme whatever the step's sign (tap 0 read 0.011 in the default programme, whose h_0 is 0; tap
+  1 as much low), 0.45 % of the coefficient sum.
+- Cause: the input's 500 ohm source charges the two write slots that track VIN (20 pF) with a time
+  constant of about 15 ns, and their bottom plates' current kicks VCM through its 50 ohm source (4 mV
+  at the peak). The step came in the middle of R2, and VCM was still 0.56 mV high when taps 3 and 4
+  took their reference at the end of R2 (scratch run with VCM, VIN, the buses and the summing node
+  saved). A scratch run with the VCM decap's channel at 2 um instead of 10 um changed nothing: the
+  kick is the slots' current through the reference's source impedance, not the decap.
+- Fix: the bench steps the input a quarter tick into its period n0, so the input has settled and the
+  kick has decayed to ~20 uV before R1's reads take their reference. The sensitivity itself is real
+  for fast inputs: VCM follows the slots' charging current, a linear error that the function row
+  measures with its two tones.
+
+## F15. The start of every whole-filter run lasts ten periods (bench fill)
+
+- Seen: thd bench at ss_cold (48 periods): the output repeats itself one cycle later to within 121 uV
+  at period 8, 10 uV at period 9 and 2 uV from period 10 on; a record from period 8 read -64.28 dBc
+  against -63.60 from periods 10, 18 and 28. Offset run at tt: the samples settle by period 5.
+- Cause: at time 0 every switch is closed (d_cosim drives its outputs low until reset arrives 0.4 ns
+  later), so every slot is charged together with the buses; the write switches then open without
+  bottom-plate sampling, 1.1..1.5 mV of their charge lands on the slots, and each slot keeps it
+  until the sequencer writes it (up to 8 periods); the buses' read history takes a period or two more.
+- Fix (benches): thd records from period 10; the step bench's first programme steps in period 10;
+  the offset run samples periods 5 and 6.
+
+
+## F16. The positive-read reference switch BV was not scaled with its section (review finding R-1): fixed
+
+- Seen: taps at the slow corners (default programme 1.46 % at ss_hot, tap 3 low, tap 1 high) and HD2
+  at ss_cold and ss_hot (thd -49 dBc), which the notes had put on the follower (F5, F9).
+- Cause: in a positive read BV carries the section's whole charging current in series with AT and the
+  mux; a fixed 0.5 um left the 4 Cu section (about 2.4 kohm x 4 pF) some 4.5 time constants of the
+  87.5 ns read at ss_hot, through AT's signal-dependent on-resistance.
+- Fix: BV at 0.5 um per unit, as BT and BS (its injection per unit unchanged, on VCM). Share of the
+  errors it removed, runs before any change to the follower (schematic array, old benches): step at
+  ss_hot 3.39 -> 1.67 % worst (programme 0,-1,-1,-1,-1,-1,7 / 3), default programme 1.46 -> 0.39 %,
+  signed programme 0.46 -> 0.40 %; thd at ss_cold -49.0 -> -64.9 dBc. The readloss bench, rebuilt to
+  drive the array's real tap (mux, AT, AV, BV switched as in a positive read), then read 0.87 % at
+  ss_hot and 0.43 % at tt, with the follower's output 5.3 mV (ss_hot) and 7.4 mV (tt) off its slot at
+  the end of the last read (offset included).
