@@ -245,3 +245,12 @@ and stays printed as unmet in signoff/pending.
   drive the array's real tap (mux, AT, AV, BV switched as in a positive read), then read 0.87 % at
   ss_hot and 0.43 % at tt, with the follower's output 5.3 mV (ss_hot) and 7.4 mV (tt) off its slot at
   the end of the last read (offset included).
+- Cost, seen afterwards: at tt the wider BV raised HD2 (thd deck at tt, schematic array, 20 samples
+  from period 10, every other change of this work in): -72.3 dBc with BV at 0.5 um in every section
+  against -65.0 dBc with 0.5 um per unit (a scratch copy with only BV reverted). BV opens first, at
+  the end of the read (bottom-plate sampling of the tap); its channel charge grows with its width,
+  and the share that lands on plate B depends on the impedance through the section to AT, whose
+  on-resistance follows the signal. The thd row (-60 dBc) holds with it; the stretch row (-70 dBc)
+  is missed at tt too. Not changed: the settling that R-1 bought at the slow corners is worth more
+  than the 7 dB at tt; a smaller BV on the 4 Cu section alone, or a signal-independent reference path
+  (AT's resistance held constant by a bootstrapped gate), are the next steps.
