@@ -1,14 +1,25 @@
 ac_buf: bank buffers as unity-gain followers, open-loop DC gain and loop phase margin
-* Both buffers (the op-amp cell's default sizing, as in the top) share one bias cell, as in the filter. Each reads a
-* 10 pF hold slot through a read TG onto its bus (18 fF of wiring); buffer E drives the largest tap
-* (7 units: mux switch, then the 1, 2 and 4 pF sections through their own switches), buffer O the
-* smallest (1 unit). Tap sections as in a positive read: plate A (MIM bottom) on the tap node,
-* plate B (top) on VCM through its switch.
+* Both buffers (the op-amp cell's default sizing, as in the top) share one bias cell, as in the
+* filter. Each reads slot 0 of a hold bank (the holdbank cell: 10 pF, its four read TGs on the bus)
+* through the bus wiring the top estimates (12 fF guarded by the buffer output, 3 fF to ground), and
+* drives the coefficient array (the coefarray cell, as the drawn array will replace it) through the
+* 60 fF of its output route: buffer E (on BE) the largest tap, tap 2 with its 1, 2 and 4 Cu sections
+* in a positive read (mux ME2, AT on, plate B on VCM by BV: 7 Cu), buffer O (on BO) the smallest,
+* tap 1 with its 1 Cu section alone (MO1, AT10, BV10); every other section disabled (AV, BV on), the
+* other mux switches off, the summing node and CF's plates on VCM.
 * Loop break (bench only): OUT reaches INM through 1 GH (DC path), and INM is driven through 1 F
 * from the AC source, so T = -v(out)/v(inm) is the loop gain with the real output load.
+* The class-AB gate of each buffer floats during a read at the level the refresh left (VB6); .op
+* and .ac have no such state, so each buffer's refresh gate RF is raised from VB6 in 25 mV steps
+* until its switch, in weak inversion, holds the gate within 1 mV of VB6 against the gate's leakage
+* (0.35 V above VB6 at ss_cold, 0.1 V at ff_hot): it then ties the gate's DC level through ~1 Mohm
+* or more and leaves it floating above ~100 kHz. The gain at 1 Hz is that of the gate tied to VB6,
+* lower than with the gate floating; the loop at the crossover is the class-AB one. If no level
+* holds the gate below VDD, no figure is printed.
 * Conditions: slot (input) level 0.14, 0.25, 0.36 V. Printed: gain_db (worst open-loop gain at
 * 1 Hz), pm_deg (worst phase margin), and the worst of each at every input level.
 .param hs=1
+.csparam vddv={vdd}
 vdd vdd 0 {vdd}
 vdde vdde 0 {vdd}
 vddo vddo 0 {vdd}
@@ -16,7 +27,7 @@ vddo vddo 0 {vdd}
 vhs hsin 0 {hs*vdd}
 xih hsn hsin vdd 0 sg13g2_inv_1
 xih2 hsb hsn vdd 0 sg13g2_inv_1
-* static switch gates: GON high, GOFF low, from kit inverters
+* static switch gates: gon high, goff low, from kit inverters (a TG's complement from the other)
 vlo lo 0 0
 xion gon lo vdd 0 sg13g2_inv_2
 xioff goff gon vdd 0 sg13g2_inv_1
@@ -27,61 +38,90 @@ xbias ibias hsb hsn vbp vdd 0 bias
 vvcm vcmsrc 0 0.25
 rvcm vcmsrc vcm 50
 xdcm vcm 0 cap_cmim w=182.6u l=182.6u
-* slot levels (bench only: sets the held charge's DC level through 10 Mohm)
+* slot levels (bench only: sets the held charge's DC level through 10 Mohm and the closed write TGs;
+* every write TG is closed, so that no slot floats: a floating slot left .op without a solution at
+* ss_cold; only slot 0's read TG is closed)
 vslot slotsrc 0 0.25
+* refresh gates of the class-AB stages (level set in the control section)
+vrfe rfe 0 {vdd}
+vrfo rfo 0 {vdd}
 *
-* ---- buffer E: largest tap (7 pF) ----------------------------------------------------------
-rslte slotsrc ste 10meg
-xche ste vcm cap_cmim w=81.65u l=81.65u
-xrde ste buse gon goff vdd 0 tg wn=2u wp=2u
-* bus wiring 18 fF
-xwbe buse 0 cap_cmim w=3.46u l=3.46u
-xbufe buse inme oute vbp vdde 0 opamp
+* ---- buffer E: largest tap (7 Cu) ----------------------------------------------------------
+rslte slotsrc vine 10meg
+xhbe vine vcm buse vdde 0 gon gon gon gon goff goff goff goff gon gon gon gon gon goff goff goff
++ goff gon gon gon holdbank
+cbge buse oute 12f
+cbse buse 0 3f
+xbufe buse inme oute vbp vdde 0 rfe opamp
 le oute inme 1e9
 cbe inme acte 1
 vace acte 0 dc 0 ac 1
-* output wiring 50 fF
-xwoe oute 0 cap_cmim w=5.77u l=5.77u
-* parity mux switch, 2 um / 0.13 um, gate on
-xme oute gon te 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-* sections 1, 2, 4 pF: AT switch to plate A (bottom), plate B (top) to VCM through BV
-xat1 te gon a1 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc1 b1 a1 cap_cmim w=25.82u l=25.82u
-xbv1 b1 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xat2 te gon a2 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc2 b2 a2 cap_cmim w=36.51u l=36.51u
-xbv2 b2 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xat4 te gon a4 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc4 b4 a4 cap_cmim w=51.64u l=51.64u
-xbv4 b4 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+cwoe oute 0 60f
 *
-* ---- buffer O: smallest tap (1 pF) ---------------------------------------------------------
-rslto slotsrc sto 10meg
-xcho sto vcm cap_cmim w=81.65u l=81.65u
-xrdo sto buso gon goff vdd 0 tg wn=2u wp=2u
-xwbo buso 0 cap_cmim w=3.46u l=3.46u
-xbufo buso inmo outo vbp vddo 0 opamp
+* ---- buffer O: smallest tap (1 Cu) ---------------------------------------------------------
+rslto slotsrc vino 10meg
+xhbo vino vcm buso vddo 0 gon gon gon gon goff goff goff goff gon gon gon gon gon goff goff goff
++ goff gon gon gon holdbank
+cbgo buso outo 12f
+cbso buso 0 3f
+xbufo buso inmo outo vbp vddo 0 rfo opamp
 lo outo inmo 1e9
 cbo inmo acto 1
 vaco acto 0 dc 0 ac 1
-xwoo outo 0 cap_cmim w=5.77u l=5.77u
-xmo outo gon to 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xato to gon ao 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xco bo ao cap_cmim w=25.82u l=25.82u
-xbvo bo gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+cwoo outo 0 60f
+*
+* ---- the coefficient array: tap 1 (1 Cu, section 0) on BO, tap 2 (7 Cu) on BE, positive reads
+xarr vcm oute outo vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ gon goff gon goff goff goff gon gon goff goff goff gon gon goff goff
++ gon goff gon goff goff gon goff gon goff goff gon goff gon goff goff
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ goff gon gon goff goff goff goff goff goff goff goff goff coefarray
 *
 .control
 set num_threads=1
+set fail = 0
 let gworst = 1000
 let pworst = 1000
 foreach lvl 014 025 036
   let lv = $lvl/100
   alter vslot dc=$&lv
-  save v(oute) v(inme) v(outo) v(inmo) i(vdde) i(vddo)
+  save v(oute) v(inme) v(outo) v(inmo) i(vdde) i(vddo) v(xbufe.vb6) v(xbufo.vb6) v(xbufe.g6) v(xbufo.g6)
+  alter vrfe dc=$&vddv
+  alter vrfo dc=$&vddv
   op
+  let vr = v(xbufe.vb6)
+  set vre = "$&vr"
+  let vr = v(xbufo.vb6)
+  set vro = "$&vr"
+  let dv = 1
+  while dv > 1e-3
+    alter vrfe dc=$vre
+    alter vrfo dc=$vro
+    op
+    let dve = abs(v(xbufe.g6) - v(xbufe.vb6))
+    let dvo = abs(v(xbufo.g6) - v(xbufo.vb6))
+    let dv = max(dve, dvo)
+    if dve > 1e-3
+      let vr = $vre + 0.025
+      set vre = "$&vr"
+    end
+    if dvo > 1e-3
+      let vr = $vro + 0.025
+      set vro = "$&vr"
+    end
+    if vr > $&vddv
+      let dv = 0
+      set fail = 1
+      echo "error: a refresh gate reached VDD without holding its class-AB gate; no figure"
+    end
+  end
   let ie = -i(vdde)*1e6
   let io = -i(vddo)*1e6
-  echo "info: slot $lvl V: buffer supply current E $&ie uA, O $&io uA"
+  echo "info: slot $lvl V: buffer supply current E $&ie uA, O $&io uA; refresh gates at $vre, $vro V"
   ac dec 40 1 1e9
   let gcond = 1000
   let pcond = 1000
@@ -94,7 +134,7 @@ foreach lvl 014 025 036
     let pm = -999
     let fc = 0
     let fr = real(frequency)
-  let n = length(mag)
+    let n = length(mag)
     let k = 1
     let done = 0
     while k < n
@@ -125,11 +165,14 @@ foreach lvl 014 025 036
   if pcond < pworst
     let pworst = pcond
   end
-  echo "gain_db_in$lvl = $&gcond"
-  echo "pm_deg_in$lvl = $&pcond"
-
+  if $fail = 0
+    echo "gain_db_in$lvl = $&gcond"
+    echo "pm_deg_in$lvl = $&pcond"
+  end
 end
-echo "gain_db = $&gworst"
-echo "pm_deg = $&pworst"
+if $fail = 0
+  echo "gain_db = $&gworst"
+  echo "pm_deg = $&pworst"
+end
 .endc
 .end

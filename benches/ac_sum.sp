@@ -13,6 +13,7 @@ ac_sum: summer loop in the summing phase, open-loop DC gain over the output rang
 * level VSET: SUMN's DC follows VCM + (VOUT - VSET).
 * Open-loop gain A = v(out) / (v(vcm) - v(sumn)) at 1 Hz, real loads, at VSET = 0.35..0.85 V.
 .param hs=1
+.csparam vddv={vdd}
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
 * mode pin and its kit drivers
@@ -40,8 +41,11 @@ xsum sumn out vcm vocm vbp vdds 0 x0 xp xp x3 y0 yp yp y3
 + gon goff gon goff goff gon
 + gon goff gon goff goff gon
 + goff gon goff gon gon goff
-+ gon goff goff gon
++ gon goff goff gon rfs
 + summer
+* the class-AB refresh gate RF of the op-amp (in the filter LSR: closed in R1..R3, open in S);
+* see the control section for its level here
+vrfs rfs 0 {vdd}
 * CF: 1, 2, 4, 8 pF (plate X top); sections 1 and 2 meet the probe at yc
 xcf0 x0 y0 cap_cmim w=25.82u l=25.82u
 xcf1 xp yc cap_cmim w=36.51u l=36.51u
@@ -105,6 +109,7 @@ xcwsum sumn 0 cap_cmim w=5.16u l=5.16u
 *
 .control
 set num_threads=1
+set fail = 0
 let gworst = 1000
 let pworst = 1000
 foreach lvl 035 0475 060 0725 085
@@ -118,8 +123,30 @@ foreach lvl 035 0475 060 0725 085
     end
   end
   alter vvset dc=$&lv
-  save v(out) v(sumn) v(vcm) v(yc) i(vi) i(vdds)
+  save v(out) v(sumn) v(vcm) v(yc) i(vi) i(vdds) v(xsum.xop.g6) v(xsum.xop.vb6)
+* the operating point of S: the op-amp's floating class-AB gate holds the level the refresh
+* left (VB6). ngspice has no such state in .op or .ac, so RF is raised from VB6 in 25 mV steps
+* until the refresh switch, in weak inversion, holds the gate within 1 mV of VB6 against the
+* gate's leakage: its resistance (~1 Mohm or more) then ties the gate's DC level and leaves it
+* floating above ~100 kHz. The gain at 1 Hz is that of the gate tied to VB6 (lower than with the
+* gate floating); the loop at the crossover is the class-AB one.
+  alter vrfs dc=$&vddv
   op
+  let vr = v(xsum.xop.vb6)
+  set vrs = "$&vr"
+  let dv = 1
+  while dv > 1e-3
+    alter vrfs dc=$vrs
+    op
+    let dv = abs(v(xsum.xop.g6) - v(xsum.xop.vb6))
+    let vr = $vrs + 0.025
+    set vrs = "$&vr"
+    if vr > $&vddv
+      let dv = 0
+      set fail = 1
+      echo "error: the refresh gate reached VDD without holding the class-AB gate; no figure"
+    end
+  end
   let is = -i(vdds)*1e6
   let vo = v(out)
   echo "info: VSET $&lv V: VOUT $&vo V, summer supply current $&is uA"
@@ -163,8 +190,10 @@ foreach lvl 035 0475 060 0725 085
     let k = k + 1
   end
   echo "info: VSET $&lv V: open-loop gain $&g0 dB, loop crossover $&fc Hz, phase margin $&pm deg"
-  echo "gain_db_out$lvl = $&g0"
-  echo "pm_deg_out$lvl = $&pm"
+  if $fail = 0
+    echo "gain_db_out$lvl = $&g0"
+    echo "pm_deg_out$lvl = $&pm"
+  end
   if g0 < gworst
     let gworst = g0
   end
@@ -172,7 +201,9 @@ foreach lvl 035 0475 060 0725 085
     let pworst = pm
   end
 end
-echo "gain_db = $&gworst"
-echo "pm_deg = $&pworst"
+if $fail = 0
+  echo "gain_db = $&gworst"
+  echo "pm_deg = $&pworst"
+end
 .endc
 .end

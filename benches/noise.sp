@@ -44,6 +44,7 @@ noise: output noise of the default programme, an estimate from .noise and kT/C
 * the summer; references through 50 ohm with their 50 pF decaps; gates from kit inverters. No KLU.
 .param hs=1
 .csparam hsc={hs}
+.csparam vddv={vdd}
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
 * mode pin and its kit drivers
@@ -71,62 +72,67 @@ rtk tk 0 1k noisy=0
 * is the hold_slots term)
 vslot slotsrc 0 dc 0.25 ac 0
 *
-* ---- buffer 1: follower reading a slot, loaded with a tap of 1 Cu --------------------------
+* ---- three followers reading a slot each, loaded with taps of 1, 3 and 7 Cu of the array -------
+* Slot: 10 pF to VCM, read through a TG of the hold bank's read size (2 um NMOS, 0.5 um PMOS); a 0 V
+* source between them carries the AC probe for the TG's noise transfer. Bus wiring as the top's
+* (12 fF guarded by the follower's output, 3 fF to ground), output route 60 fF.
 rslt1 slotsrc st1 10meg noisy=0
 xch1 st1 vcm cap_cmim w=81.65u l=81.65u
 vtg1 st1 sv1 dc 0 ac 0
-xrd1 sv1 bus1 gon goff vdd 0 tg wn=2u wp=2u
-xwb1 bus1 0 cap_cmim w=3.46u l=3.46u
-xbuf1 bus1 out1 out1 vbp vdd 0 opamp
-xwo1 out1 0 cap_cmim w=5.77u l=5.77u
-* tap of 1 Cu: parity mux switch, then its enabled sections (AT on, plate B on VCM by BV)
-xm1 out1 gon t1 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xat1_1 t1 gon fa1_1 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc1_1 fb1_1 fa1_1 cap_cmim w=25.82u l=25.82u
-xbv1_1 fb1_1 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-
-* ---- buffer 3: follower reading a slot, loaded with a tap of 3 Cu --------------------------
+xrd1 sv1 bus1 gon goff vdd 0 tg wn=2u wp=0.5u
+cbg1 bus1 out1 12f
+cbs1 bus1 0 3f
+xbuf1 bus1 out1 out1 vbp vdd 0 rf1 opamp
+cwo1 out1 0 60f
 rslt3 slotsrc st3 10meg noisy=0
 xch3 st3 vcm cap_cmim w=81.65u l=81.65u
 vtg3 st3 sv3 dc 0 ac 0
-xrd3 sv3 bus3 gon goff vdd 0 tg wn=2u wp=2u
-xwb3 bus3 0 cap_cmim w=3.46u l=3.46u
-xbuf3 bus3 out3 out3 vbp vdd 0 opamp
-xwo3 out3 0 cap_cmim w=5.77u l=5.77u
-* tap of 3 Cu: parity mux switch, then its enabled sections (AT on, plate B on VCM by BV)
-xm3 out3 gon t3 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xat3_1 t3 gon fa3_1 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc3_1 fb3_1 fa3_1 cap_cmim w=25.82u l=25.82u
-xbv3_1 fb3_1 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xat3_2 t3 gon fa3_2 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc3_2 fb3_2 fa3_2 cap_cmim w=36.51u l=36.51u
-xbv3_2 fb3_2 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-
-* ---- buffer 7: follower reading a slot, loaded with a tap of 7 Cu --------------------------
+xrd3 sv3 bus3 gon goff vdd 0 tg wn=2u wp=0.5u
+cbg3 bus3 out3 12f
+cbs3 bus3 0 3f
+xbuf3 bus3 out3 out3 vbp vdd 0 rf3 opamp
+cwo3 out3 0 60f
 rslt7 slotsrc st7 10meg noisy=0
 xch7 st7 vcm cap_cmim w=81.65u l=81.65u
 vtg7 st7 sv7 dc 0 ac 0
-xrd7 sv7 bus7 gon goff vdd 0 tg wn=2u wp=2u
-xwb7 bus7 0 cap_cmim w=3.46u l=3.46u
-xbuf7 bus7 out7 out7 vbp vdd 0 opamp
-xwo7 out7 0 cap_cmim w=5.77u l=5.77u
-* tap of 7 Cu: parity mux switch, then its enabled sections (AT on, plate B on VCM by BV)
-xm7 out7 gon t7 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xat7_1 t7 gon fa7_1 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc7_1 fb7_1 fa7_1 cap_cmim w=25.82u l=25.82u
-xbv7_1 fb7_1 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xat7_2 t7 gon fa7_2 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc7_2 fb7_2 fa7_2 cap_cmim w=36.51u l=36.51u
-xbv7_2 fb7_2 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xat7_4 t7 gon fa7_4 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
-xc7_4 fb7_4 fa7_4 cap_cmim w=51.64u l=51.64u
-xbv7_4 fb7_4 gon vcm 0 sg13_lv_nmos w=2u l=0.13u ad={2u*0.34u} as={2u*0.34u} pd={2*(2.34u)} ps={2*(2.34u)}
+xrd7 sv7 bus7 gon goff vdd 0 tg wn=2u wp=0.5u
+cbg7 bus7 out7 12f
+cbs7 bus7 0 3f
+xbuf7 bus7 out7 out7 vbp vdd 0 rf7 opamp
+cwo7 out7 0 60f
+* refresh gates of the followers' class-AB stages (level set in the control section)
+vrf1 rf1 0 {vdd}
+vrf3 rf3 0 {vdd}
+vrf7 rf7 0 {vdd}
+* the coefficient array (the coefarray cell, as the drawn array will replace it), taps in a
+* positive read (AT on, plate B on VCM by BV, AV off), every other section disabled (AV, BV on),
+* the summing node and CF's plates on VCM: array 1: follower 7 on BE reads tap 2 (1, 2 and 4 Cu:
+* 7 Cu, mux ME2), follower 3 on BO tap 1 (1 and 2 Cu: 3 Cu, MO1); array 2: follower 1 on BO tap 1
+* (its 1 Cu section, MO1)
+xarr1 vcm out7 out3 vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ gon goff gon goff goff gon goff gon goff goff goff gon gon goff goff
++ gon goff gon goff goff gon goff gon goff goff gon goff gon goff goff
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ goff gon gon goff goff goff goff goff goff goff goff goff coefarray
+xarr2 vcm vcm out1 vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ gon goff gon goff goff goff gon gon goff goff goff gon gon goff goff
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ goff gon gon goff goff goff gon gon goff goff goff gon gon goff goff
++ goff gon goff goff goff goff goff goff goff goff goff goff coefarray
 
 *
 * ---- TG on-resistance at 0.25 V: the read TG's sizing with +-0.5 mV across it ---------------------
 vra ra 0 0.2505
 vrb rb 0 0.2495
-xrdr ra rb gon goff vdd 0 tg wn=2u wp=2u
+xrdr ra rb gon goff vdd 0 tg wn=2u wp=0.5u
 *
 * ---- capacitance of the kit cells at this corner (AC at 1 MHz) ------------------------------------
 vcu1 cu1 0 dc 0 ac 0
@@ -157,8 +163,10 @@ xsum sumn out vcm vocm vbp vdds 0 x0 xp xp x3 y0 yp yp y3
 + gon goff gon goff goff gon
 + gon goff gon goff goff gon
 + goff gon goff gon gon goff
-+ gon goff goff gon
++ gon goff goff gon rfs
 + summer
+* the summer's class-AB refresh gate (in the filter LSR, open in S; level set in the control section)
+vrfs rfs 0 {vdd}
 * CF: 1, 2, 4, 8 pF (plate X top); sections 1 and 2 meet the probe at yc
 xcf0 x0 y0 cap_cmim w=25.82u l=25.82u
 xcf1 xp yc cap_cmim w=36.51u l=36.51u
@@ -228,8 +236,58 @@ set num_threads=1
 let fsv = 250e3*(1 + 7*hsc)
 set fhalf = "$&fsv"
 set fail = 0
-save v(tk) i(vra) v(out)
+save v(tk) i(vra) v(out) v(xbuf1.vb6) v(xbuf1.g6) v(xbuf3.vb6) v(xbuf3.g6) v(xbuf7.vb6) v(xbuf7.g6)
++ v(xsum.xop.vb6) v(xsum.xop.g6)
+* the op-amps' class-AB gates float in operation at the level their refresh left (VB6); .op and
+* .noise have no such state, so each refresh gate is raised from VB6 in 25 mV steps until its
+* switch, in weak inversion, holds the gate within 1 mV of VB6 against the gate's leakage; it then
+* ties the gate's DC level through ~1 Mohm or more, whose noise lies below the 1 kHz where every
+* integral here starts. A gate that no level below VDD holds fails the bench.
 op
+let vr = v(xbuf1.vb6)
+set vg1 = "$&vr"
+let vr = v(xbuf3.vb6)
+set vg3 = "$&vr"
+let vr = v(xbuf7.vb6)
+set vg7 = "$&vr"
+let vr = v(xsum.xop.vb6)
+set vgs = "$&vr"
+let dv = 1
+while dv > 1e-3
+  alter vrf1 dc=$vg1
+  alter vrf3 dc=$vg3
+  alter vrf7 dc=$vg7
+  alter vrfs dc=$vgs
+  op
+  let d1 = abs(v(xbuf1.g6) - v(xbuf1.vb6))
+  let d3 = abs(v(xbuf3.g6) - v(xbuf3.vb6))
+  let d7 = abs(v(xbuf7.g6) - v(xbuf7.vb6))
+  let ds = abs(v(xsum.xop.g6) - v(xsum.xop.vb6))
+  let dv = max(max(d1, d3), max(d7, ds))
+  let vr = 0
+  if d1 > 1e-3
+    let vr = $vg1 + 0.025
+    set vg1 = "$&vr"
+  end
+  if d3 > 1e-3
+    let vr = $vg3 + 0.025
+    set vg3 = "$&vr"
+  end
+  if d7 > 1e-3
+    let vr = $vg7 + 0.025
+    set vg7 = "$&vr"
+  end
+  if ds > 1e-3
+    let vr = $vgs + 0.025
+    set vgs = "$&vr"
+  end
+  if vr > $&vddv
+    let dv = 0
+    set fail = 1
+    echo "error: a refresh gate reached VDD without holding its class-AB gate; no total printed"
+  end
+end
+echo "info: refresh gates at $vg1, $vg3, $vg7 V (followers), $vgs V (summer)"
 let kt = 1.380649e-23*v(tk)
 let ron = abs(1e-3/i(vra))
 let tkv = v(tk)
@@ -247,7 +305,7 @@ alter vcuh ac=1
 alter vtg1 ac=1
 alter vtg3 ac=1
 alter vtg7 ac=1
-save i(vcu1) i(vcu2) i(vcu4) i(vcuh) v(fa1_1) v(fb1_1) v(fa3_2) v(fb3_2) v(fa7_4) v(fb7_4)
+save i(vcu1) i(vcu2) i(vcu4) i(vcuh) v(xarr2.a10) v(xarr2.b10) v(xarr1.a11) v(xarr1.b11) v(xarr1.a22) v(xarr1.b22)
 ac dec 20 1 1e10
 let fr = real(frequency)
 let nf = length(fr)
@@ -266,9 +324,9 @@ let cuh = abs(imag(i(vcuh)[k1]))/(2*pi*fr[k1])
 let ctap = 5*cu1 + 3*cu2 + cu4
 let cf = cu2 + cu4
 echo "info: C(1 Cu) $&cu1, C(2 Cu) $&cu2, C(4 Cu) $&cu4, C_H $&cuh F; sum of tap sections $&ctap F, CF $&cf F"
-let m1 = mag(v(fa1_1) - v(fb1_1))^2
-let m3 = mag(v(fa3_2) - v(fb3_2))^2
-let m7 = mag(v(fa7_4) - v(fb7_4))^2
+let m1 = mag(v(xarr2.a10) - v(xarr2.b10))^2
+let m3 = mag(v(xarr1.a11) - v(xarr1.b11))^2
+let m7 = mag(v(xarr1.a22) - v(xarr1.b22))^2
 let g1 = 0
 let g3 = 0
 let g7 = 0
@@ -339,7 +397,7 @@ end
 * integral of the density (trapezoid, 1 kHz..10 GHz) and its excess over its floor (the lowest
 * density from 1 kHz to fs/2) from 1 kHz to fs/2: the flicker part
 set j = 0
-foreach onode v(fa1_1,fb1_1) v(fa3_2,fb3_2) v(fa7_4,fb7_4) v(out)
+foreach onode v(xarr2.a10,xarr2.b10) v(xarr1.a11,xarr1.b11) v(xarr1.a22,xarr1.b22) v(out)
   set flo = 1e3
 * pts_per_summary 1: each device's own density, so the tap switches' part can be taken out
   noise $onode vslot dec 20 $flo 1e10 1
@@ -349,16 +407,16 @@ foreach onode v(fa1_1,fb1_1) v(fa3_2,fb3_2) v(fa7_4,fb7_4) v(out)
 * kT/C, counted in tap_sampling
   let ssw = 0*s
   if $j = 0
-    let ssw = onoise_n.xm1.nsg13_lv_nmos^2 + onoise_n.xat1_1.nsg13_lv_nmos^2 + onoise_n.xbv1_1.nsg13_lv_nmos^2
+    let ssw = onoise_n.xarr2.xmmo1.nsg13_lv_nmos^2 + onoise_n.xarr2.xmat10.nsg13_lv_nmos^2 + onoise_n.xarr2.xmbv10.nsg13_lv_nmos^2
   end
   if $j = 1
-    let ssw = onoise_n.xm3.nsg13_lv_nmos^2 + onoise_n.xat3_1.nsg13_lv_nmos^2 + onoise_n.xbv3_1.nsg13_lv_nmos^2
-    let ssw = ssw + onoise_n.xat3_2.nsg13_lv_nmos^2 + onoise_n.xbv3_2.nsg13_lv_nmos^2
+    let ssw = onoise_n.xarr1.xmmo1.nsg13_lv_nmos^2 + onoise_n.xarr1.xmat10.nsg13_lv_nmos^2 + onoise_n.xarr1.xmbv10.nsg13_lv_nmos^2
+    let ssw = ssw + onoise_n.xarr1.xmat11.nsg13_lv_nmos^2 + onoise_n.xarr1.xmbv11.nsg13_lv_nmos^2
   end
   if $j = 2
-    let ssw = onoise_n.xm7.nsg13_lv_nmos^2 + onoise_n.xat7_1.nsg13_lv_nmos^2 + onoise_n.xbv7_1.nsg13_lv_nmos^2
-    let ssw = ssw + onoise_n.xat7_2.nsg13_lv_nmos^2 + onoise_n.xbv7_2.nsg13_lv_nmos^2
-    let ssw = ssw + onoise_n.xat7_4.nsg13_lv_nmos^2 + onoise_n.xbv7_4.nsg13_lv_nmos^2
+    let ssw = onoise_n.xarr1.xmme2.nsg13_lv_nmos^2 + onoise_n.xarr1.xmat20.nsg13_lv_nmos^2 + onoise_n.xarr1.xmbv20.nsg13_lv_nmos^2
+    let ssw = ssw + onoise_n.xarr1.xmat21.nsg13_lv_nmos^2 + onoise_n.xarr1.xmbv21.nsg13_lv_nmos^2
+    let ssw = ssw + onoise_n.xarr1.xmat22.nsg13_lv_nmos^2 + onoise_n.xarr1.xmbv22.nsg13_lv_nmos^2
   end
   let s = s - ssw
   let fn = real(frequency)
@@ -406,6 +464,7 @@ foreach onode v(fa1_1,fb1_1) v(fa3_2,fb3_2) v(fa7_4,fb7_4) v(out)
       let csec = $cu4
     end
     let rsw = isw*csec/$kt
+    echo "info: tap switches' part at $onode: $&rsw of the section's kT/C"
     if rsw < 0.3 or rsw > 1.2
       set fail = 1
       echo "error: the tap switches' part at $onode is $&rsw of kT/C; no total printed"

@@ -136,7 +136,7 @@ XSEQ CLK RST_N C0_3 C0_2 C0_1 C0_0 C1_3 C1_2 C1_1 C1_0 C2_3 C2_2 C2_1 C2_0 C3_3 
 + BT42 BS42 AT50 AV50 BV50 BT50 BS50 AT51 AV51 BV51 BT51 BS51 AT52 AV52 BV52 BT52 BS52 AT60 AV60
 + BV60 BT60 BS60 AT61 AV61 BV61 BT61 BS61 AT62 AV62 BV62 BT62 BS62 ME1 MO1 ME2 MO2 ME3 MO3 ME4
 + MO4 ME5 MO5 ME6 MO6 XS0 XV0 YO0 YO0_N YV0 YV0_N XS1 XV1 YO1 YO1_N YV1 YV1_N XS2 XV2 YO2 YO2_N
-+ YV2 YV2_N XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N SMP
++ YV2 YV2_N XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N SMP RFB
 + seqdrv
 
 * ---- gate loads: each switch's gate at 1.5 fF/um (NMOS) and 1.1 fF/um (PMOS), the effective
@@ -333,6 +333,8 @@ cl_LSR LSR 0 13f
 cl_LSR_n LSR_N 0 7f
 * SMP: the converter's strobe input and its route
 cl_SMP SMP 0 50f
+* RFB: the refresh switches of both bank buffers (1 um NMOS each) and their route to both
+cl_RFB RFB 0 15f
 
 .save v(vdd) v(clk) v(rst_n) v(W00) v(W00_N) v(BP00) v(R00) v(R00_N) v(W01) v(W01_N) v(BP01) v(R01) v(R01_N)
 + v(W02) v(W02_N) v(BP02) v(R02) v(R02_N) v(W03) v(W03_N) v(BP03) v(R03) v(R03_N) v(W10) v(W10_N)
@@ -349,7 +351,7 @@ cl_SMP SMP 0 50f
 + v(BV62) v(BT62) v(BS62) v(ME1) v(MO1) v(ME2) v(MO2) v(ME3) v(MO3) v(ME4) v(MO4) v(ME5)
 + v(MO5) v(ME6) v(MO6) v(XS0) v(XV0) v(YO0) v(YO0_N) v(YV0) v(YV0_N) v(XS1) v(XV1) v(YO1)
 + v(YO1_N) v(YV1) v(YV1_N) v(XS2) v(XV2) v(YO2) v(YO2_N) v(YV2) v(YV2_N) v(XS3) v(XV3) v(YO3)
-+ v(YO3_N) v(YV3) v(YV3_N) v(LSS) v(LSS_N) v(LSR) v(LSR_N) v(SMP)
++ v(YO3_N) v(YV3) v(YV3_N) v(LSS) v(LSS_N) v(LSR) v(LSR_N) v(SMP) v(RFB)
 
 * 20 points a tick between edges; the sources and the bridges set breakpoints at theirs
 .tran {tck/20} {tstop}
@@ -358,6 +360,6 @@ cl_SMP SMP 0 50f
 run
 set wr_singlescale
 set wr_vecnames
-wrdata seq_edges.dat v(vdd) v(clk) v(rst_n) v(W00) v(W00_N) v(BP00) v(R00) v(R00_N) v(W01) v(W01_N) v(BP01) v(R01) v(R01_N) v(W02) v(W02_N) v(BP02) v(R02) v(R02_N) v(W03) v(W03_N) v(BP03) v(R03) v(R03_N) v(W10) v(W10_N) v(BP10) v(R10) v(R10_N) v(W11) v(W11_N) v(BP11) v(R11) v(R11_N) v(W12) v(W12_N) v(BP12) v(R12) v(R12_N) v(W13) v(W13_N) v(BP13) v(R13) v(R13_N) v(AT00) v(AV00) v(BV00) v(BT00) v(BS00) v(AT01) v(AV01) v(BV01) v(BT01) v(BS01) v(AT02) v(AV02) v(BV02) v(BT02) v(BS02) v(AT10) v(AV10) v(BV10) v(BT10) v(BS10) v(AT11) v(AV11) v(BV11) v(BT11) v(BS11) v(AT12) v(AV12) v(BV12) v(BT12) v(BS12) v(AT20) v(AV20) v(BV20) v(BT20) v(BS20) v(AT21) v(AV21) v(BV21) v(BT21) v(BS21) v(AT22) v(AV22) v(BV22) v(BT22) v(BS22) v(AT30) v(AV30) v(BV30) v(BT30) v(BS30) v(AT31) v(AV31) v(BV31) v(BT31) v(BS31) v(AT32) v(AV32) v(BV32) v(BT32) v(BS32) v(AT40) v(AV40) v(BV40) v(BT40) v(BS40) v(AT41) v(AV41) v(BV41) v(BT41) v(BS41) v(AT42) v(AV42) v(BV42) v(BT42) v(BS42) v(AT50) v(AV50) v(BV50) v(BT50) v(BS50) v(AT51) v(AV51) v(BV51) v(BT51) v(BS51) v(AT52) v(AV52) v(BV52) v(BT52) v(BS52) v(AT60) v(AV60) v(BV60) v(BT60) v(BS60) v(AT61) v(AV61) v(BV61) v(BT61) v(BS61) v(AT62) v(AV62) v(BV62) v(BT62) v(BS62) v(ME1) v(MO1) v(ME2) v(MO2) v(ME3) v(MO3) v(ME4) v(MO4) v(ME5) v(MO5) v(ME6) v(MO6) v(XS0) v(XV0) v(YO0) v(YO0_N) v(YV0) v(YV0_N) v(XS1) v(XV1) v(YO1) v(YO1_N) v(YV1) v(YV1_N) v(XS2) v(XV2) v(YO2) v(YO2_N) v(YV2) v(YV2_N) v(XS3) v(XV3) v(YO3) v(YO3_N) v(YV3) v(YV3_N) v(LSS) v(LSS_N) v(LSR) v(LSR_N) v(SMP)
+wrdata seq_edges.dat v(vdd) v(clk) v(rst_n) v(W00) v(W00_N) v(BP00) v(R00) v(R00_N) v(W01) v(W01_N) v(BP01) v(R01) v(R01_N) v(W02) v(W02_N) v(BP02) v(R02) v(R02_N) v(W03) v(W03_N) v(BP03) v(R03) v(R03_N) v(W10) v(W10_N) v(BP10) v(R10) v(R10_N) v(W11) v(W11_N) v(BP11) v(R11) v(R11_N) v(W12) v(W12_N) v(BP12) v(R12) v(R12_N) v(W13) v(W13_N) v(BP13) v(R13) v(R13_N) v(AT00) v(AV00) v(BV00) v(BT00) v(BS00) v(AT01) v(AV01) v(BV01) v(BT01) v(BS01) v(AT02) v(AV02) v(BV02) v(BT02) v(BS02) v(AT10) v(AV10) v(BV10) v(BT10) v(BS10) v(AT11) v(AV11) v(BV11) v(BT11) v(BS11) v(AT12) v(AV12) v(BV12) v(BT12) v(BS12) v(AT20) v(AV20) v(BV20) v(BT20) v(BS20) v(AT21) v(AV21) v(BV21) v(BT21) v(BS21) v(AT22) v(AV22) v(BV22) v(BT22) v(BS22) v(AT30) v(AV30) v(BV30) v(BT30) v(BS30) v(AT31) v(AV31) v(BV31) v(BT31) v(BS31) v(AT32) v(AV32) v(BV32) v(BT32) v(BS32) v(AT40) v(AV40) v(BV40) v(BT40) v(BS40) v(AT41) v(AV41) v(BV41) v(BT41) v(BS41) v(AT42) v(AV42) v(BV42) v(BT42) v(BS42) v(AT50) v(AV50) v(BV50) v(BT50) v(BS50) v(AT51) v(AV51) v(BV51) v(BT51) v(BS51) v(AT52) v(AV52) v(BV52) v(BT52) v(BS52) v(AT60) v(AV60) v(BV60) v(BT60) v(BS60) v(AT61) v(AV61) v(BV61) v(BT61) v(BS61) v(AT62) v(AV62) v(BV62) v(BT62) v(BS62) v(ME1) v(MO1) v(ME2) v(MO2) v(ME3) v(MO3) v(ME4) v(MO4) v(ME5) v(MO5) v(ME6) v(MO6) v(XS0) v(XV0) v(YO0) v(YO0_N) v(YV0) v(YV0_N) v(XS1) v(XV1) v(YO1) v(YO1_N) v(YV1) v(YV1_N) v(XS2) v(XV2) v(YO2) v(YO2_N) v(YV2) v(YV2_N) v(XS3) v(XV3) v(YO3) v(YO3_N) v(YV3) v(YV3_N) v(LSS) v(LSS_N) v(LSR) v(LSR_N) v(SMP) v(RFB)
 .endc
 .end

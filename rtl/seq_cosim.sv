@@ -4,16 +4,17 @@
 // bits and one of output bits; inside each port the first pin is the port's most significant
 // bit. ngspice's Icarus shim (ivlng) carries each port in one 32-bit word: a wider port loses
 // its upper bits (seen with ngspice 45: a 160-bit output port drove only 32 pins, wrongly).
-// So the 34 input bits and the 160 output bits are cut into ports of at most 32 bits, declared
+// So the 34 input bits and the 161 output bits are cut into ports of at most 32 bits, declared
 // from the most significant down. The instance then reads, as in the design notes ("The
 // switch-control vector"):
 //   inputs  [CLK RST_N C0_3 C0_2 C0_1 C0_0 ... C6_0 CF_3 .. CF_0]  = din[33] .. din[0]
-//   outputs [sw_n[159] sw_n[158] ... sw_n[0]]                        = dout[159] .. dout[0]
+//   outputs [sw_n[160] sw_n[159] ... sw_n[0]]                        = dout[160] .. dout[0]
 `timescale 1ns/1ps
 
 module seq_cosim (
     input  wire [1:0]  din_33_32,   // {CLK, RST_N}
     input  wire [31:0] din_31_0,    // {C0, C1, C2, C3, C4, C5, C6, CF}
+    output wire        dout_160,
     output wire [31:0] dout_159_128,
     output wire [31:0] dout_127_96,
     output wire [31:0] dout_95_64,
@@ -22,8 +23,8 @@ module seq_cosim (
 );
 
     wire [33:0]  din = {din_33_32, din_31_0};
-    wire [159:0] dout;
-    assign {dout_159_128, dout_127_96, dout_95_64, dout_63_32, dout_31_0} = dout;
+    wire [160:0] dout;
+    assign {dout_160, dout_159_128, dout_127_96, dout_95_64, dout_63_32, dout_31_0} = dout;
 
     sequencer u_seq (
         .clk   (din[33]),

@@ -24,7 +24,7 @@ module sequencer (
     input  logic         rst_n,
     input  logic [3:0]   c0, c1, c2, c3, c4, c5, c6, // bit 3 sign (1 = negative), 2:0 magnitude
     input  logic [3:0]   cf,                         // feedback sections 1, 2, 4, 8 Cu; 0 parks
-    output logic [159:0] sw_n                        // active low: 0 closes the switch
+    output logic [160:0] sw_n                        // active low: 0 closes the switch
 );
 
     // ---- free-running state ---------------------------------------------------------------
@@ -171,7 +171,7 @@ module sequencer (
     wire [27:0] c = {c6, c5, c4, c3, c2, c1, c0};    // tap k in c[4k+3 : 4k]
     wire cf_on = |cf;               // CF = 0: the summer stays parked
 
-    logic [159:0] on;               // 1 = switch closed
+    logic [160:0] on;               // 1 = switch closed
     always_comb begin
         on = '0;
         // hold banks: W, BP, R of bank b, slot s
@@ -213,6 +213,10 @@ module sequencer (
         on[157] = cf_on & s_on;                                                         // LSS
         on[158] = ~cf_on | s_off;                                                       // LSR
         on[159] = smp_on;                                                               // SMP
+        // bank buffers' class-AB refresh: closed while the followers idle in S, [24+1/2, 39+1/2),
+        // and in reset and until the first tick (run = 0), so the floating gates start defined;
+        // open from 39+1/2 through R1..R3, a tick before the first read closes
+        on[160] = (s_on & ~e39_n) | ~run;                                               // RFB
     end
 
     assign sw_n = ~on;

@@ -25,7 +25,7 @@ XSEQ CLK RST_N C0_3 C0_2 C0_1 C0_0 C1_3 C1_2 C1_1 C1_0 C2_3 C2_2 C2_1 C2_0 C3_3 
 + BS42 AT50 AV50 BV50 BT50 BS50 AT51 AV51 BV51 BT51 BS51 AT52 AV52 BV52 BT52 BS52 AT60 AV60 BV60
 + BT60 BS60 AT61 AV61 BV61 BT61 BS61 AT62 AV62 BV62 BT62 BS62 ME1 MO1 ME2 MO2 ME3 MO3 ME4 MO4 ME5
 + MO5 ME6 MO6 XS0 XV0 YO0 YO0_N YV0 YV0_N XS1 XV1 YO1 YO1_N YV1 YV1_N XS2 XV2 YO2 YO2_N YV2 YV2_N
-+ XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N SMP
++ XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N SMP RFB
 + seqdrv
 
 * ---- bias: HS is a static pin; the mirror's switches take it and its complement from kit cells
@@ -39,9 +39,10 @@ XHE VIN VCM BUSE VDD VSS W00 W01 W02 W03 W00_N W01_N W02_N W03_N BP00 BP01 BP02 
 XHO VIN VCM BUSO VDD VSS W10 W11 W12 W13 W10_N W11_N W12_N W13_N BP10 BP11 BP12 BP13
 + R10 R11 R12 R13 R10_N R11_N R12_N R13_N holdbank
 
-* ---- bank buffers: unity-gain followers, each bank read through its own
-XBUFE BUSE BE BE VBP VDD VSS opamp
-XBUFO BUSO BO BO VBP VDD VSS opamp
+* ---- bank buffers: unity-gain followers, each bank read through its own; their class-AB gates
+* are refreshed by RFB while they idle in S
+XBUFE BUSE BE BE VBP VDD VSS RFB opamp
+XBUFO BUSO BO BO VBP VDD VSS RFB opamp
 
 * ---- coefficient array (taps, sign switches, parity mux, CF capacitors)
 XARR VIN BE BO VCM SUMN X0 X1 X2 X3 Y0 Y1 Y2 Y3 VSS
@@ -57,7 +58,7 @@ XARR VIN BE BO VCM SUMN X0 X1 X2 X3 Y0 Y1 Y2 Y3 VSS
 * ---- summer: op-amp, CF switches, C_LS parking
 XSUM SUMN VOUT VCM VOCM VBP VDD VSS X0 X1 X2 X3 Y0 Y1 Y2 Y3
 + XS0 XV0 YO0 YO0_N YV0 YV0_N XS1 XV1 YO1 YO1_N YV1 YV1_N XS2 XV2 YO2 YO2_N YV2 YV2_N
-+ XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N summer
++ XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N LSR summer
 
 * ---- reference decaps (DR-11: >= 50 pF each on chip). VCM at 0.25 V: PMOS, gate on VCM and
 * channel on VDD (0.95 V of inversion); VOCM at 0.6 V: NMOS, channel on VSS. Fingers of 20 um x 10 um

@@ -3,7 +3,7 @@
 * The logic is rtl/sequencer.sv, compiled by Icarus into build/rtl/seq_cosim.vvp and run inside
 * ngspice by the d_cosim code model (simulation "ivlng"). adc_bridge takes the 34 logic inputs at
 * vdd/2; d_cosim sees them as one list, din[33] (CLK) first, and gives one list of outputs,
-* sw_n[159] first (see rtl/seq_cosim.sv); dac_bridge makes them 0 / vdd levels (to ground) with
+* sw_n[160] first (see rtl/seq_cosim.sv); dac_bridge makes them 0 / vdd levels (to ground) with
 * 0.2 ns edges. From there on there is nothing ideal: one kit cell per control, at transistor
 * level. An inverter from sw_n gives the active-high gate (NMOS, or a TG's NMOS); a TG's PMOS gate
 * is sw_n through a buffer of the same strength, so the pair differs by one inverter delay.
@@ -12,7 +12,8 @@
 * Driver sizes (loads: each switch's gate on the sizes in src/, about 1.5 fF/um NMOS and 1.1 fF/um
 * PMOS, plus its route, as the seq_edges bench loads them):
 *   sg13g2_inv_1: the coefficient array's section switches AT AV BV BT BS (0.5..3.2 um NMOS,
-*     4..8 fF; 105 of them) and the C_LS switches LSS LSR (5..13 fF): the smallest cell still
+*     4..8 fF; 105 of them), the C_LS switches LSS LSR (5..13 fF) and RFB, the bank buffers'
+*     class-AB refresh (two 1 um NMOS gates and their route, ~15 fF): the smallest cell still
 *     makes edges far inside the 6.25 ns half tick, at the least power.
 *   sg13g2_inv_2: the write TG W (10 um NMOS, 20 fF), the bottom plate BP (4 um), the read TG R,
 *     the parity mux ME MO (4 um routed across the array, 20 fF), CF's XS XV (up to 32 um, 52 fF)
@@ -38,7 +39,7 @@
 + BT42 BS42 AT50 AV50 BV50 BT50 BS50 AT51 AV51 BV51 BT51 BS51 AT52 AV52 BV52 BT52 BS52 AT60 AV60
 + BV60 BT60 BS60 AT61 AV61 BV61 BT61 BS61 AT62 AV62 BV62 BT62 BS62 ME1 MO1 ME2 MO2 ME3 MO3 ME4
 + MO4 ME5 MO5 ME6 MO6 XS0 XV0 YO0 YO0_N YV0 YV0_N XS1 XV1 YO1 YO1_N YV1 YV1_N XS2 XV2 YO2 YO2_N
-+ YV2 YV2_N XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N SMP
++ YV2 YV2_N XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N SMP RFB
 
 * ---- logic inputs, threshold vdd/2
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
@@ -48,12 +49,12 @@ AIN [ CLK RST_N C0_3 C0_2 C0_1 C0_0 C1_3 C1_2 C1_1 C1_0 C2_3 C2_2 C2_1 C2_0 C3_3
 + d_C3_3 d_C3_2 d_C3_1 d_C3_0 d_C4_3 d_C4_2 d_C4_1 d_C4_0 d_C5_3 d_C5_2 d_C5_1 d_C5_0 d_C6_3
 + d_C6_2 d_C6_1 d_C6_0 d_CF_3 d_CF_2 d_CF_1 d_CF_0 ] seq_in
 
-* ---- the sequencer: din = {CLK, RST_N, C0..C6, CF}, dout = sw_n[159:0]
+* ---- the sequencer: din = {CLK, RST_N, C0..C6, CF}, dout = sw_n[160:0]
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq_cosim.vvp"]
 + delay=0.2n
 ASEQ [ d_CLK d_RST_N d_C0_3 d_C0_2 d_C0_1 d_C0_0 d_C1_3 d_C1_2 d_C1_1 d_C1_0 d_C2_3 d_C2_2
 + d_C2_1 d_C2_0 d_C3_3 d_C3_2 d_C3_1 d_C3_0 d_C4_3 d_C4_2 d_C4_1 d_C4_0 d_C5_3 d_C5_2 d_C5_1
-+ d_C5_0 d_C6_3 d_C6_2 d_C6_1 d_C6_0 d_CF_3 d_CF_2 d_CF_1 d_CF_0 ] [ dn_SMP dn_LSR dn_LSS dn_YV3
++ d_C5_0 d_C6_3 d_C6_2 d_C6_1 d_C6_0 d_CF_3 d_CF_2 d_CF_1 d_CF_0 ] [ dn_RFB dn_SMP dn_LSR dn_LSS dn_YV3
 + dn_YO3 dn_XV3 dn_XS3 dn_YV2 dn_YO2 dn_XV2 dn_XS2 dn_YV1 dn_YO1 dn_XV1 dn_XS1 dn_YV0 dn_YO0
 + dn_XV0 dn_XS0 dn_MO6 dn_ME6 dn_MO5 dn_ME5 dn_MO4 dn_ME4 dn_MO3 dn_ME3 dn_MO2 dn_ME2 dn_MO1
 + dn_ME1 dn_BS62 dn_BT62 dn_BV62 dn_AV62 dn_AT62 dn_BS61 dn_BT61 dn_BV61 dn_AV61 dn_AT61 dn_BS60
@@ -84,7 +85,7 @@ AOUT [ dn_W00 dn_BP00 dn_R00 dn_W01 dn_BP01 dn_R01 dn_W02 dn_BP02 dn_R02 dn_W03 
 + dn_BT52 dn_BS52 dn_AT60 dn_AV60 dn_BV60 dn_BT60 dn_BS60 dn_AT61 dn_AV61 dn_BV61 dn_BT61
 + dn_BS61 dn_AT62 dn_AV62 dn_BV62 dn_BT62 dn_BS62 dn_ME1 dn_MO1 dn_ME2 dn_MO2 dn_ME3 dn_MO3
 + dn_ME4 dn_MO4 dn_ME5 dn_MO5 dn_ME6 dn_MO6 dn_XS0 dn_XV0 dn_YO0 dn_YV0 dn_XS1 dn_XV1 dn_YO1
-+ dn_YV1 dn_XS2 dn_XV2 dn_YO2 dn_YV2 dn_XS3 dn_XV3 dn_YO3 dn_YV3 dn_LSS dn_LSR dn_SMP ] [ sn_W00
++ dn_YV1 dn_XS2 dn_XV2 dn_YO2 dn_YV2 dn_XS3 dn_XV3 dn_YO3 dn_YV3 dn_LSS dn_LSR dn_SMP dn_RFB ] [ sn_W00
 + sn_BP00 sn_R00 sn_W01 sn_BP01 sn_R01 sn_W02 sn_BP02 sn_R02 sn_W03 sn_BP03 sn_R03 sn_W10
 + sn_BP10 sn_R10 sn_W11 sn_BP11 sn_R11 sn_W12 sn_BP12 sn_R12 sn_W13 sn_BP13 sn_R13 sn_AT00
 + sn_AV00 sn_BV00 sn_BT00 sn_BS00 sn_AT01 sn_AV01 sn_BV01 sn_BT01 sn_BS01 sn_AT02 sn_AV02
@@ -98,7 +99,7 @@ AOUT [ dn_W00 dn_BP00 dn_R00 dn_W01 dn_BP01 dn_R01 dn_W02 dn_BP02 dn_R02 dn_W03 
 + sn_BS52 sn_AT60 sn_AV60 sn_BV60 sn_BT60 sn_BS60 sn_AT61 sn_AV61 sn_BV61 sn_BT61 sn_BS61
 + sn_AT62 sn_AV62 sn_BV62 sn_BT62 sn_BS62 sn_ME1 sn_MO1 sn_ME2 sn_MO2 sn_ME3 sn_MO3 sn_ME4
 + sn_MO4 sn_ME5 sn_MO5 sn_ME6 sn_MO6 sn_XS0 sn_XV0 sn_YO0 sn_YV0 sn_XS1 sn_XV1 sn_YO1 sn_YV1
-+ sn_XS2 sn_XV2 sn_YO2 sn_YV2 sn_XS3 sn_XV3 sn_YO3 sn_YV3 sn_LSS sn_LSR sn_SMP ] seq_out
++ sn_XS2 sn_XV2 sn_YO2 sn_YV2 sn_XS3 sn_XV3 sn_YO3 sn_YV3 sn_LSS sn_LSR sn_SMP sn_RFB ] seq_out
 
 * ---- drivers, in the order of the switch-control vector
 * hold banks: W (TG), BP, R (TG) of bank b, slot s
@@ -293,4 +294,6 @@ XLSR LSR sn_LSR VDD VSS sg13g2_inv_1
 XLSR_N LSR_N sn_LSR VDD VSS sg13g2_buf_1
 * SMP: active high at the pin
 XSMP SMP sn_SMP VDD VSS sg13g2_inv_2
+* the bank buffers' class-AB refresh (NMOS switches in both followers)
+XRFB RFB sn_RFB VDD VSS sg13g2_inv_1
 .ends seqdrv

@@ -111,6 +111,17 @@ def test_summer_and_cf():
     assert on_at("LSS", 1, PROG_B) == on_at("XS1", 1, PROG_B) == []
 
 
+def test_buffer_refresh():
+    # RFB: closed [24.5, 39.5) in every period whatever CF (the followers idle in S), open through
+    # R1..R3 and at the first tick after a release; closed in reset
+    assert on_at("RFB", 1) == span(49, 79)
+    assert on_at("RFB", 0) == span(49, 79)
+    assert on_at("RFB", 3, PROG_B) == span(49, 79)
+    assert post.idle_on("RFB") and not post.idle_on("SMP")
+    names = [name for name, _ in post.switch_table()]
+    assert len(names) == 161 and names[159] == "SMP" and names[160] == "RFB"
+
+
 # ---- edge finding ---------------------------------------------------------------------------------
 
 def test_crossings_interpolate_and_tell_direction():

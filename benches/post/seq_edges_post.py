@@ -32,7 +32,7 @@ PROGRAMMES = [
 # ---- the switch table --------------------------------------------------------------------------
 
 def switch_table():
-    """[(name, is_tg)] in the order of sw_n[0..159]."""
+    """[(name, is_tg)] in the order of sw_n[0..160]."""
     table = []
     for b in range(2):
         for s in range(4):
@@ -44,8 +44,8 @@ def switch_table():
         table += [(f"ME{k}", False), (f"MO{k}", False)]
     for j in range(4):
         table += [(f"XS{j}", False), (f"XV{j}", False), (f"YO{j}", True), (f"YV{j}", True)]
-    table += [("LSS", True), ("LSR", True), ("SMP", False)]
-    assert len(table) == 160
+    table += [("LSS", True), ("LSR", True), ("SMP", False), ("RFB", False)]
+    assert len(table) == 161
     return table
 
 
@@ -133,14 +133,17 @@ def switch_on(name, n, h, prog):
         return cf == 0 or not held(n, h, 48, 81)
     if kind == "SMP":
         return held(n, h, 48, 79)
+    if kind == "RFB":
+        return held(n, h, 49, 79)
     raise ValueError(f"no switch {name}")
 
 
-IDLE_ON = ("AV", "BV", "BP", "XV", "YV", "LSR")
+IDLE_ON = ("AV", "BV", "BP", "XV", "YV", "LSR", "RFB")
 
 
 def idle_on(name):
-    """Reset state: AV, BV, BP, XV, YV, LSR closed, every other switch open, SMP low."""
+    """Reset state: AV, BV, BP, XV, YV, LSR and the bank buffers' refresh RFB closed, every other
+    switch open, SMP low. RFB stays closed from a release until the first tick starts."""
     return name.rstrip("0123456789") in IDLE_ON
 
 
