@@ -40,8 +40,10 @@ noise: output noise of the default programme, an estimate from .noise and kT/C
 * Noise sanity checks (bench only, ideal 1 pF): a kit rppd resistor, a kit NMOS switch (triode) and
 * a kit NMOS diode each across 1 pF must give v^2 * C / kT of about 1, 1 and 0.5..1; outside 0.3..2
 * the deck prints no vn_uvrms (a failed check is never a pass).
-* Circuits as in ac_buf and ac_sum: one bias cell feeds three followers (taps of 1, 3 and 7 Cu) and
-* the summer; references through 50 ohm with their 50 pF decaps; gates from kit inverters. No KLU.
+* Circuits as in ac_buf and ac_sum: one bias cell feeds three followers, which drive taps of 1, 3
+* and 7 Cu of the coefficient array itself (the coefarray cell: its mux, AT and BV switches), and
+* the summer; references through 50 ohm with their 50 pF decaps; gates from kit inverters. The
+* op-amps' class-AB gates are held at their refreshed level (see the control section). No KLU.
 .param hs=1
 .csparam hsc={hs}
 .csparam vddv={vdd}
@@ -453,9 +455,10 @@ foreach onode v(xarr2.a10,xarr2.b10) v(xarr1.a11,xarr1.b11) v(xarr1.a22,xarr1.b2
   let iswu = sqrt(isw)*1e6
   if $j < 3
     echo "info: tap switches' part at $onode (taken out): $&iswu uVrms"
-* it must be about the section's kT/C (0.76, 0.86, 0.92 of it at tt fast: the rest reaches the
-* section through the follower's output impedance, which is higher in slow mode: 0.50 for the 1 pF
-* section at ff_hot slow); outside 0.3..1.2 (a renamed device reads as zero) no total is printed
+* it must be about the section's kT/C, less what reaches the section through the follower's output
+* impedance (higher in slow mode). Measured on the array's real tap (coefarray), noise bench,
+* every corner: 0.84..0.98 of kT/C in fast mode, 0.64..0.84 in slow mode (ff_hot slow lowest);
+* outside 0.5..1.2 (a renamed or missing device reads as zero) no total is printed
     let csec = $cu1
     if $j = 1
       let csec = $cu2
@@ -465,7 +468,7 @@ foreach onode v(xarr2.a10,xarr2.b10) v(xarr1.a11,xarr1.b11) v(xarr1.a22,xarr1.b2
     end
     let rsw = isw*csec/$kt
     echo "info: tap switches' part at $onode: $&rsw of the section's kT/C"
-    if rsw < 0.3 or rsw > 1.2
+    if rsw < 0.5 or rsw > 1.2
       set fail = 1
       echo "error: the tap switches' part at $onode is $&rsw of kT/C; no total printed"
     end
