@@ -105,6 +105,7 @@ foreach lvl 014 025 036
     let dve = abs(v(xbufe.g6) - v(xbufe.vb6))
     let dvo = abs(v(xbufo.g6) - v(xbufo.vb6))
     let dv = max(dve, dvo)
+    let vr = 0
     if dve > 1e-3
       let vr = $vre + 0.025
       set vre = "$&vr"

@@ -26,8 +26,8 @@ dabtapfilter readloss: charge a hold slot loses to its bank's bus at each read (
 .param hs=1
 .param tck={12.5n + (1-hs)*87.5n}
 * the read sequence starts at t0 (tick 0 of its first period); the slots are written before it, and
-* one period of warm-up reads of slot 1 (from t0 - 40 ticks) brings the follower and its bus, which
-* float at the operating point, into the state they have in the filter
+* one period of warm-up reads of slot 1 (from t0 - 40 ticks) brings the follower and its bus into the
+* state they have in the filter
 .param t0={88*tck} tw={48*tck}
 .csparam tck={tck}
 .csparam t0={t0}
@@ -49,10 +49,10 @@ VB0 bn0 0 pwl(0 0 {15.5*tck} 0 {15.5*tck+0.5n} {vdd} {16.5*tck} {vdd} {16.5*tck+
 VW1 wn1 0 pwl(0 {vdd} {16.5*tck} {vdd} {16.5*tck+0.5n} 0 {32*tck} 0 {32*tck+0.5n} {vdd})
 VB1 bn1 0 pwl(0 0 {31.5*tck} 0 {31.5*tck+0.5n} {vdd} {32.5*tck} {vdd} {32.5*tck+0.5n} 0)
 * read TGs, on [s + 1/2, e): slot 1 in R1, R3 of periods 0 and 2 and R2 of periods 1 and 3;
-* slot 0 in the others (period p starts at t0 + 40 p ticks); slot 1 also through R1..R3 of the
-* warm-up period
-VR1 rn1 0 pwl(0 {vdd}
-+ {tw+0.5*tck} {vdd} {tw+0.5*tck+0.5n} 0 {tw+8*tck} 0 {tw+8*tck+0.5n} {vdd}
+* slot 0 in the others (period p starts at t0 + 40 p ticks); slot 1 also from time 0 (so the bus
+* never floats at the operating point, where the follower would start saturated) to the end of R1
+* of the warm-up period, and in its R2 and R3
+VR1 rn1 0 pwl(0 0 {tw+8*tck} 0 {tw+8*tck+0.5n} {vdd}
 + {tw+8.5*tck} {vdd} {tw+8.5*tck+0.5n} 0 {tw+16*tck} 0 {tw+16*tck+0.5n} {vdd}
 + {tw+16.5*tck} {vdd} {tw+16.5*tck+0.5n} 0 {tw+24*tck} 0 {tw+24*tck+0.5n} {vdd}
 + {t0+0.5*tck} {vdd} {t0+0.5*tck+0.5n} 0 {t0+8*tck} 0 {t0+8*tck+0.5n} {vdd}

@@ -45,8 +45,8 @@
 * passes its own sizing, see summer.spice.
 * Junction areas: fingers of W/ng, 0.34 um diffusion beside each finger, as in tg.spice.
 .subckt opamp INP INM OUT VBP VDD VSS RF
-+ wi=48u li=1u ngi=6 n1=12 nf=1 n2=6 wc=45u lc=45u nz=5 lz=0.5u w10=3u
-+ wsn=2u w7f=24u w6f=15u l6=1u nb6=1 l5=2u lls=8u wab=36.5u
++ wi=48u li=1u ngi=6 n1=12 nf=1 n2=8 wc=45u lc=45u nz=5 lz=0.5u w10=3u
++ wsn=2u w7f=24u w6f=15u l6=1u nb6=0.5 l5=2u lls=8u wab=36.5u
 *
 * ---- stage 1 -------------------------------------------------------------------------------
 * M5: tail, n1 units (n1 x 12 um / 1 um at L = 1 um; here n1 x 24 um / 2 um, the same density):

@@ -30,7 +30,7 @@
 * cell's default; tail at L = 1 um (l5: the summer's input does not move, so the longer tail that
 * bootstraps the followers' input would only add gate area on VBP); nz = 42 kept from the class-A
 * summer: phase margin 73..80 degrees over the output range at tt (ac_sum)
-XOP VCM SUMN OUT VBP VDD VSS RF opamp wi=200u li=0.5u ngi=20 n1=48 nf=2 n2=8 wc=103u lc=103u
+XOP VCM SUMN OUT VBP VDD VSS RF opamp wi=200u li=0.5u ngi=20 n1=46 nf=2 n2=8 wc=103u lc=103u
 + nz=42 lz=0.5u w10=3u wsn=1u w7f=24u w6f=15u l6=1u l5=1u
 *
 * ---- CF section switches --------------------------------------------------------------------
