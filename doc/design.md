@@ -10,11 +10,11 @@ detailed design below it.
 | cell | ports | content |
 |---|---|---|
 | `bias` | `IBIAS HS HS_N VBP VDD VSS` | NMOS diode on IBIAS (10 µA), mirrored to a PMOS diode that sets VBP; HS = 1: ×1, HS = 0: ×1/8 |
-| `opamp` | `INP INM OUT VBP VDD VSS` (+ instance parameters for its two sizings) | PMOS-input folded-cascode first stage, class-A PMOS common-source second stage with an NMOS sink (V_dsat ≤ 0.1 V), Miller compensation with a PMOS nulling MOS biased through a replica of the second stage; defaults: bank buffer; the summer passes its own sizing |
+| `opamp` | `INP INM OUT VBP VDD VSS RF` (+ instance parameters for its two sizings) | PMOS-input folded-cascode first stage whose fold nodes follow the input (the cascodes' gate is the tail less a resistor drop), class-AB second stage: PMOS common source and an NMOS pull-down (V_dsat ≤ 0.1 V) whose gate follows stage 1's output through a capacitor that a switch refreshes to the NMOS bias while RF is high; Miller compensation with a PMOS nulling MOS biased through a replica of the second stage; defaults: bank buffer; the summer passes its own sizing |
 | `tg` | `A B EN EN_N VDD VSS` (+ `wn`, `wp`) | CMOS transmission gate |
 | `holdbank` | `VIN VCM BUS VDD VSS W0..W3 W_N0..W_N3 BP0..BP3 R0..R3 R_N0..R_N3` | 4 slots C_H = 10 pF; write TG VIN↔top plate, bottom plate NMOS to VCM, read TG top plate↔BUS |
 | `coefarray` | `VIN BE BO VCM SUMN X0..X3 Y0..Y3 VSS` + 117 gates (below) | 7 taps × (1, 2, 4 Cu) sections with their switches, parity mux of taps 1..6, CF's 1, 2, 4, 8 Cu caps (switches are in `summer`) |
-| `summer` | `SUMN OUT VCM VOCM VBP VDD VSS X0..X3 Y0..Y3` + gates (below) | summer op-amp, CF switches, C_LS parking capacitor and its switches |
+| `summer` | `SUMN OUT VCM VOCM VBP VDD VSS X0..X3 Y0..Y3` + gates (below) + `RF` | summer op-amp, CF switches, C_LS parking capacitor and its switches; `RF` is the op-amp's class-AB refresh (the top drives it with LSR) |
 | `dabtapfilter` | see the architecture's port table, plus `SMP` | the top: blocks, the sequencer in d_cosim with its kit-cell drivers, VCM/VOCM decaps |
 
 Cu = 1 pF (cap_cmim). Plate A of a tap section is the MIM bottom plate (faces the buffer bus), plate
@@ -23,7 +23,7 @@ summing node, plate Y (bottom) faces the op-amp output.
 
 ## The switch-control vector
 
-The sequencer (rtl/sequencer.sv) drives one vector `sw_n[159:0]`, active low (0 = switch closed),
+The sequencer (rtl/sequencer.sv) drives one vector `sw_n[160:0]`, active low (0 = switch closed),
 one bit per switch control. Each bit reaches its switch through a kit cell at transistor level
 (`sg13g2_inv_*` gives the NMOS gate; a TG's PMOS gate is the same bit through `sg13g2_buf_*`).
 
@@ -46,9 +46,10 @@ one bit per switch control. Each bit reaches its switch through a kit cell at tr
 | `157` | `LSS` | C_LS precharge: its plates to VOCM (TG) and VCM (NMOS) |
 | `158` | `LSR` | C_LS in the loop: its plates to the op-amp output (TG) and SUMN (NMOS) |
 | `159` | `SMP` | the converter's strobe (active low in the vector; the pin SMP is active high) |
+| `160` | `RFB` | class-AB refresh of both bank buffers: their pull-down gates to their bias (NMOS in each buffer) |
 
 The d_cosim shell (rtl/seq_cosim.sv) presents one input list, `{CLK, RST_N, C0[3:0], …, C6[3:0],
-CF[3:0]}` (34 bits), and one output list, `sw_n[159:0]`, most significant bit first. ngspice's Icarus
+CF[3:0]}` (34 bits), and one output list, `sw_n[160:0]`, most significant bit first. ngspice's Icarus
 shim carries at most 32 bits a port (a 160-bit port drove only 32 pins, from the wrong bits), so the
 shell declares the lists as ports of at most 32 bits, from the most significant down; the pins of the
 d_cosim instance keep the order above.
@@ -89,6 +90,11 @@ summing or feedback switch opens; every bench that samples VOUT does so at that 
 CF = 0: no section joins (BS stays off for every tap), LSR stays on and LSS off (both on would short
 the loop), VOUT stays at ≈ VOCM; SMP still runs.
 
+Class-AB refresh. RFB (both bank buffers) is on from 24½ to 39½, while the followers idle, and open
+from 39½ through R1..R3, so the buffers' pull-down gates float during every read at the level the
+refresh left; it runs whatever the programme. The summer's refresh is LSR itself (on from 40½ to
+24, and always with CF = 0): its gate floats only in S.
+
 Points the table leaves to the sequencer, as built: after RST_N rises, the first rising CLK edge
 starts tick 0 of period 0. The reads (R, ME, MO) run whatever the coefficients, so the read loss a
 slot sees does not depend on the programme. A negative section of tap 0, 1 or 2 never returns its
@@ -97,8 +103,9 @@ SUMN (virtual ground, at VCM) straight to the tap node. At the first instant of 
 reset reaches the sequencer, d_cosim drives every output low, so every switch is closed for about
 0.4 ns; benches hold RST_N low from the start.
 
-Reset (RST_N low): every switch idle: AV, BV, BP, XV, YV, LSR on; W, R, AT, BT, BS, ME, MO, XS, YO, LSS
-off; SMP low; counter, parity and slot pointers zero.
+Reset (RST_N low): every switch idle: AV, BV, BP, XV, YV, LSR, RFB on; W, R, AT, BT, BS, ME, MO, XS,
+YO, LSS off; SMP low; counter, parity and slot pointers zero. RFB stays on after RST_N rises until
+the first rising CLK edge (tick 0 of period 0).
 
 Output: y[n] = VOCM + Σ_k h_k (x[n−k] − VCM) / CF, valid at SMP's fall in period n; x[n] is the
 input at tick 23½ of period n.
