@@ -22,7 +22,11 @@
 .csparam fs={fs}
 .csparam vddv={vdd}
 
-VDD vdd 0 {vdd}
+* VDD: the supply, ideal at the pin (the specification's supply range is the corner's vdd). A
+* sine of vrip volts at frip rides on it for the supply-rejection bench (benches/psrr.sp); every
+* other deck leaves vrip = 0, and the source's value is then exactly vdd.
+.param vrip=0 frip=1meg
+VDD vdd 0 dc {vdd} sin({vdd} {vrip} {frip})
 * VCM and VOCM through 50 ohm (DR-11): the on-chip decaps take the kickback of each phase
 VVCM vcm_src 0 {vcm}
 RVCM vcm_src vcm 50

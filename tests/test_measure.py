@@ -514,3 +514,51 @@ def test_posts_fail_without_signoff_dir():
     r = subprocess.run([sys.executable, "benches/post/offset_post.py"], cwd=ROOT, env=env,
                        capture_output=True, text=True, timeout=60)
     assert r.returncode != 0 and " = " not in r.stdout
+
+
+# ---- Supply rejection ---------------------------------------------------------------------------
+
+
+def test_tone_known_amplitude_and_bin():
+    n = 20
+    k = np.arange(n)
+    y = 0.6 + 3e-4 * np.sin(2 * np.pi * 7 * k / n + 0.3) + 1e-3 * np.cos(2 * np.pi * 2 * k / n)
+    assert m.tone(y, 7) == pytest.approx(3e-4, rel=1e-9)
+    assert m.tone(y, 2) == pytest.approx(1e-3, rel=1e-9)
+    assert m.tone(y, 1) == pytest.approx(0, abs=1e-15)
+    alt = 0.6 + 2e-4 * (-1.0) ** k                 # the bin at N/2 counts once
+    assert m.tone(alt, 10) == pytest.approx(2e-4, rel=1e-9)
+    for bad in (0, 11, 2.5, -1):
+        with pytest.raises(m.MeasureError):
+            m.tone(y, bad)
+
+
+def psrr_case(d, a_out, cyc=1, vrip=0.01, n=20, skip=8):
+    k = np.arange(n + skip + 3)
+    y = VOCM + 2e-3 + a_out * np.sin(2 * np.pi * cyc * k / n + 1.0)
+    y[:skip] = VOCM + 0.2                         # the filling transient, which skip drops
+    t, vo, sm = synth(y)
+    write_wrdata(os.path.join(d, "psrr.dat"), t, vo, sm)
+    write_log(d, {"vdd": VDD, "vrip": vrip, "frip": 1e5, "nfft": n, "cycles": cyc, "skip": skip})
+
+
+@pytest.mark.parametrize("cyc,a_out,db", [(1, 1e-4, 40.0), (7, 1e-5, 60.0), (3, 5e-3, 6.0206)])
+def test_psrr_post(tmp_path, cyc, a_out, db):
+    psrr_case(tmp_path, a_out, cyc=cyc)
+    rc, f, _, err = post("psrr_post.py", tmp_path)
+    assert rc == 0, err
+    assert f["psrr_db"] == pytest.approx(db, abs=1e-3)
+    assert f["out_uv"] == pytest.approx(a_out * 1e6, rel=1e-4)
+
+
+def test_psrr_post_bad_input_fails(tmp_path):
+    psrr_case(tmp_path, 1e-4)
+    write_log(tmp_path, {"vdd": VDD, "vrip": 0, "nfft": 20, "cycles": 1, "skip": 8})
+    assert_fails("psrr_post.py", tmp_path)        # no ripple
+    write_log(tmp_path, {"vdd": VDD, "vrip": 0.01, "nfft": 20, "skip": 8})
+    assert_fails("psrr_post.py", tmp_path)        # no cycles
+    write_log(tmp_path, {"vdd": VDD, "vrip": 0.01, "nfft": 40, "cycles": 1, "skip": 8})
+    assert_fails("psrr_post.py", tmp_path)        # record longer than the run
+    os.remove(tmp_path / "psrr.dat")
+    write_log(tmp_path, {"vdd": VDD, "vrip": 0.01, "nfft": 20, "cycles": 1, "skip": 8})
+    assert_fails("psrr_post.py", tmp_path)        # no waveforms

@@ -264,6 +264,17 @@ def thd(y, m, hmax=9):
     return 10 * np.log10(ratio), amps
 
 
+def tone(y, m):
+    """Peak amplitude of the tone of m whole cycles in the N = len(y) samples of y (one FFT bin,
+    no window; 0 < m < N/2, the bin at N/2 counted once)."""
+    y = np.asarray(y, float)
+    n = len(y)
+    if n < 4 or m <= 0 or 2 * m > n or m != int(m):
+        raise MeasureError(f"{m} cycles in {n} samples: no bin between DC and Nyquist")
+    x = np.fft.rfft(y)[int(m)]
+    return float(abs(x) * (1 / n if 2 * m == n else 2 / n))
+
+
 # ---- Taps from a step ------------------------------------------------------------------------
 
 

@@ -340,9 +340,18 @@ and stays printed as unmet in signoff/pending.
   sigma, is the fs/2 tone's amplitude: 1.26 mV before the class-AB change, against 0.5 mV.
 - Cause: even taps read the own bank's follower, odd taps the other's; their offset difference
   does not cancel. Nothing in the followers stores or removes offset.
-- Not attempted yet: offset storage in the followers during S, where they idle (an auto-zeroed input
-  pair, or a correction capacitor on the fold nodes sampled against VCM). The row stands in
-  signoff/pending.
+- Attempt 1, a wider input pair (not kept). Block-level DC run of the two followers with the kit's
+  mismatch models (scratch deck, 30 seeds, tt, fast bias): the offset difference's sigma is 1.21 mV
+  with the pair at 48 um, 0.88 mV at 96 um, 0.74 mV at 144 um, 0.66 mV at 192 um; L = 1.5 or 2 um and
+  wider fold sinks did not help (0.94, 1.43, 1.17 mV). With the default programme the tone is a
+  quarter of the difference, so 144 um would give about 3 x 0.25 x 0.74 = 0.56 mV. Run on a scratch
+  copy with the pair at 144 um: readloss at tt 0.352 % (bus 35.2 fF; 0.22 % at 48 um), ac_buf at
+  ff_hot 49.0 deg in slow mode (limit 55). The pair's gate overlap and well junction that the
+  fold-following does not bootstrap come back on the bus, and the larger fold nodes cost phase
+  margin: the taps, read_loss and buf_pm rows would pay for an fs2 figure still at the limit.
+- Next: offset storage in the followers during S, where they idle (an auto-zeroed input pair, or
+  a correction capacitor on the fold nodes sampled against VCM), which leaves the bus alone. The
+  row stands in signoff/pending.
 
 ## F22. CI over its budget (review finding R-7): not met
 
