@@ -7,6 +7,8 @@
 #   make test       the project's own tests (measurement code, post scripts)
 #   make demo       the filter at the typical corner on a two-tone sine: output printed and plotted
 #   make signoff    signoff run on every configuration in signoff/ (long: minutes)
+#   make records    the datasheet's records that no row judges, outside CI (records/): supply
+#                   rejection at three ripple frequencies, tt, fast mode (~40 CPU-minutes)
 PYTHON ?= python3
 IVERILOG ?= iverilog
 MAGIC ?= magic
@@ -16,7 +18,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SEQ_TBS := build/tb/seq_tb.vvp build/tb/seq_reset.vvp
 
-.PHONY: all setup test demo signoff clean layout plot-layout
+.PHONY: all setup test demo signoff clean layout plot-layout records
 all: build/rtl/seq_cosim.vvp $(SEQ_TBS) build/layout/coefarray.gds
 
 layout: build/layout/coefarray.gds
@@ -53,6 +55,16 @@ demo: all
 
 signoff: all
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# psrr: a 10 mV sine on VDD at fs/20, 0.35 fs and 32 fs + fs/20 (where the VCM decap lets VCM
+# follow VDD, review finding R-8), each folded to one bin of the sampled output
+PSRR_RUNS := lo:rc=1 mid:rc=7 hi:kr=32
+records: all
+	@for r in $(PSRR_RUNS); do tag=$${r%%:*}; at=$${r#*:}; \
+	  signoff sim records/dabtapfilter.records.toml psrr --corner tt --at hs=1 --at $$at \
+	    --out build/records/psrr_$$tag || exit 1; done
+	$(PYTHON) doc/results/psrr_record.py "records run (make records) of commit $$(git rev-parse --short HEAD)" \
+	  $$(ls -d build/records/psrr_*/spec/psrr/*)
 
 clean:
 	rm -rf build

@@ -138,9 +138,9 @@ The review of the first landed circuit (R-1 to R-8)
      - 65 minutes on 8 cores for the whole CI, 409 CPU-minutes of ngspice runs (CI run of b72ab75)
      - not met (F22)
    * - R-8 the VCM decap is a PMOS on VDD
-     - none yet: a supply-rejection figure with a VDD ripple source belongs to the datasheet
-     - none
-     - open (with the datasheet)
+     - psrr bench (benches/psrr.sp; a 10 mV sine on the fixture's VDD, VIN at VCM; run by make records, outside CI; doc/results/psrr.csv); datasheet, supply rejection
+     - psrr runs of commit 692812d, tt, fast, extracted array: 42.4 dB at 100 kHz, 29.2 dB at 700 kHz, 4.7 dB at 64.1 MHz (5.8 mV at the output for 10 mV on VDD)
+     - characterised, in the datasheet; no design change (the decap and the summer's rejection near its unity gain not separated by a run)
 
 The second review's cases
 =========================

@@ -94,7 +94,21 @@ differ, a tone at fs/2 of half that difference. Over 30 mismatch draws at tt its
 -1.00 .. 1.07 mV (mean ± 3 sigma; offset bench), against 0.5 mV (one LSB of a 10-bit converter
 over 0.5 V). No offset storage is built yet (failure note F21).
 
-Supply rejection is not characterised yet (VCM's decap is a PMOS on VDD; review finding R-8).
+Supply rejection (benches/psrr.sp through `make records`, tt, fast mode, default programme, VIN
+held at VCM; doc/results/psrr.csv, from the psrr runs of commit 692812d): a 10 mV sine on VDD,
+folded by the sampling to one bin of the output samples.
+
+| ripple on VDD | at the output (peak, at SMP's fall) | rejection |
+|---|---|---|
+| 100 kHz (fs/20) | 76 uV | 42.4 dB |
+| 700 kHz (0.35 fs) | 347 uV | 29.2 dB |
+| 64.1 MHz (32 fs + fs/20) | 5.81 mV | 4.7 dB |
+
+VCM's decap is a PMOS whose channel side sits on VDD (review finding R-8): with VCM's 50 ohm source
+it passes part of the ripple onto VCM, every plate's reference, while VIN comes from ground. Near
+and above the op-amps' unity gain (tens of MHz) the summer's output stage rejects little of VDD, and
+the converter samples VOUT as it is at SMP's fall. The two paths were not separated by a run. Keep
+VDD quiet near the clock's harmonics; at 64 MHz a 1 mV ripple puts ~0.6 mV on the sample.
 
 ## Power and noise
 

@@ -368,7 +368,9 @@ and stays printed as unmet in signoff/pending.
   unchanged); the settle bench's holds 80 -> 32 ticks (F10: the same settling figures, half the
   run); the offset run 9 -> 7 periods (samples settled by period 5); thd from period 10, 30
   periods instead of 48 (F15). Tried and not kept: xtrtol = 7 (18 % fewer time points, thd moved
-  0.4 dB at ss_cold).
+  0.4 dB at ss_cold). Also tried: ngspice's KLU solver (option klu), power bench at tt, fast:
+  the same 1.34037 mW in 3 min 6 s against 3 min 24 s with the default solver (scratch runs on a
+  loaded machine): too little to take a second solver's numerics into every figure; not kept.
 - Left: what remains is whole-filter time that every row needs at every corner (fill periods of
   F15, one cycle of the fs/20 tone, seven taps of five programmes). The next cuts would change
   what is measured (fewer offset draws, fewer step programmes, one mode for function), which the
