@@ -6,7 +6,8 @@
 // pointers 0).
 //
 // Structure:
-//  - free-running clock: tick counter (6), parity (1), two slot pointers (2 x 2), run flag (1);
+//  - the period's state: tick counter (6) on clk; parity (1), two slot pointers (2 x 2) and run
+//    flag (1) behind clock gate A (below);
 //  - phase registers: each timing waveform w(h) (h in half ticks) is made of one posedge
 //    register P, which holds its value for a whole tick [c, c+1), and one negedge register N,
 //    which holds it for [c+1/2, c+3/2). A switch that closes on a falling edge and opens on a
@@ -14,9 +15,29 @@
 //    ~(P | N). P and N never change on the same edge, so the gate after them cannot glitch;
 //  - section gating by the static c and cf pins after the registers (pins never change while
 //    the clock runs).
+//  - clock gating: the phase registers sit behind two of the kit's integrated clock gates
+//    (sg13g2_lgcp_1: a latch open while clk is low, then clk AND the latched enable). A gate's
+//    enable is latched at the rising edge that opens a tick, so it is computed from the state
+//    before that edge (cnt_nx, the tick that starts) and holds for the whole tick; it passes
+//    that edge to the group's P registers and the falling edge half a tick later to its N
+//    registers (those take the falling edge of the gated clock). Each gate opens only in the
+//    ticks in which some register of its group can change, so every register takes what it
+//    would take on every edge:
+//      A  (win, bvn, s, w, r: 25 P and 25 N registers; parity, slot pointers and run flag)
+//         change only in ticks 0, 8, 16 and 24 (the windows' and S's bounds; the period and the
+//         run flag start at tick 0, the slot pointers advance into tick 24): enable
+//         cnt_nx[2:0] == 0, 4 ticks of 40;
+//      B  (bvp_n, avn_n, bp_n, e39_n: 17 N registers) change only in ticks 0, 7, 8, 15, 16, 23,
+//         24 and 39: enable cnt_nx[2:0] is 0 or 7, 9 ticks of 40 (tick 31 needlessly).
+//    Both enables are ANDed with rst_n: the N registers take nothing until the first rising
+//    edge after reset (run = 0), and rst_n high at a rising edge is what sets run there. The
+//    gates change which edges arrive, never what a register takes, so P and N still never
+//    change on the same edge and the gates after them stay glitch-free. The clock tree builder
+//    sees both gated clocks, as it sees clk, since no inverter stands before a gate.
 // rst_n (asynchronous, active low) clears every register; every switch is then idle.
-// Flops: 12 free-running, 62 phase registers (Yosys generic synthesis: 74 in all). Clock gating
-// of the phase registers (sg13g2_lgcp_1) is not in this version.
+// Flops: the counter's 6 on clk; 6 of the period's state and 67 phase registers behind the two
+// gates (the stock flow's synthesis merges those with equal inputs, such as bvn_p[0] and
+// bvn_p[1]; its count is in the design notes, "The sequencer through the stock flow").
 `timescale 1ns/1ps
 
 module sequencer (
@@ -27,7 +48,7 @@ module sequencer (
     output logic [160:0] sw_n                        // active low: 0 closes the switch
 );
 
-    // ---- free-running state ---------------------------------------------------------------
+    // ---- the period's state -------------------------------------------------------------------
     logic [5:0] cnt;        // tick 0..39
     logic       par;        // period parity: bank par is the own bank
     logic [1:0] wptr [2];   // write slot of bank 0 (even) and bank 1 (odd)
@@ -52,20 +73,34 @@ module sequencer (
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n)
+    // ---- clock gates (the enables are settled well before the rising edge that latches them)
+    wire en_a = rst_n & (cnt_nx[2:0] == 3'd0);                             // ticks 0, 8, 16, 24
+    wire en_b = rst_n & ((cnt_nx[2:0] == 3'd0) | (cnt_nx[2:0] == 3'd7));   // and 7, 15, 23, 31, 39
+    wire gclk_a, gclk_b;
+    sg13g2_lgcp_1 u_cg_a (.GCLK(gclk_a), .CLK(clk), .GATE(en_a));
+    sg13g2_lgcp_1 u_cg_b (.GCLK(gclk_b), .CLK(clk), .GATE(en_b));
+
+    // parity, slot pointers and run flag: they change only where cnt_nx is 0 (parity; run, at the
+    // first edge after reset, where cnt_nx is 0 too) or 24 (pointers), so they sit behind gate A
+    always_ff @(posedge gclk_a or negedge rst_n)
         if (!rst_n) begin
-            cnt     <= 6'd0;
             par     <= 1'b0;
             wptr[0] <= 2'd0;
             wptr[1] <= 2'd0;
             run     <= 1'b0;
         end else begin
-            cnt     <= cnt_nx;
             par     <= par_nx;
             wptr[0] <= wptr_nx[0];
             wptr[1] <= wptr_nx[1];
             run     <= 1'b1;
         end
+
+    // the counter on clk itself: the gates' enables come from it
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            cnt <= 6'd0;
+        else
+            cnt <= cnt_nx;
 
     // ---- read windows ---------------------------------------------------------------------
     // window 0: tap 0, [0, 24); window j = 1..3: R_j = [8(j-1), 8j)
@@ -105,7 +140,8 @@ module sequencer (
         return (t < 6'd24) && (s == ptr - j);
     endfunction
 
-    always_ff @(posedge clk or negedge rst_n)
+    // group A, P registers
+    always_ff @(posedge gclk_a or negedge rst_n)
         if (!rst_n) begin
             win_p <= '0;
             bvn_p <= '0;
@@ -125,32 +161,43 @@ module sequencer (
                 end
         end
 
-    always_ff @(negedge clk or negedge rst_n)
+    // group A, N registers
+    always_ff @(negedge gclk_a or negedge rst_n)
         if (!rst_n) begin
             win_n <= '0;
-            bvp_n <= '0;
-            avn_n <= '0;
             bvn_n <= '0;
             s_n   <= 1'b0;
-            e39_n <= 1'b0;
             w_n   <= '0;
             r_n   <= '0;
-            bp_n  <= '0;
-        end else if (run) begin
+        end else begin
             for (int w = 0; w < 4; w++) begin
                 win_n[w] <= in_win(cnt, w);
-                bvp_n[w] <= cnt >= we(w) - 6'd1;
-                avn_n[w] <= cnt == we(w) - 6'd1;
                 bvn_n[w] <= cnt >= ws(w);
             end
-            s_n   <= cnt >= 6'd24;
-            e39_n <= cnt == 6'd39;
+            s_n <= cnt >= 6'd24;
             for (int b = 0; b < 2; b++)
                 for (int s = 0; s < 4; s++) begin
-                    w_n[b*4+s]  <= wptr[b] == 2'(s);
-                    r_n[b*4+s]  <= reads(cnt, wptr[b], 2'(s));
-                    bp_n[b*4+s] <= (par == 1'(b)) && (cnt == 6'd23) && (wptr[b] == 2'(s));
+                    w_n[b*4+s] <= wptr[b] == 2'(s);
+                    r_n[b*4+s] <= reads(cnt, wptr[b], 2'(s));
                 end
+        end
+
+    // group B, N registers
+    always_ff @(negedge gclk_b or negedge rst_n)
+        if (!rst_n) begin
+            bvp_n <= '0;
+            avn_n <= '0;
+            e39_n <= 1'b0;
+            bp_n  <= '0;
+        end else begin
+            for (int w = 0; w < 4; w++) begin
+                bvp_n[w] <= cnt >= we(w) - 6'd1;
+                avn_n[w] <= cnt == we(w) - 6'd1;
+            end
+            e39_n <= cnt == 6'd39;
+            for (int b = 0; b < 2; b++)
+                for (int s = 0; s < 4; s++)
+                    bp_n[b*4+s] <= (par == 1'(b)) && (cnt == 6'd23) && (wptr[b] == 2'(s));
         end
 
     // ---- phases -----------------------------------------------------------------------------

@@ -11,13 +11,14 @@
 //
 // Every output bit is compared twice a tick, a quarter tick after each clock edge, over whole
 // periods, for each programme below; resets land in mid-period, in R and in S, and between
-// clock edges. Prints each failure (the first MAXSHOW) with its time, switch, expected and seen
+// clock edges, and are released in clk's low half or, twice, in its high half (a falling edge
+// then comes first, which the N registers must ignore). Prints each failure (the first MAXSHOW) with its time, switch, expected and seen
 // value, then "failures = N" and "checks = N".
 `timescale 1ns/1ps
 
 module seq_tb;
 
-    localparam real T = 100.0;        // tick (ns); the logic has no timing here
+    parameter real T = 100.0;         // tick (ns); 100 for the RTL, which has no timing; 12.5 (fast mode) for the gate-level netlist with its delays
     localparam int  NPER = 9;         // periods a programme: every slot of both banks is written
     localparam int  MAXSHOW = 1000;   // failures printed one a line; the rest are counted
 
@@ -155,9 +156,17 @@ module seq_tb;
     endfunction
 
     // ---- checker: a quarter tick after each edge ---------------------------------------------
+    // A reset asserted just before a check reaches the outputs of the gate-level netlist through
+    // its reset tree and output gates (1.3 ns at the typical corner were seen): such a check
+    // waits until TRST after reset's fall (0 for the RTL, which has no delays).
+    parameter real TRST = 0.0;
+    realtime t_rst = -1.0e9;
+    always @(negedge rst_n) t_rst = $realtime;
     int failures = 0, checks = 0;
     task automatic check(int h);
         logic [160:0] want, seen;
+        if (rst_n === 1'b0 && $realtime - t_rst < TRST)
+            #(TRST - ($realtime - t_rst));
         want = model(started && rst_n, n, h, c, cf);
         seen = ~sw_n;
         for (int x = 0; x < 161; x++) begin
@@ -182,7 +191,9 @@ module seq_tb;
     endtask
 
     // a reset that lands at tick `at` of the running period, `frac` of a tick after its rising
-    // edge, held for `len` ticks; the programme changes inside it; then np periods run
+    // edge, held for `len` ticks; the programme changes inside it; released an eighth of a tick
+    // after a falling edge (release_high = 0) or after a rising one (1); then np periods run
+    bit release_high = 0;
     task automatic run_prog(int np, int at, real frac, int len, input logic [3:0] p0, p1, p2, p3, p4, p5, p6, pf);
         if (started) begin
             while (t != at) @(posedge clk);
@@ -192,7 +203,11 @@ module seq_tb;
         #(len * T / 3);
         prog(p0, p1, p2, p3, p4, p5, p6, pf);
         #(len * T * 2 / 3);
-        @(negedge clk); #(T/8);          // release between edges
+        if (release_high) begin          // release between edges: in clk's high half
+            @(posedge clk); #(T/8);
+        end else begin                   // or in its low half
+            @(negedge clk); #(T/8);
+        end
         rst_n = 1'b1;
         repeat (40 * np) @(posedge clk);
     endtask
@@ -214,10 +229,13 @@ module seq_tb;
         run_prog(NPER, 23, 0.7, 2, 4'h0, 4'h0, 4'h0, 4'h0, 4'h0, 4'h0, 4'h0, 4'h0);
         // CF = 0 with coefficients set: no BS closes
         run_prog(NPER, 39, 0.2, 2, 4'h7, 4'hF, 4'h5, 4'hD, 4'h3, 4'hB, 4'h1, 4'h0);
-        // tap 0 positive, alone; single CF sections
+        // tap 0 positive, alone; single CF sections; this reset and the next are released in
+        // clk's high half, so a falling edge comes before the first rising one
+        release_high = 1;
         run_prog(NPER, 24, 0.5, 2, 4'h4, 4'h0, 4'h0, 4'h0, 4'h0, 4'h0, 4'h0, 4'h2);
         // tap 0 negative, alone
         run_prog(NPER, 16, 0.9, 2, 4'hC, 4'h0, 4'h0, 4'h0, 4'h0, 4'h0, 4'h0, 4'h4);
+        release_high = 0;
         // alternating signs, mixed sections; reset at the period's last tick
         run_prog(NPER, 39, 0.8, 1, 4'hE, 4'h6, 4'h9, 4'h3, 4'hB, 4'h5, 4'hF, 4'h6);
         // a short run broken by a reset in mid-period, then the same programme again
