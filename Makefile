@@ -1,7 +1,11 @@
 # dabtapfilter: build, tests, the main job, and sign-off.
 #   make setup      install the pinned Python packages (requirements.txt)
-#   make            build what the benches need (the sequencer for ngspice's d_cosim, its two
-#                   Icarus benches, the drawn coefficient array's GDS)
+#   make            build what the benches need: the sequencer through the stock flow (out of tree
+#                   in build/flow, about 3 minutes on two cores), its routed gate-level netlist
+#                   with the layout's delays for ngspice's d_cosim, its Icarus benches on the RTL
+#                   and on the netlist, the drawn coefficient array's GDS
+#   make seq-power  the routed sequencer's power from OpenSTA (typical Liberty, fast-mode activity
+#                   from a simulation of the netlist), build/gl/power.rpt
 #   make layout     the coefficient array's layout, build/layout/coefarray.gds (Magic, batch)
 #   make plot-layout  doc/coefarray_layout.png, the layout's picture (KLayout)
 #   make test       the project's own tests (measurement code, post scripts)
@@ -14,10 +18,34 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-SEQ_TBS := build/tb/seq_tb.vvp build/tb/seq_reset.vvp
+SEQ_TBS := build/tb/seq_tb.vvp build/tb/seq_reset.vvp build/tb/seq_tb_gl.vvp build/tb/seq_reset_gl.vvp
 
-.PHONY: all setup test demo signoff clean layout plot-layout
-all: build/rtl/seq_cosim.vvp $(SEQ_TBS) build/layout/coefarray.gds
+# The kit's cell models: the RTL instantiates the clock gate sg13g2_lgcp_1, the netlist every cell.
+# As library files (-l), only the cells used are elaborated.
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_MODELS := -l $(STDCELL_V)/sg13g2_stdcell.v -l $(STDCELL_V)/sg13g2_udp.v
+# Icarus prints a "sorry" for each state-dependent edge path of cells the design does not use,
+# and, with -gspecify, a warning for each timing check it does not run: kept in the logs.
+IVL_RTL := $(IVERILOG) -g2012
+IVL_GL := $(IVERILOG) -g2012 -gspecify -ginterconnect
+
+# The sequencer through the stock flow (flow/run.sh, out of tree) and its routed netlist, SEQ_GL:
+# the cells and nets that would be built, with the clock tree, buffers and hold delays. Fill and
+# decap cells are physical only and not in it.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+FLOW_RESULTS := build/flow/orfs/results/ihp-sg13g2/sequencer/base
+SEQ_GL := $(FLOW_RESULTS)/6_final.v
+SEQ_ODB := $(FLOW_RESULTS)/6_final.odb
+SEQ_SDF := build/gl/sequencer.sdf
+FLOW_SRC := rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/tracks.tcl flow/fastroute.tcl \
+            flow/run.sh flow/sta.tcl
+TYP_LIB := $(FLOW_PLATFORM)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# the gate-level benches run the fast mode's clock, 12.5 ns a tick
+GL_TICK_NS := 12.5
+
+.PHONY: all setup test demo signoff clean layout plot-layout seq-power
+all: build/rtl/seq_cosim.vvp build/gl/seq_cosim.vvp $(SEQ_TBS) build/layout/coefarray.gds
 
 layout: build/layout/coefarray.gds
 
@@ -32,14 +60,72 @@ build/layout/coefarray.gds: layout/coefarray.tcl
 plot-layout: build/layout/coefarray.gds
 	$(PYTHON) layout/plot_layout.py build/layout/coefarray.gds doc/coefarray_layout.png
 
+# The RTL for d_cosim (for comparison runs; the benches load the netlist's, build/gl/seq_cosim.vvp)
 build/rtl/seq_cosim.vvp: rtl/seq_cosim.sv rtl/sequencer.sv
 	mkdir -p build/rtl
-	$(IVERILOG) -g2012 -s seq_cosim -o $@ rtl/seq_cosim.sv rtl/sequencer.sv
+	$(IVL_RTL) -s seq_cosim -o $@ rtl/seq_cosim.sv rtl/sequencer.sv $(CELL_MODELS) \
+	    > build/rtl/seq_cosim.log 2>&1 || { cat build/rtl/seq_cosim.log; exit 1; }
 
-# the sequencer's sign-off benches (Icarus): the self-checking bench and the reset test
-build/tb/%.vvp: tb/%.sv rtl/sequencer.sv
+# the sequencer's sign-off benches (Icarus): the self-checking bench and the reset test, on the RTL
+build/tb/seq_tb.vvp build/tb/seq_reset.vvp: build/tb/%.vvp: tb/%.sv rtl/sequencer.sv
 	mkdir -p build/tb
-	$(IVERILOG) -g2012 -s $* -o $@ tb/$*.sv rtl/sequencer.sv
+	$(IVL_RTL) -s $* -o $@ tb/$*.sv rtl/sequencer.sv $(CELL_MODELS) \
+	    > build/tb/$*.log 2>&1 || { cat build/tb/$*.log; exit 1; }
+
+# The flow, from source, in an emptied build/flow/orfs; make all runs it when the RTL or the
+# flow's files change (ORFS itself would not rerun its steps for a changed setting in config.mk).
+$(SEQ_GL) $(SEQ_ODB) &: $(FLOW_SRC)
+	rm -rf build/flow/orfs
+	SIGNOFF_DIR= FLOW_HOME=$(FLOW_HOME) sh flow/run.sh
+
+# The routed netlist's delays (flow/sdf.tcl: typical Liberty, extracted parasitics, no derate),
+# in the subset Icarus reads (flow/sdf_icarus.py)
+$(SEQ_SDF): $(SEQ_ODB) flow/sdf.tcl flow/sdf_icarus.py flow/sequencer.sdc
+	mkdir -p build/gl
+	SEQ_LIBS=$(TYP_LIB) SEQ_ODB=$(SEQ_ODB) SEQ_SDC=flow/sequencer.sdc SEQ_PLATFORM=$(FLOW_PLATFORM) \
+	    SEQ_SDF_OUT=build/gl/sequencer_sta.sdf openroad -exit -no_init -threads 1 flow/sdf.tcl \
+	    > build/gl/sdf.log 2>&1 || { tail -20 build/gl/sdf.log; exit 1; }
+	$(PYTHON) flow/sdf_icarus.py build/gl/sequencer_sta.sdf $@
+
+# The netlist for d_cosim, annotated with the SDF when the simulation starts (rtl/seq_cosim.sv);
+# the SDF's path is absolute, since ngspice runs in each bench's own folder.
+build/gl/seq_cosim.vvp: rtl/seq_cosim.sv $(SEQ_GL) $(SEQ_SDF)
+	mkdir -p build/gl
+	$(IVL_GL) -s seq_cosim -DSEQ_SDF='"$(abspath $(SEQ_SDF))"' -o $@ rtl/seq_cosim.sv $(SEQ_GL) \
+	    $(CELL_MODELS) > build/gl/seq_cosim.log 2>&1 || { cat build/gl/seq_cosim.log; exit 1; }
+
+# The same two benches on the netlist with its delays, at the fast mode's clock; seq_tb lets a
+# check that falls just after an asynchronous reset wait for the reset to reach the outputs.
+GL_PARAMS_seq_tb := -Pseq_tb.TRST=2.5
+build/tb/seq_tb_gl.vvp build/tb/seq_reset_gl.vvp: build/tb/%_gl.vvp: tb/%.sv tb/seq_sdf.sv $(SEQ_GL) $(SEQ_SDF)
+	mkdir -p build/tb
+	$(IVL_GL) -s $* -s seq_sdf -P$*.T=$(GL_TICK_NS) $(GL_PARAMS_$*) \
+	    -DSEQ_SDF='"$(abspath $(SEQ_SDF))"' -DSEQ_SCOPE=$*.dut -o $@ tb/$*.sv tb/seq_sdf.sv \
+	    $(SEQ_GL) $(CELL_MODELS) > build/tb/$*_gl.log 2>&1 || { cat build/tb/$*_gl.log; exit 1; }
+
+# The routed sequencer's power (flow/power.tcl): a VCD of the netlist with its delays in fast mode
+# on the default programme (tb/seq_power.sv), then OpenSTA's report_power at the typical Liberty.
+build/gl/seq_power.vvp: tb/seq_power.sv tb/seq_sdf.sv $(SEQ_GL) $(SEQ_SDF)
+	mkdir -p build/gl
+	$(IVL_GL) -s seq_power -s seq_sdf -DSEQ_VCD='"build/gl/seq_power.vcd"' \
+	    -DSEQ_SDF='"$(abspath $(SEQ_SDF))"' -DSEQ_SCOPE=seq_power.dut -o $@ tb/seq_power.sv \
+	    tb/seq_sdf.sv $(SEQ_GL) $(CELL_MODELS) > build/gl/seq_power.log 2>&1 \
+	    || { cat build/gl/seq_power.log; exit 1; }
+
+build/gl/power.rpt: build/gl/seq_power.vvp flow/power.tcl $(SEQ_ODB)
+	vvp -n build/gl/seq_power.vvp > build/gl/seq_power.run.log 2>&1 \
+	    || { cat build/gl/seq_power.run.log; exit 1; }
+	@if grep -q SDF build/gl/seq_power.run.log; then cat build/gl/seq_power.run.log; exit 1; fi
+	SEQ_LIBS=$(TYP_LIB) SEQ_ODB=$(SEQ_ODB) SEQ_SDC=flow/sequencer.sdc SEQ_PLATFORM=$(FLOW_PLATFORM) \
+	    SEQ_VCD=build/gl/seq_power.vcd SEQ_VCD_SCOPE=seq_power/dut \
+	    openroad -exit -no_init -threads 1 flow/power.tcl > build/gl/power.log 2>&1 \
+	    || { tail -20 build/gl/power.log; exit 1; }
+	@grep -q '^Annotated [1-9][0-9]* pin activities' build/gl/power.log \
+	    || { echo "power: the VCD annotated no pin"; exit 1; }
+	grep -v '^\[INFO' build/gl/power.log > $@
+
+seq-power: build/gl/power.rpt
+	@grep -E '^(Sequential|Combinational|Clock|Total|logic_)' $<
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -9,6 +9,9 @@
 // switch-control vector"):
 //   inputs  [CLK RST_N C0_3 C0_2 C0_1 C0_0 ... C6_0 CF_3 .. CF_0]  = din[33] .. din[0]
 //   outputs [sw_n[160] sw_n[159] ... sw_n[0]]                        = dout[160] .. dout[0]
+// The benches load it with the stock flow's routed netlist of the sequencer, compiled with
+// SEQ_SDF naming the routed layout's delays (see the Makefile); the same file also compiles with
+// the RTL, without SEQ_SDF.
 `timescale 1ns/1ps
 
 module seq_cosim (
@@ -39,5 +42,17 @@ module seq_cosim (
         .cf    (din[3:0]),
         .sw_n  (dout)
     );
+
+`ifdef SEQ_SDF
+    // the netlist's delays; a missing file stops the run (zero delays would let it race)
+    integer sdf_fd;
+    initial begin
+        sdf_fd = $fopen(`SEQ_SDF, "r");
+        if (sdf_fd == 0)
+            $fatal(1, "seq_cosim: no SDF file %s", `SEQ_SDF);
+        $fclose(sdf_fd);
+        $sdf_annotate(`SEQ_SDF, u_seq);
+    end
+`endif
 
 endmodule

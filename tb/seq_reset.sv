@@ -11,7 +11,7 @@
 
 module seq_reset;
 
-    localparam real T = 100.0;        // tick (ns)
+    parameter real T = 100.0;         // tick (ns); 12.5 (fast mode) for the gate-level netlist with its delays
 
     logic         clk;
     logic         rst_n;
