@@ -18,11 +18,12 @@ export SETUP_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.60
 
-# Clock tree. Liberty's fanout limit of 8 holds on the tree too (clusters of 8, a buffer every
-# 100 um). Small buffers: with the flow's own choice (sg13g2_buf_8 and buf_16) the tree drew
-# 0.108 of the sequencer's 0.239 mW at 80 MHz (flow/power.tcl), for 75 flops of which 63 see one
-# edge in ten. No delay buffers to match the two gates' latency to the registers' (four buf_8 on
-# clk did): the gates then lead, which helps hold, and setup has half a tick at least.
+# Clock tree, behind the two clock gates only (-clk_nets): clk itself drives the counter's 6 flops
+# and the 2 gates, 8 pins, which Liberty's fanout limit of 8 allows. Clusters of 8, a buffer every
+# 100 um, small buffers. With the flow's own tree (buf_8 and buf_16 on every clock net, and delay
+# buffers on clk to match the gates' latency) the tree drew 0.108 of the sequencer's 0.239 mW at
+# 80 MHz, with buf_2/buf_4 and that tree on clk 0.057 of 0.163 mW, and as here 0.022 of 0.130
+# (flow/power.tcl, typical Liberty, fast mode; the routed netlist of each run).
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
                   -distance_between_buffers 100 -buf_list {sg13g2_buf_2 sg13g2_buf_4} \
                   -clk_nets {gclk_a gclk_b}
