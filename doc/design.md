@@ -145,18 +145,54 @@ flow/run.sh runs rtl/sequencer.sv through OpenROAD-flow-scripts (ihp-sg13g2) out
 repair at the kit's slow and fast corners (CORNERS = slow fast, 0.1 ns setup and hold margins),
 then times the routed layout at each corner alone (flow/sta.tcl): parasitics extracted with the
 kit's rules, the SDC flow/sequencer.sdc (12.5 ns on clk, 2 ns input and output budgets, 10 fF on
-each sw_n, 5 % derate early and late), propagated clocks. Run `signoff sim signoff/dabtapfilter.toml
-flow --corner tt` (2 min 35 s on two cores), worst slacks in ns:
+each sw_n, 5 % derate early and late), propagated clocks. `make all` runs the same flow in
+build/flow (about 2 minutes on two cores). Worst slacks in ns, from `make all` on the clock-gated
+sequencer (the same flow/run.sh as the flow bench; scratch run, not the CI):
 
 | corner | setup | hold  |
 |--------|-------|-------|
-| slow   | 2.005 | 0.196 |
-| fast   | 3.175 | 0.100 |
+| slow   | 2.245 | 0.255 |
+| fast   | 3.285 | 0.081 |
 
-The worst setup path is a negedge phase register to an sw_n output (half a tick, then the 2 ns
-output budget); 0 routing DRC, antenna or unrouted nets. The SDC's port budgets still count from
-the clock's source, not from the mean clock arrival at the registers that sign-off's timing asks
-for.
+0 routing DRC, antenna or unrouted nets; no max-slew, max-capacitance or fanout violator at either
+corner (report_check_types on the routed layout, scratch run). The SDC's port budgets still count
+from the clock's source, not from the mean clock arrival at the registers that sign-off's timing
+asks for.
+
+Clock gating. The routed netlist has 74 flops: the tick counter's 6 on clk, and 68 behind the two
+integrated clock gates sg13g2_lgcp_1 of the RTL (gate A: 53 flops, the P and N registers that
+change only in ticks 0, 8, 16 and 24, with the parity, the slot pointers and the run flag; gate B:
+15 N registers that change in ticks 7, 15, 23 and 39 too). Synthesis merged the phase registers
+with equal inputs. A gate's latch takes its enable while clk is low, from the state before the
+edge (cnt_nx) and rst_n; the N registers take the falling edge of the gated clock, so no inverter
+stands before a gate and the tree builder sees both gated nets (failure note F24). The clock tree
+is built behind the gates only, with sg13g2_buf_2 and buf_4; clk drives the counter and the gates
+directly, 8 pins (F25).
+
+Logic power, OpenSTA's report_power on the routed layout (typical Liberty, 1.20 V, 25 C;
+parasitics extracted; every net's activity from a VCD of the routed netlist with its SDF delays,
+fast mode, default programme, 8 periods: `make seq-power`, flow/power.tcl, tb/seq_power.sv):
+
+| sequencer | sequential | combinational | clock tree and gates | total |
+|---|---|---|---|---|
+| clock-gated, this flow | 0.089 mW | 0.019 mW | 0.022 mW | 0.130 mW |
+
+against the review's budget of 0.15 mW (R-2). The gated registers still draw 0.8 uW each (their
+D pins follow the counter's decode in every tick); the counter's six flops 36 uW.
+
+Gate-level netlist in the benches. `make all` compiles the flow's routed netlist (SEQ_GL in the
+Makefile, build/flow/orfs/.../6_final.v) with the kit's cell models and rtl/seq_cosim.sv into
+build/gl/seq_cosim.vvp, which every whole-filter bench loads in d_cosim, annotated when it starts
+with the routed layout's delays: flow/sdf.tcl writes the SDF at the typical Liberty (no derate),
+flow/sdf_icarus.py keeps what Icarus reads (it stops at the first conditional arc that OpenSTA
+writes as `A0 == 1'b1 & A1 == 1'b0`). The netlist runs these typical delays at every corner. The
+netlist has no fill or decap cells (the flow writes the physical-only cells into the layout only).
+seq_tb and seq_reset run on the same netlist and SDF at 80 MHz (command benches seq_tb_gl and
+seq_reset_gl, tb/run_gl.sh): failures 0 of 1247589 checks, unknown outputs 0 of 106099. In
+seq_tb a check that falls less than 2.5 ns after an asynchronous reset waits until then: the reset
+reaches the outputs through its buffers and the output gates (1.0..1.4 ns were seen). Without the
+SDF, the netlist at zero delay also passed seq_tb (scratch run), but nothing there bounds the
+order in which Icarus evaluates a clock buffer and a data gate, so the benches use the delays.
 
 ## The drawn coefficient array (layout/coefarray.tcl)
 
@@ -194,8 +230,10 @@ simulates the extracted netlist in every whole-filter bench.
 Figures from the sign-off run that the README names (extracted coefficient array in the
 whole-filter benches, schematic blocks), at tt and at the block's worst corner; the power split from
 a scratch copy of the top with a 0 V probe in each block's supply, power bench at tt (the sign-off's
-power rows count the total only). The logic's own power is not in any figure yet: the RTL runs in
-d_cosim and draws nothing (its budget is 0.15 mW, the analog blocks with their drivers 1.35 mW).
+power rows count the total only). The logic's own power is in none of these figures: in d_cosim
+the sequencer (now its routed netlist) draws nothing. Its power from OpenSTA is 0.130 mW at tt in
+fast mode (the section on the flow above; budget 0.15 mW, the analog blocks with their drivers
+1.35 mW).
 
 | block | power, tt fast / slow | noise at VOUT, uVrms (tt fast / slow; worst) | settling | loop (tt; worst) |
 |---|---|---|---|---|

@@ -375,3 +375,54 @@ and stays printed as unmet in signoff/pending.
 - Fix: flow/tracks.tcl (0.48 in x, 0.42 in y on Metal1 to Metal5, MAKE_TRACKS), a global-routing
   layer adjustment of 0.3 (flow/fastroute.tcl) and 25 % utilisation: 0 violations, the whole flow
   in about 2.5 minutes on two cores.
+
+## F24. The first clock gates of the falling-edge registers got no clock tree: fixed
+
+- Seen: flow/run.sh on the first gated RTL (three sg13g2_lgcp_1: one on clk for the P registers,
+  two on clk_n = ~clk for the N registers, whose flops took the rising edge of the gated clk_n):
+  routed, 0 violations, slacks positive, but the tree builder reported three clock nets (clk, its
+  register part, the P gate's output); the N gates' outputs drove 24 and 15 flops straight from
+  the gate (Liberty's fanout limit is 8), unbuffered and unbalanced.
+- Cause: the tree builder follows the clock through buffers and clock gates, not through the
+  inverter before the N gates.
+- Fix: every gate on clk. A gate's enable is latched at the rising edge that opens a tick, so it is
+  computed from the state before that edge (cnt_nx); the N registers take the falling edge of the
+  gated clock. One gate then serves the P and the N registers that change in the same ticks (gate
+  A), a second the N registers of the window ends (gate B). Both enables carry rst_n: otherwise,
+  with reset released in clk's high half, the gate (open from the rising edge before, in reset)
+  passes the falling edge, and the N registers take tick 0's values half a tick early. seq_tb
+  released reset only in the low half, so it passed without rst_n in the enables; it now also
+  releases it twice in the high half, and fails the design without (16 failures, scratch run).
+  The tree builder then finds both gated clocks.
+
+## F25. The clock-gated sequencer drew 0.239 mW against the review's 0.15 mW (R-2): fixed
+
+- Seen: `make seq-power` (report_power on the routed layout, typical Liberty, fast mode, activity
+  from a VCD of the routed netlist) on the sequencer with the two gates of F24: 0.239 mW; the
+  gated flops 0.8 uW each, the 12 flops left on clk 5.4 uW each, and the clock tree 0.108 mW:
+  25 sg13g2_buf_8 (6 to 8 uW each at 80 MHz), four of them delay buffers that matched the gates'
+  latency to the registers'.
+- Cause: the flow's tree for a few sinks: the largest buffers (buf_8, buf_16) and two levels on
+  every clock net, and the free clock still ran the parity, slot pointers and run flag, which
+  change only in gate A's ticks.
+- Fix, in two steps, each through the whole flow: the parity, pointers and run flag behind gate A
+  and the tree of sg13g2_buf_2/buf_4: 0.163 mW (the tree 0.057, still ten buffers on clk); then
+  the tree only behind the gates (-clk_nets), clk driving the counter's 6 flops and the 2 gates
+  directly: 0.130 mW (sequential 0.089, combinational 0.019, clock 0.022); slacks 2.245 / 0.255 ns
+  (slow) and 3.285 / 0.081 ns (fast), 0 violations.
+
+## F26. Icarus read a quarter of the routed netlist's SDF, and seq_tb at 80 MHz checked a reset too early: fixed
+
+- Seen: seq_tb on the routed netlist with OpenSTA's SDF: "SDF ERROR: Invalid/malformed COND" at
+  the first mux2 (line 2590 of about 10000) and "Too many errors", then a run with every later
+  cell at zero delay; with the file cut to what Icarus reads, 16 failures at 12.5 ns a tick
+  (2 at 25 ns, none at 50), all checks of a quarter tick after an edge that fell 0.6 to 1.3 ns after
+  the bench pulled reset low.
+- Cause: Icarus's SDF reader takes neither OpenSTA's conditions (`A0 == 1'b1 & A1 == 1'b0`) nor
+  header triples with an empty typical value; it also needs -ginterconnect for the INTERCONNECT
+  entries. The netlist's reset reaches the outputs through a hold delay cell, its buffers and the
+  output gates: 1.0 to 1.4 ns at typical, where the RTL has none.
+- Fix: flow/sdf_icarus.py drops the conditional copies (OpenSTA writes each arc unconditional too),
+  the header triples and the timing checks, and tb/run_gl.sh fails a run with any SDF message; in
+  seq_tb a check less than TRST = 2.5 ns after reset's fall waits until then (0 for the RTL).
+  seq_tb_gl: 0 failures of 1247589 checks.
