@@ -190,7 +190,7 @@ netlist has no fill or decap cells (the flow writes the physical-only cells into
 seq_tb and seq_reset run on the same netlist and SDF at 80 MHz (command benches seq_tb_gl and
 seq_reset_gl, tb/run_gl.sh): failures 0 of 1247589 checks, unknown outputs 0 of 106099. In
 seq_tb a check that falls less than 2.5 ns after an asynchronous reset waits until then: the reset
-reaches the outputs through its buffers and the output gates (1.0..1.4 ns were seen). Without the
+reaches the outputs through its buffers and the output gates (more than 1.25 ns for some, F26). Without the
 SDF, the netlist at zero delay also passed seq_tb (scratch run), but nothing there bounds the
 order in which Icarus evaluates a clock buffer and a data gate, so the benches use the delays.
 

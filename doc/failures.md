@@ -414,14 +414,15 @@ and stays printed as unmet in signoff/pending.
 ## F26. Icarus read a quarter of the routed netlist's SDF, and seq_tb at 80 MHz checked a reset too early: fixed
 
 - Seen: seq_tb on the routed netlist with OpenSTA's SDF: "SDF ERROR: Invalid/malformed COND" at
-  the first mux2 (line 2590 of about 10000) and "Too many errors", then a run with every later
+  the first mux2 (line 2590 of some 10000) and "Too many errors", then a run with every later
   cell at zero delay; with the file cut to what Icarus reads, 16 failures at 12.5 ns a tick
-  (2 at 25 ns, none at 50), all checks of a quarter tick after an edge that fell 0.6 to 1.3 ns after
-  the bench pulled reset low.
+  (2 at 25 ns, none at 50), all at checks (a quarter tick after an edge) that fell 0.625 ns
+  (12.5 ns a tick) or 1.25 ns (25 ns) after the bench pulled reset low.
 - Cause: Icarus's SDF reader takes neither OpenSTA's conditions (`A0 == 1'b1 & A1 == 1'b0`) nor
   header triples with an empty typical value; it also needs -ginterconnect for the INTERCONNECT
   entries. The netlist's reset reaches the outputs through a hold delay cell, its buffers and the
-  output gates: 1.0 to 1.4 ns at typical, where the RTL has none.
+  output gates: more than 1.25 ns for some outputs at typical (0.97 ns to the flops' reset pins
+  alone, OpenSTA), where the RTL has none.
 - Fix: flow/sdf_icarus.py drops the conditional copies (OpenSTA writes each arc unconditional too),
   the header triples and the timing checks, and tb/run_gl.sh fails a run with any SDF message; in
   seq_tb a check less than TRST = 2.5 ns after reset's fall waits until then (0 for the RTL).
