@@ -215,6 +215,12 @@ module sequencer (
     wire smp_on = s_p & ~e39_n;     // [24, 39+1/2)
 
     // ---- switch controls, gated by the static pins ------------------------------------------
+    // rst_n itself in ME, MO, SMP and RFB: an asynchronous reset clears the registers through
+    // the reset tree at slightly different times, and these four take two registers that move
+    // opposite ways there (main falls as ~par rises; s_p falls as ~e39_n or ~run rises), which
+    // would let them pulse (RFB did, 0.33 ns, in the routed netlist: failure note F27); rst_n
+    // reaches them before any register has cleared. Every other output takes registers that
+    // all move its way at reset.
     wire [27:0] c = {c6, c5, c4, c3, c2, c1, c0};    // tap k in c[4k+3 : 4k]
     wire cf_on = |cf;               // CF = 0: the summer stays parked
 
@@ -247,8 +253,8 @@ module sequencer (
         // slot is read in every period whatever the programme (the read loss stays fixed).
         // par changes at tick 0, where main's N register still holds the switch open.
         for (int k = 1; k < 7; k++) begin
-            on[129 + (k-1)*2 + 0] = main[(k + 1) / 2] & (par ^ (k % 2 == 0));          // ME
-            on[129 + (k-1)*2 + 1] = main[(k + 1) / 2] & (par ^ (k % 2 == 1));          // MO
+            on[129 + (k-1)*2 + 0] = main[(k + 1) / 2] & (par ^ (k % 2 == 0)) & rst_n;  // ME
+            on[129 + (k-1)*2 + 1] = main[(k + 1) / 2] & (par ^ (k % 2 == 1)) & rst_n;  // MO
         end
         // feedback sections: XS XV YO YV of section j
         for (int j = 0; j < 4; j++) begin
@@ -259,11 +265,11 @@ module sequencer (
         end
         on[157] = cf_on & s_on;                                                         // LSS
         on[158] = ~cf_on | s_off;                                                       // LSR
-        on[159] = smp_on;                                                               // SMP
+        on[159] = smp_on & rst_n;                                                       // SMP
         // bank buffers' class-AB refresh: closed while the followers idle in S, [24+1/2, 39+1/2),
         // and in reset and until the first tick (run = 0), so the floating gates start defined;
         // open from 39+1/2 through R1..R3, a tick before the first read closes
-        on[160] = (s_on & ~e39_n) | ~run;                                               // RFB
+        on[160] = (s_on & ~e39_n) | ~run | ~rst_n;                                      // RFB
     end
 
     assign sw_n = ~on;
