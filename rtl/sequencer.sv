@@ -6,8 +6,8 @@
 // pointers 0).
 //
 // Structure:
-//  - the period's state: tick counter (6) on clk; parity (1), two slot pointers (2 x 2) and run
-//    flag (1) behind clock gate A (below);
+//  - the period's state: tick counter (6) on clk; parity (1) and its complement (1), two slot
+//    pointers (2 x 2) and run flag (1) behind clock gate A (below);
 //  - phase registers: each timing waveform w(h) (h in half ticks) is made of one posedge
 //    register P, which holds its value for a whole tick [c, c+1), and one negedge register N,
 //    which holds it for [c+1/2, c+3/2). A switch that closes on a falling edge and opens on a
@@ -23,19 +23,19 @@
 //    registers (those take the falling edge of the gated clock). Each gate opens only in the
 //    ticks in which some register of its group can change, so every register takes what it
 //    would take on every edge:
-//      A  (win, bvn, s, w, r: 25 P and 25 N registers; parity, slot pointers and run flag)
-//         change only in ticks 0, 8, 16 and 24 (the windows' and S's bounds; the period and the
-//         run flag start at tick 0, the slot pointers advance into tick 24): enable
-//         cnt_nx[2:0] == 0, 4 ticks of 40;
-//      B  (bvp_n, avn_n, bp_n, e39_n: 17 N registers) change only in ticks 0, 7, 8, 15, 16, 23,
-//         24 and 39: enable cnt_nx[2:0] is 0 or 7, 9 ticks of 40 (tick 31 needlessly).
+//      A  (win, bvn, s, w, r, rfb: 26 P and 25 N registers; parity and its complement, slot
+//         pointers and run flag) change only in ticks 0, 8, 16 and 24 (the windows' and S's
+//         bounds; the period and the run flag start at tick 0, the slot pointers advance into
+//         tick 24): enable cnt_nx[2:0] == 0, 4 ticks of 40;
+//      B  (bvp_n, avn_n, bp_n, n39_n, rfb_n: 18 N registers) change only in ticks 0, 7, 8, 15,
+//         16, 23, 24 and 39: enable cnt_nx[2:0] is 0 or 7, 9 ticks of 40 (tick 31 needlessly).
 //    Both enables are ANDed with rst_n: the N registers take nothing until the first rising
 //    edge after reset (run = 0), and rst_n high at a rising edge is what sets run there. The
 //    gates change which edges arrive, never what a register takes, so P and N still never
 //    change on the same edge and the gates after them stay glitch-free. The clock tree builder
 //    sees both gated clocks, as it sees clk, since no inverter stands before a gate.
 // rst_n (asynchronous, active low) clears every register; every switch is then idle.
-// Flops: the counter's 6 on clk; 6 of the period's state and 67 phase registers behind the two
+// Flops: the counter's 6 on clk; 7 of the period's state and 69 phase registers behind the two
 // gates (the stock flow's synthesis merges those with equal inputs, such as bvn_p[0] and
 // bvn_p[1]; its count is in the design notes, "The sequencer through the stock flow").
 `timescale 1ns/1ps
@@ -51,6 +51,7 @@ module sequencer (
     // ---- the period's state -------------------------------------------------------------------
     logic [5:0] cnt;        // tick 0..39
     logic       par;        // period parity: bank par is the own bank
+    logic       parb;       // ~par while running, 0 in reset (the parity mux, below)
     logic [1:0] wptr [2];   // write slot of bank 0 (even) and bank 1 (odd)
     logic       run;        // 0 until the first rising edge after reset
 
@@ -85,11 +86,13 @@ module sequencer (
     always_ff @(posedge gclk_a or negedge rst_n)
         if (!rst_n) begin
             par     <= 1'b0;
+            parb    <= 1'b0;
             wptr[0] <= 2'd0;
             wptr[1] <= 2'd0;
             run     <= 1'b0;
         end else begin
             par     <= par_nx;
+            parb    <= ~par_nx;
             wptr[0] <= wptr_nx[0];
             wptr[1] <= wptr_nx[1];
             run     <= 1'b1;
@@ -124,8 +127,10 @@ module sequencer (
     // ---- summing phase S = [24, 40) ---------------------------------------------------------
     //   s_p, s_n: t >= 24        BS, XS, YO, LSS = P & N: on [24+1/2, 40);
     //                            XV, YV, LSR = ~(P | N): off [24, 40+1/2)
-    //   e39_n:  N only, t == 39  SMP = s_p & ~e39_n: high [24, 39+1/2)
-    logic s_p, s_n, e39_n;
+    //   n39_n:  N only, t != 39  SMP = s_p & n39_n: high [24, 39+1/2)
+    //   rfb_p:  t < 24           RFB = ~(rfb_p | rfb_n): on [24+1/2, 39+1/2), and in reset and
+    //   rfb_n:  N only, t < 24 or t == 39       until the first rising edge after it
+    logic s_p, s_n, n39_n, rfb_p, rfb_n;
 
     // ---- hold-bank slots (index b*4 + s) ----------------------------------------------------
     //   w_p, w_n: slot is the write slot    W = P & N: the old slot opens at 24, the next closes at 24+1/2
@@ -146,6 +151,7 @@ module sequencer (
             win_p <= '0;
             bvn_p <= '0;
             s_p   <= 1'b0;
+            rfb_p <= 1'b0;
             w_p   <= '0;
             r_p   <= '0;
         end else begin
@@ -153,7 +159,8 @@ module sequencer (
                 win_p[w] <= in_win(cnt_nx, w);
                 bvn_p[w] <= cnt_nx >= ws(w);
             end
-            s_p <= cnt_nx >= 6'd24;
+            s_p   <= cnt_nx >= 6'd24;
+            rfb_p <= cnt_nx < 6'd24;
             for (int b = 0; b < 2; b++)
                 for (int s = 0; s < 4; s++) begin
                     w_p[b*4+s] <= wptr_nx[b] == 2'(s);
@@ -187,14 +194,16 @@ module sequencer (
         if (!rst_n) begin
             bvp_n <= '0;
             avn_n <= '0;
-            e39_n <= 1'b0;
+            n39_n <= 1'b0;
+            rfb_n <= 1'b0;
             bp_n  <= '0;
         end else begin
             for (int w = 0; w < 4; w++) begin
                 bvp_n[w] <= cnt >= we(w) - 6'd1;
                 avn_n[w] <= cnt == we(w) - 6'd1;
             end
-            e39_n <= cnt == 6'd39;
+            n39_n <= cnt != 6'd39;
+            rfb_n <= (cnt < 6'd24) || (cnt == 6'd39);
             for (int b = 0; b < 2; b++)
                 for (int s = 0; s < 4; s++)
                     bp_n[b*4+s] <= (par == 1'(b)) && (cnt == 6'd23) && (wptr[b] == 2'(s));
@@ -212,15 +221,16 @@ module sequencer (
         end
     wire s_on   = s_p & s_n;        // [24+1/2, 40)
     wire s_off  = ~(s_p | s_n);     // outside [24, 40+1/2)
-    wire smp_on = s_p & ~e39_n;     // [24, 39+1/2)
+    wire smp_on = s_p & n39_n;      // [24, 39+1/2)
 
     // ---- switch controls, gated by the static pins ------------------------------------------
-    // rst_n itself in ME, MO, SMP and RFB: an asynchronous reset clears the registers through
-    // the reset tree at slightly different times, and these four take two registers that move
-    // opposite ways there (main falls as ~par rises; s_p falls as ~e39_n or ~run rises), which
-    // would let them pulse (RFB did, 0.33 ns, in the routed netlist: failure note F27); rst_n
-    // reaches them before any register has cleared. Every other output takes registers that
-    // all move its way at reset.
+    // Reset: an asynchronous reset clears the registers through the reset tree one after another,
+    // so each output is a function that moves only towards its reset value as any register
+    // clears (a closed-in-reset switch of registers that are 0 when it is closed, ~(P | N) or
+    // ~N; an open-in-reset one of registers that are 1 when it is closed, P & N); such an output
+    // changes once at reset. Hence parb for the parity mux, n39_n for SMP and rfb_p, rfb_n for
+    // RFB: main & ~par, s_p & ~e39 and (s_on & ~e39) | ~run pulsed there (RFB did, 0.25 to
+    // 0.33 ns, in the routed netlist: failure note F27).
     wire [27:0] c = {c6, c5, c4, c3, c2, c1, c0};    // tap k in c[4k+3 : 4k]
     wire cf_on = |cf;               // CF = 0: the summer stays parked
 
@@ -253,8 +263,8 @@ module sequencer (
         // slot is read in every period whatever the programme (the read loss stays fixed).
         // par changes at tick 0, where main's N register still holds the switch open.
         for (int k = 1; k < 7; k++) begin
-            on[129 + (k-1)*2 + 0] = main[(k + 1) / 2] & (par ^ (k % 2 == 0)) & rst_n;  // ME
-            on[129 + (k-1)*2 + 1] = main[(k + 1) / 2] & (par ^ (k % 2 == 1)) & rst_n;  // MO
+            on[129 + (k-1)*2 + 0] = main[(k + 1) / 2] & ((k % 2 == 0) ? parb : par);    // ME
+            on[129 + (k-1)*2 + 1] = main[(k + 1) / 2] & ((k % 2 == 1) ? parb : par);    // MO
         end
         // feedback sections: XS XV YO YV of section j
         for (int j = 0; j < 4; j++) begin
@@ -265,11 +275,11 @@ module sequencer (
         end
         on[157] = cf_on & s_on;                                                         // LSS
         on[158] = ~cf_on | s_off;                                                       // LSR
-        on[159] = smp_on & rst_n;                                                       // SMP
+        on[159] = smp_on;                                                               // SMP
         // bank buffers' class-AB refresh: closed while the followers idle in S, [24+1/2, 39+1/2),
-        // and in reset and until the first tick (run = 0), so the floating gates start defined;
+        // and in reset and until the first tick, so the floating gates start defined;
         // open from 39+1/2 through R1..R3, a tick before the first read closes
-        on[160] = (s_on & ~e39_n) | ~run | ~rst_n;                                      // RFB
+        on[160] = ~(rfb_p | rfb_n);                                                     // RFB
     end
 
     assign sw_n = ~on;
