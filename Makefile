@@ -18,7 +18,8 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-SEQ_TBS := build/tb/seq_tb.vvp build/tb/seq_reset.vvp build/tb/seq_tb_gl.vvp build/tb/seq_reset_gl.vvp
+SEQ_TBS := build/tb/seq_tb.vvp build/tb/seq_reset.vvp build/tb/seq_tb_gl.vvp build/tb/seq_reset_gl.vvp \
+           build/tb/seq_glitch_gl.vvp
 
 # The kit's cell models: the RTL instantiates the clock gate sg13g2_lgcp_1, the netlist every cell.
 # As library files (-l), only the cells used are elaborated.
@@ -94,10 +95,11 @@ build/gl/seq_cosim.vvp: rtl/seq_cosim.sv $(SEQ_GL) $(SEQ_SDF)
 	$(IVL_GL) -s seq_cosim -DSEQ_SDF='"$(abspath $(SEQ_SDF))"' -o $@ rtl/seq_cosim.sv $(SEQ_GL) \
 	    $(CELL_MODELS) > build/gl/seq_cosim.log 2>&1 || { cat build/gl/seq_cosim.log; exit 1; }
 
-# The same two benches on the netlist with its delays, at the fast mode's clock; seq_tb lets a
-# check that falls just after an asynchronous reset wait for the reset to reach the outputs.
+# The same two benches on the netlist with its delays, at the fast mode's clock, and the pulse
+# count through resets (seq_glitch); seq_tb lets a check that falls just after an asynchronous
+# reset wait for the reset to reach the outputs.
 GL_PARAMS_seq_tb := -Pseq_tb.TRST=2.5
-build/tb/seq_tb_gl.vvp build/tb/seq_reset_gl.vvp: build/tb/%_gl.vvp: tb/%.sv tb/seq_sdf.sv $(SEQ_GL) $(SEQ_SDF)
+build/tb/seq_tb_gl.vvp build/tb/seq_reset_gl.vvp build/tb/seq_glitch_gl.vvp: build/tb/%_gl.vvp: tb/%.sv tb/seq_sdf.sv $(SEQ_GL) $(SEQ_SDF)
 	mkdir -p build/tb
 	$(IVL_GL) -s $* -s seq_sdf -P$*.T=$(GL_TICK_NS) $(GL_PARAMS_$*) \
 	    -DSEQ_SDF='"$(abspath $(SEQ_SDF))"' -DSEQ_SCOPE=$*.dut -o $@ tb/$*.sv tb/seq_sdf.sv \
