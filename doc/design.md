@@ -151,19 +151,21 @@ sequencer (the same flow/run.sh as the flow bench; scratch run, not the CI):
 
 | corner | setup | hold  |
 |--------|-------|-------|
-| slow   | 2.245 | 0.255 |
-| fast   | 3.285 | 0.081 |
+| slow   | 2.327 | 0.159 |
+| fast   | 3.310 | 0.040 |
 
 0 routing DRC, antenna or unrouted nets; no max-slew, max-capacitance or fanout violator at either
 corner (report_check_types on the routed layout, scratch run). The SDC's port budgets still count
 from the clock's source, not from the mean clock arrival at the registers that sign-off's timing
 asks for.
 
-Clock gating. The routed netlist has 74 flops: the tick counter's 6 on clk, and 68 behind the two
-integrated clock gates sg13g2_lgcp_1 of the RTL (gate A: 53 flops, the P and N registers that
-change only in ticks 0, 8, 16 and 24, with the parity, the slot pointers and the run flag; gate B:
-15 N registers that change in ticks 7, 15, 23 and 39 too). Synthesis merged the phase registers
-with equal inputs. A gate's latch takes its enable while clk is low, from the state before the
+(The fast corner's hold slack is under the flow's repair margin of 0.1 ns, but not negative.)
+
+Clock gating. The routed netlist has 76 flops: the tick counter's 6 on clk, and 70 behind the two
+integrated clock gates sg13g2_lgcp_1 of the RTL (gate A: 54 flops, the P and N registers that
+change only in ticks 0, 8, 16 and 24, with the parity, its complement, the slot pointers and the
+run flag; gate B: 16 N registers that change in ticks 7, 15, 23 and 39 too). Synthesis merged the
+phase registers with equal inputs. A gate's latch takes its enable while clk is low, from the state before the
 edge (cnt_nx) and rst_n; the N registers take the falling edge of the gated clock, so no inverter
 stands before a gate and the tree builder sees both gated nets (failure note F24). The clock tree
 is built behind the gates only, with sg13g2_buf_2 and buf_4; clk drives the counter and the gates
@@ -175,10 +177,13 @@ fast mode, default programme, 8 periods: `make seq-power`, flow/power.tcl, tb/se
 
 | sequencer | sequential | combinational | clock tree and gates | total |
 |---|---|---|---|---|
-| clock-gated, this flow | 0.089 mW | 0.019 mW | 0.022 mW | 0.130 mW |
+| no clock gates (the RTL and flow/ before gating, its own flow run) | 0.349 mW | 0.016 mW | 0.285 mW | 0.650 mW |
+| clock-gated, this flow | 0.091 mW | 0.019 mW | 0.021 mW | 0.132 mW |
 
-against the review's budget of 0.15 mW (R-2). The gated registers still draw 0.8 uW each (their
-D pins follow the counter's decode in every tick); the counter's six flops 36 uW.
+against the review's budget of 0.15 mW (R-2; its estimate of 0.2 mW for the ungated registers
+counted the flops alone: the routed ungated design also had a tree of sg13g2_buf_8 and buf_16
+and an inverter at each falling-edge flop). Gated registers still draw 0.8 uW each (their D pins
+follow the counter's decode in every tick); the counter's six flops 36 uW.
 
 Gate-level netlist in the benches. `make all` compiles the flow's routed netlist (SEQ_GL in the
 Makefile, build/flow/orfs/.../6_final.v) with the kit's cell models and rtl/seq_cosim.sv into
@@ -188,7 +193,11 @@ flow/sdf_icarus.py keeps what Icarus reads (it stops at the first conditional ar
 writes as `A0 == 1'b1 & A1 == 1'b0`). The netlist runs these typical delays at every corner. The
 netlist has no fill or decap cells (the flow writes the physical-only cells into the layout only).
 seq_tb and seq_reset run on the same netlist and SDF at 80 MHz (command benches seq_tb_gl and
-seq_reset_gl, tb/run_gl.sh): failures 0 of 1247589 checks, unknown outputs 0 of 106099. In
+seq_reset_gl, tb/run_gl.sh): failures 0 of 1247589 checks, unknown outputs 0 of 106099; and
+seq_glitch_gl counts output pulses (two changes within 3 ns) through 100 asynchronous resets at
+every tick and phase: 0 of 134318 output changes (scratch runs with `signoff sim`, no CI yet).
+Every output moves only towards its reset value as any register clears, so it changes once when
+the reset tree clears the registers one after another (failure note F27). In
 seq_tb a check that falls less than 2.5 ns after an asynchronous reset waits until then: the reset
 reaches the outputs through its buffers and the output gates (more than 1.25 ns for some, F26). Without the
 SDF, the netlist at zero delay also passed seq_tb (scratch run), but nothing there bounds the

@@ -409,7 +409,9 @@ and stays printed as unmet in signoff/pending.
   and the tree of sg13g2_buf_2/buf_4: 0.163 mW (the tree 0.057, still ten buffers on clk); then
   the tree only behind the gates (-clk_nets), clk driving the counter's 6 flops and the 2 gates
   directly: 0.130 mW (sequential 0.089, combinational 0.019, clock 0.022); slacks 2.245 / 0.255 ns
-  (slow) and 3.285 / 0.081 ns (fast), 0 violations.
+  (slow) and 3.285 / 0.081 ns (fast), 0 violations. With F27's three registers: 0.132 mW, slacks
+  2.327 / 0.159 ns and 3.310 / 0.040 ns. The same power run on the ungated sequencer (the RTL and
+  flow of the commit before the gates, routed by its own flow): 0.650 mW.
 
 ## F26. Icarus read a quarter of the routed netlist's SDF, and seq_tb at 80 MHz checked a reset too early: fixed
 
@@ -427,3 +429,25 @@ and stays printed as unmet in signoff/pending.
   the header triples and the timing checks, and tb/run_gl.sh fails a run with any SDF message; in
   seq_tb a check less than TRST = 2.5 ns after reset's fall waits until then (0 for the RTL).
   seq_tb_gl: 0 failures of 1247589 checks.
+
+## F27. RFB pulsed for 0.33 ns when an asynchronous reset came in the routed netlist: fixed
+
+- Seen: `signoff sim signoff/dabtapfilter.toml seq_edges --corner tt` with the routed netlist of
+  F25 in d_cosim: 2 mismatches of 1162, an RFB fall at 2436.668 ns and a rise at 2436.995 ns, 2.3 ns
+  after RST_N fell in the summing phase (tick 30.75 of period 4); the RTL's run has none.
+- Cause: RFB = (s_on & ~e39) | ~run. At reset s_on falls while ~run rises, and the reset tree
+  clears the registers one after another (synthesis had also merged run with bvn_p[0], on another
+  branch of the tree). By the same token SMP = s_p & ~e39 could pulse for a reset in [39.5, 40), and
+  the parity mux's main & ~par for a reset in a read window of an odd period; seq_tb samples a
+  quarter tick after the edges and cannot see a pulse.
+- Attempt 1: rst_n itself into the four kinds of output (RFB | ~rst_n, SMP & rst_n, ME and MO &
+  rst_n): seq_edges still saw a 0.25 ns pulse on RFB. Placement had buffered rst_n, and its path to
+  RFB left from a node of the reset tree that also drives flops' reset pins, so it came no earlier
+  than their clearing. Through 100 resets at every tick (seq_glitch_gl, scratch run on that
+  netlist): 40 pulses.
+- Fix: every output a function that moves only towards its reset value as any register clears:
+  parb (the parity's complement, 0 in reset) for the mux, n39_n (1 except in tick 39's second half,
+  0 in reset) for SMP = s_p & n39_n, and RFB = ~(rfb_p | rfb_n) from two registers that are 0 in
+  reset; the outputs' ticks are those of before (seq_tb 0 failures). seq_edges on the routed
+  netlist: 0 mismatches of 1162; seq_glitch_gl: 0 pulses of 134318 output changes through 100
+  resets (scratch runs).
