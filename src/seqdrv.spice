@@ -1,7 +1,10 @@
 * seqdrv: the sequencer and its switch drivers.
 *
-* The logic is rtl/sequencer.sv, compiled by Icarus into build/rtl/seq_cosim.vvp and run inside
-* ngspice by the d_cosim code model (simulation "ivlng"). adc_bridge takes the 34 logic inputs at
+* The logic is the stock flow's routed netlist of rtl/sequencer.sv (SEQ_GL in the Makefile: clock
+* gates, clock tree, buffers and hold delays as they would be built), compiled by Icarus with the
+* kit's cell models into build/gl/seq_cosim.vvp, which annotates it with the routed layout's
+* delays (flow/sdf.tcl: typical Liberty, at every corner) when it starts, and run inside ngspice
+* by the d_cosim code model (simulation "ivlng"). adc_bridge takes the 34 logic inputs at
 * vdd/2; d_cosim sees them as one list, din[33] (CLK) first, and gives one list of outputs,
 * sw_n[160] first (see rtl/seq_cosim.sv); dac_bridge makes them 0 / vdd levels (to ground) with
 * 0.2 ns edges. From there on there is nothing ideal: one kit cell per control, at transistor
@@ -21,10 +24,13 @@
 *     instants (BP, W), the read windows and the converter's strobe, so they get twice the drive.
 *   sg13g2_inv_4 / sg13g2_buf_4: YO, the wide TG that joins CF to the op-amp inside the summing
 *     loop (DR-3; 20 + 20 um a unit: 40..250 fF on YO, 32..186 fF on YO_N).
-* Run (seq_edges at tt, fast mode): CLK at vdd/2 to gate at vdd/2 1.26..1.56 ns (0.46..0.77 ns
-* when d_cosim's delay was 0.2 ns); 10-90 % edges <= 0.11 ns but YO1/YO2 (<= 0.21 ns) and SMP
-* (0.17 ns); YO0, YO3, XS0, XS3 did not switch there (CF = 6, then 0). The bridges' delays (0.1 ns
-* in, 1 ns in d_cosim) stand for the clock's input buffer and tree and a flop's clock to output.
+* Run (seq_edges at tt, fast mode): CLK at vdd/2 to gate at vdd/2 1.79..2.57 ns with the routed
+* netlist (scratch run, 0 of 1162 edges wrong); with the RTL, which has no delays, 1.26..1.56 ns
+* (0.46..0.77 ns when d_cosim's delay was 0.2 ns); 10-90 % edges (RTL run) <= 0.11 ns but YO1/YO2
+* (<= 0.21 ns) and SMP (0.17 ns); YO0, YO3, XS0, XS3 did not switch there (CF = 6, then 0). The
+* netlist's own delays (clock gates and tree, clock to output, output gates: 0.5..1.0 ns more than
+* the RTL's) now come on top of the bridges' (0.1 ns in, 1 ns in d_cosim), which stood for them;
+* d_cosim's 1 ns stays for the reason below (a shorter one was not tried with the netlist).
 * d_cosim's delay: ngspice's d_cosim cannot take back a time step. When the Verilog answers an input
 * event and the analog step that ends after it is longer than the delay, d_cosim shortens the step
 * to deliver the output; a shorter step rejected after that leaves the analog time behind the
@@ -58,7 +64,7 @@ AIN [ CLK RST_N C0_3 C0_2 C0_1 C0_0 C1_3 C1_2 C1_1 C1_0 C2_3 C2_2 C2_1 C2_0 C3_3
 + d_C6_2 d_C6_1 d_C6_0 d_CF_3 d_CF_2 d_CF_1 d_CF_0 ] seq_in
 
 * ---- the sequencer: din = {CLK, RST_N, C0..C6, CF}, dout = sw_n[160:0]
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq_cosim.vvp"]
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/gl/seq_cosim.vvp"]
 + delay=1n
 ASEQ [ d_CLK d_RST_N d_C0_3 d_C0_2 d_C0_1 d_C0_0 d_C1_3 d_C1_2 d_C1_1 d_C1_0 d_C2_3 d_C2_2
 + d_C2_1 d_C2_0 d_C3_3 d_C3_2 d_C3_1 d_C3_0 d_C4_3 d_C4_2 d_C4_1 d_C4_0 d_C5_3 d_C5_2 d_C5_1
