@@ -197,7 +197,14 @@ seq_reset_gl, tb/run_gl.sh): failures 0 of 1247589 checks, unknown outputs 0 of 
 seq_glitch_gl counts output pulses (two changes within 3 ns) through 100 asynchronous resets at
 every tick and phase: 0 of 134318 output changes (scratch runs with `signoff sim`, no CI yet).
 Every output moves only towards its reset value as any register clears, so it changes once when
-the reset tree clears the registers one after another (failure note F27). In
+the reset tree clears the registers one after another (failure note F27).
+
+The routed netlist against the RTL in d_cosim (scratch runs with `signoff sim`, tt, each pair run
+at the same time on this machine, two at a time): seq_edges 0 of 1162 edges wrong with both, CLK
+to gate 1.79..2.57 ns against 1.26..1.56 ns, 2 min 38 s against 2 min 19 s; func in fast mode
+resp_err_pct 0.4615 % against 0.4608 %, 15 min 55 s against 12 min 2 s. The netlist's outputs
+change at their own times after each edge, which gives ngspice more breakpoints: about a third
+more run time on a whole-filter bench. In
 seq_tb a check that falls less than 2.5 ns after an asynchronous reset waits until then: the reset
 reaches the outputs through its buffers and the output gates (more than 1.25 ns for some, F26). Without the
 SDF, the netlist at zero delay also passed seq_tb (scratch run), but nothing there bounds the
