@@ -34,7 +34,9 @@
 //    gates change which edges arrive, never what a register takes, so P and N still never
 //    change on the same edge and the gates after them stay glitch-free. The clock tree builder
 //    sees both gated clocks, as it sees clk, since no inverter stands before a gate.
-// rst_n (asynchronous, active low) clears every register; every switch is then idle.
+// rst_n (asynchronous, active low) clears every register; every switch is then idle. Each output
+// moves only towards its idle value as any register clears, so it changes once while the reset
+// tree clears the registers one after another (see "Reset" above the switch controls).
 // Flops: the counter's 6 on clk; 7 of the period's state and 69 phase registers behind the two
 // gates (the stock flow's synthesis merges those with equal inputs, such as bvn_p[0] and
 // bvn_p[1]; its count is in the design notes, "The sequencer through the stock flow").
