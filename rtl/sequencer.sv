@@ -6,7 +6,8 @@
 // pointers 0).
 //
 // Structure:
-//  - free-running clock: tick counter (6), parity (1), two slot pointers (2 x 2), run flag (1);
+//  - the period's state: tick counter (6) on clk; parity (1) and its complement (1), two slot
+//    pointers (2 x 2) and run flag (1) behind clock gate A (below);
 //  - phase registers: each timing waveform w(h) (h in half ticks) is made of one posedge
 //    register P, which holds its value for a whole tick [c, c+1), and one negedge register N,
 //    which holds it for [c+1/2, c+3/2). A switch that closes on a falling edge and opens on a
@@ -14,9 +15,31 @@
 //    ~(P | N). P and N never change on the same edge, so the gate after them cannot glitch;
 //  - section gating by the static c and cf pins after the registers (pins never change while
 //    the clock runs).
-// rst_n (asynchronous, active low) clears every register; every switch is then idle.
-// Flops: 12 free-running, 62 phase registers (Yosys generic synthesis: 74 in all). Clock gating
-// of the phase registers (sg13g2_lgcp_1) is not in this version.
+//  - clock gating: the phase registers sit behind two of the kit's integrated clock gates
+//    (sg13g2_lgcp_1: a latch open while clk is low, then clk AND the latched enable). A gate's
+//    enable is latched at the rising edge that opens a tick, so it is computed from the state
+//    before that edge (cnt_nx, the tick that starts) and holds for the whole tick; it passes
+//    that edge to the group's P registers and the falling edge half a tick later to its N
+//    registers (those take the falling edge of the gated clock). Each gate opens only in the
+//    ticks in which some register of its group can change, so every register takes what it
+//    would take on every edge:
+//      A  (win, bvn, s, w, r, rfb: 26 P and 25 N registers; parity and its complement, slot
+//         pointers and run flag) change only in ticks 0, 8, 16 and 24 (the windows' and S's
+//         bounds; the period and the run flag start at tick 0, the slot pointers advance into
+//         tick 24): enable cnt_nx[2:0] == 0, 4 ticks of 40;
+//      B  (bvp_n, avn_n, bp_n, n39_n, rfb_n: 18 N registers) change only in ticks 0, 7, 8, 15,
+//         16, 23, 24 and 39: enable cnt_nx[2:0] is 0 or 7, 9 ticks of 40 (tick 31 needlessly).
+//    Both enables are ANDed with rst_n: the N registers take nothing until the first rising
+//    edge after reset (run = 0), and rst_n high at a rising edge is what sets run there. The
+//    gates change which edges arrive, never what a register takes, so P and N still never
+//    change on the same edge and the gates after them stay glitch-free. The clock tree builder
+//    sees both gated clocks, as it sees clk, since no inverter stands before a gate.
+// rst_n (asynchronous, active low) clears every register; every switch is then idle. Each output
+// moves only towards its idle value as any register clears, so it changes once while the reset
+// tree clears the registers one after another (see "Reset" above the switch controls).
+// Flops: the counter's 6 on clk; 7 of the period's state and 69 phase registers behind the two
+// gates (the stock flow's synthesis merges those with equal inputs, such as bvn_p[0] and
+// bvn_p[1]; its count is in the design notes, "The sequencer through the stock flow").
 `timescale 1ns/1ps
 
 module sequencer (
@@ -27,9 +50,10 @@ module sequencer (
     output logic [160:0] sw_n                        // active low: 0 closes the switch
 );
 
-    // ---- free-running state ---------------------------------------------------------------
+    // ---- the period's state -------------------------------------------------------------------
     logic [5:0] cnt;        // tick 0..39
     logic       par;        // period parity: bank par is the own bank
+    logic       parb;       // ~par while running, 0 in reset (the parity mux, below)
     logic [1:0] wptr [2];   // write slot of bank 0 (even) and bank 1 (odd)
     logic       run;        // 0 until the first rising edge after reset
 
@@ -52,20 +76,36 @@ module sequencer (
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n)
+    // ---- clock gates (the enables are settled well before the rising edge that latches them)
+    wire en_a = rst_n & (cnt_nx[2:0] == 3'd0);                             // ticks 0, 8, 16, 24
+    wire en_b = rst_n & ((cnt_nx[2:0] == 3'd0) | (cnt_nx[2:0] == 3'd7));   // and 7, 15, 23, 31, 39
+    wire gclk_a, gclk_b;
+    sg13g2_lgcp_1 u_cg_a (.GCLK(gclk_a), .CLK(clk), .GATE(en_a));
+    sg13g2_lgcp_1 u_cg_b (.GCLK(gclk_b), .CLK(clk), .GATE(en_b));
+
+    // parity, slot pointers and run flag: they change only where cnt_nx is 0 (parity; run, at the
+    // first edge after reset, where cnt_nx is 0 too) or 24 (pointers), so they sit behind gate A
+    always_ff @(posedge gclk_a or negedge rst_n)
         if (!rst_n) begin
-            cnt     <= 6'd0;
             par     <= 1'b0;
+            parb    <= 1'b0;
             wptr[0] <= 2'd0;
             wptr[1] <= 2'd0;
             run     <= 1'b0;
         end else begin
-            cnt     <= cnt_nx;
             par     <= par_nx;
+            parb    <= ~par_nx;
             wptr[0] <= wptr_nx[0];
             wptr[1] <= wptr_nx[1];
             run     <= 1'b1;
         end
+
+    // the counter on clk itself: the gates' enables come from it
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            cnt <= 6'd0;
+        else
+            cnt <= cnt_nx;
 
     // ---- read windows ---------------------------------------------------------------------
     // window 0: tap 0, [0, 24); window j = 1..3: R_j = [8(j-1), 8j)
@@ -89,8 +129,10 @@ module sequencer (
     // ---- summing phase S = [24, 40) ---------------------------------------------------------
     //   s_p, s_n: t >= 24        BS, XS, YO, LSS = P & N: on [24+1/2, 40);
     //                            XV, YV, LSR = ~(P | N): off [24, 40+1/2)
-    //   e39_n:  N only, t == 39  SMP = s_p & ~e39_n: high [24, 39+1/2)
-    logic s_p, s_n, e39_n;
+    //   n39_n:  N only, t != 39  SMP = s_p & n39_n: high [24, 39+1/2)
+    //   rfb_p:  t < 24           RFB = ~(rfb_p | rfb_n): on [24+1/2, 39+1/2), and in reset and
+    //   rfb_n:  N only, t < 24 or t == 39       until the first rising edge after it
+    logic s_p, s_n, n39_n, rfb_p, rfb_n;
 
     // ---- hold-bank slots (index b*4 + s) ----------------------------------------------------
     //   w_p, w_n: slot is the write slot    W = P & N: the old slot opens at 24, the next closes at 24+1/2
@@ -105,11 +147,13 @@ module sequencer (
         return (t < 6'd24) && (s == ptr - j);
     endfunction
 
-    always_ff @(posedge clk or negedge rst_n)
+    // group A, P registers
+    always_ff @(posedge gclk_a or negedge rst_n)
         if (!rst_n) begin
             win_p <= '0;
             bvn_p <= '0;
             s_p   <= 1'b0;
+            rfb_p <= 1'b0;
             w_p   <= '0;
             r_p   <= '0;
         end else begin
@@ -117,7 +161,8 @@ module sequencer (
                 win_p[w] <= in_win(cnt_nx, w);
                 bvn_p[w] <= cnt_nx >= ws(w);
             end
-            s_p <= cnt_nx >= 6'd24;
+            s_p   <= cnt_nx >= 6'd24;
+            rfb_p <= cnt_nx < 6'd24;
             for (int b = 0; b < 2; b++)
                 for (int s = 0; s < 4; s++) begin
                     w_p[b*4+s] <= wptr_nx[b] == 2'(s);
@@ -125,32 +170,45 @@ module sequencer (
                 end
         end
 
-    always_ff @(negedge clk or negedge rst_n)
+    // group A, N registers
+    always_ff @(negedge gclk_a or negedge rst_n)
         if (!rst_n) begin
             win_n <= '0;
-            bvp_n <= '0;
-            avn_n <= '0;
             bvn_n <= '0;
             s_n   <= 1'b0;
-            e39_n <= 1'b0;
             w_n   <= '0;
             r_n   <= '0;
-            bp_n  <= '0;
-        end else if (run) begin
+        end else begin
             for (int w = 0; w < 4; w++) begin
                 win_n[w] <= in_win(cnt, w);
-                bvp_n[w] <= cnt >= we(w) - 6'd1;
-                avn_n[w] <= cnt == we(w) - 6'd1;
                 bvn_n[w] <= cnt >= ws(w);
             end
-            s_n   <= cnt >= 6'd24;
-            e39_n <= cnt == 6'd39;
+            s_n <= cnt >= 6'd24;
             for (int b = 0; b < 2; b++)
                 for (int s = 0; s < 4; s++) begin
-                    w_n[b*4+s]  <= wptr[b] == 2'(s);
-                    r_n[b*4+s]  <= reads(cnt, wptr[b], 2'(s));
-                    bp_n[b*4+s] <= (par == 1'(b)) && (cnt == 6'd23) && (wptr[b] == 2'(s));
+                    w_n[b*4+s] <= wptr[b] == 2'(s);
+                    r_n[b*4+s] <= reads(cnt, wptr[b], 2'(s));
                 end
+        end
+
+    // group B, N registers
+    always_ff @(negedge gclk_b or negedge rst_n)
+        if (!rst_n) begin
+            bvp_n <= '0;
+            avn_n <= '0;
+            n39_n <= 1'b0;
+            rfb_n <= 1'b0;
+            bp_n  <= '0;
+        end else begin
+            for (int w = 0; w < 4; w++) begin
+                bvp_n[w] <= cnt >= we(w) - 6'd1;
+                avn_n[w] <= cnt == we(w) - 6'd1;
+            end
+            n39_n <= cnt != 6'd39;
+            rfb_n <= (cnt < 6'd24) || (cnt == 6'd39);
+            for (int b = 0; b < 2; b++)
+                for (int s = 0; s < 4; s++)
+                    bp_n[b*4+s] <= (par == 1'(b)) && (cnt == 6'd23) && (wptr[b] == 2'(s));
         end
 
     // ---- phases -----------------------------------------------------------------------------
@@ -165,9 +223,16 @@ module sequencer (
         end
     wire s_on   = s_p & s_n;        // [24+1/2, 40)
     wire s_off  = ~(s_p | s_n);     // outside [24, 40+1/2)
-    wire smp_on = s_p & ~e39_n;     // [24, 39+1/2)
+    wire smp_on = s_p & n39_n;      // [24, 39+1/2)
 
     // ---- switch controls, gated by the static pins ------------------------------------------
+    // Reset: an asynchronous reset clears the registers through the reset tree one after another,
+    // so each output is a function that moves only towards its reset value as any register
+    // clears (a closed-in-reset switch of registers that are 0 when it is closed, ~(P | N) or
+    // ~N; an open-in-reset one of registers that are 1 when it is closed, P & N); such an output
+    // changes once at reset. Hence parb for the parity mux, n39_n for SMP and rfb_p, rfb_n for
+    // RFB: main & ~par, s_p & ~e39 and (s_on & ~e39) | ~run pulsed there (RFB did, 0.25 to
+    // 0.33 ns, in the routed netlist: failure note F27).
     wire [27:0] c = {c6, c5, c4, c3, c2, c1, c0};    // tap k in c[4k+3 : 4k]
     wire cf_on = |cf;               // CF = 0: the summer stays parked
 
@@ -200,8 +265,8 @@ module sequencer (
         // slot is read in every period whatever the programme (the read loss stays fixed).
         // par changes at tick 0, where main's N register still holds the switch open.
         for (int k = 1; k < 7; k++) begin
-            on[129 + (k-1)*2 + 0] = main[(k + 1) / 2] & (par ^ (k % 2 == 0));          // ME
-            on[129 + (k-1)*2 + 1] = main[(k + 1) / 2] & (par ^ (k % 2 == 1));          // MO
+            on[129 + (k-1)*2 + 0] = main[(k + 1) / 2] & ((k % 2 == 0) ? parb : par);    // ME
+            on[129 + (k-1)*2 + 1] = main[(k + 1) / 2] & ((k % 2 == 1) ? parb : par);    // MO
         end
         // feedback sections: XS XV YO YV of section j
         for (int j = 0; j < 4; j++) begin
@@ -214,9 +279,9 @@ module sequencer (
         on[158] = ~cf_on | s_off;                                                       // LSR
         on[159] = smp_on;                                                               // SMP
         // bank buffers' class-AB refresh: closed while the followers idle in S, [24+1/2, 39+1/2),
-        // and in reset and until the first tick (run = 0), so the floating gates start defined;
+        // and in reset and until the first tick, so the floating gates start defined;
         // open from 39+1/2 through R1..R3, a tick before the first read closes
-        on[160] = (s_on & ~e39_n) | ~run;                                               // RFB
+        on[160] = ~(rfb_p | rfb_n);                                                     // RFB
     end
 
     assign sw_n = ~on;
