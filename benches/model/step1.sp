@@ -1,0 +1,29 @@
+* model bench, transistor part: the step response of one programme (included by
+* benches/model/model_bench.py after the corner's header, the blocks' netlist and the kit's cells).
+* The fixture and tap extraction of the step bench: benches/fixture.inc and benches/prog.inc, the
+* RTL sequencer in d_cosim with its kit-cell drivers at transistor level. The programme comes in as
+* .param cs<k>, cm<k>, cfu (written by the script before this file); fast mode.
+* The input steps by astep2 = 0.1 V (500 ohm, 1 ns edge) from VCM - 50 mV, a quarter tick into
+* period n0. n0 = 8: every sample that y[n0 - 1] reads (x[1] .. x[7]) and the bus history of
+* each read before it were written after reset at the pre-step level, so the reference period
+* sees the delay line as a long constant input leaves it (pre_uv, printed by the script, shows how
+* far the output still moved in the period before the step). The run stops after SMP's fall in
+* period n0 + 6, the last sample that the taps need.
+.param astep=0.05
+.param s1={4.5*tck}
+.param ts1={s1 + n0*40*tck + 0.25*tck}
+.param tstop={s1 + (n0 + 7)*40*tck - 0.25*tck}
+.csparam ts1={ts1}
+.csparam tstop={tstop}
+VIN vin_src 0 pwl(0 {vcm-astep} {ts1} {vcm-astep} {ts1+1n} {vcm+astep})
+VCLK clk_src 0 pulse(0 {vdd} {0.5*tck} {tedge} {tedge} {0.5*tck-tedge} {tck})
+.control
+set num_threads=1
+save v(vout) v(smp)
+tran $&tmaxs $&tstop
+wrdata step.dat v(vout) v(smp)
+echo "meta vdd $&vddv"
+echo "meta tstep $&ts1"
+echo "meta step 0.1"
+.endc
+.end
