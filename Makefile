@@ -7,6 +7,9 @@
 #   make test       the project's own tests (measurement code, post scripts)
 #   make demo       the filter at the typical corner on a two-tone sine: output printed and plotted
 #   make signoff    signoff run on every configuration in signoff/ (long: minutes)
+#   make records    the model's records too long for CI (linearity against level and frequency,
+#                   a long spectrum) from model/params_tt.json, into doc/results/ and
+#                   doc/model_records.png
 PYTHON ?= python3
 IVERILOG ?= iverilog
 MAGIC ?= magic
@@ -16,7 +19,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SEQ_TBS := build/tb/seq_tb.vvp build/tb/seq_reset.vvp
 
-.PHONY: all setup test demo signoff clean layout plot-layout
+.PHONY: all setup test demo signoff clean layout plot-layout records
 all: build/rtl/seq_cosim.vvp $(SEQ_TBS) build/layout/coefarray.gds
 
 layout: build/layout/coefarray.gds
@@ -50,6 +53,11 @@ test: all
 demo: all
 	signoff sim signoff/dabtapfilter.toml func --corner tt --at hs=1
 	$(PYTHON) benches/post/plot_func.py $$(ls -d build/signoff/dabtapfilter.sim.func/spec/func/tt_hs_1* | head -n 1) doc/func_tt.png
+
+# model/params_tt.json: the parameters that one model-bench run at tt wrote (its model_params.json,
+# with the run named); the records are the model's, not simulated circuits
+records: model/params_tt.json model/records.py model/dabtap.py
+	$(PYTHON) model/records.py model/params_tt.json doc/results doc/model_records.png
 
 signoff: all
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
