@@ -272,3 +272,16 @@ def test_programme_params():
     line = mb.programme_params((0, -1, 3, 7, -7, 1, 0), 6)[0]
     assert "cs1=1 cm1=1" in line and "cs2=0 cm2=3" in line and "cs4=1 cm4=7" in line
     assert line.endswith("cfu=6")
+
+
+def test_fatal_lines_void_a_run():
+    # what ngspice prints when a deck fails, and what a deck's own check echoes; a run's ordinary
+    # info lines do not match
+    for bad in ("Error: unknown subckt: xdut.xbias ibias bias",
+                "doAnalyses: TRAN:  Timestep too small; initial timepoint",
+                "Instance: a.xdut.xseq.aseq   Message: Warning: mismatched XSPICE/co-simulator "
+                "input counts: 34/0.",
+                "error: the refresh gate reached VDD without holding the class-AB gate; no figure"):
+        assert mb.FATAL.search("info: ok\n" + bad + "\n")
+    assert not mb.FATAL.search(case("model_readloss.log"))
+    assert not mb.FATAL.search(case("model_ac.log"))

@@ -69,7 +69,7 @@ DECKS = {"arr": "benches/arr_ratio.sp", "readloss": "benches/readloss.sp",
          "ac_buf": "benches/ac_buf.sp", "ac_sum": "benches/ac_sum.sp", "noise": "benches/noise.sp"}
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # ngspice reports that void a run (the batch mode exits 0 after most of them)
-FATAL = re.compile(r"^(Error|ERROR)\b|Simulation interrupted|no simulations run|Timestep too small"
+FATAL = re.compile(r"^(Error|ERROR|error:)|Simulation interrupted|no simulations run|Timestep too small"
                    r"|doAnalyses:|aborted|Fatal|mismatched XSPICE/co-simulator", re.M)
 
 
@@ -163,11 +163,13 @@ def block_params(h_step, cf_step):
              ("tap_offset_mv", tap_off * 1e3)]
     # the followers' gain against level (follower E: the 7 Cu tap)
     _, text = run_deck("ac_buf", deck_body(DECKS["ac_buf"]))
+    ex.figures(text, ["gain_db", "pm_deg"])      # printed only when the deck's own checks held
     rows = ex.buf_gains(text, "e")
     buf_db, buf_a2, buf_a3 = ex.gain_poly([r[0] - VCM for r in rows], [r[1] for r in rows], 1.0)
     figs += [("buf_gain_db", buf_db), ("buf_a2_per_v", buf_a2), ("buf_a3_per_v2", buf_a3)]
     # the summer's gain against level, at the default programme's beta
     _, text = run_deck("ac_sum", deck_body(DECKS["ac_sum"]))
+    ex.figures(text, ["gain_db", "pm_deg"])
     rows = ex.sum_gains(text)
     base = dict(vcm_v=VCM, vocm_v=VOCM, cu_f=cu, c_hold_f=c_hold, c_bus_f=c_bus, c_sumn_f=c_sumn,
                 temp_k=temp_k, tick_s=TICK_FAST, buf_gain_db=buf_db, read_inj_v=read_inj,
