@@ -214,3 +214,38 @@ the step bench runs two programmes at the top end, 0,-1,-1,-1,-1,-1,7 / 3 and -7
 copies of the deck, fast mode): 1/beta ~ 2.5 (CF = 6, 7 Cu of taps) keeps 55.4 deg at ff_hot, and
 a programme of one 1 Cu tap over CF = 15 (1/beta ~ 1.2) falls to 31.4 deg at ff_hot and 45.0 at
 ss_hot, so such programmes are outside what the summer is built for (failure note F20).
+
+## The behavioural model (model/dabtap.py) and its bench (benches/model/)
+
+The model's equations are in its docstring: reads with each bus's history in the read order above,
+the followers' gain against level and single-pole settling over the 7-tick read window, plate B on
+negative taps, the summer's finite loop gain at the programme's 1/beta, its gain against level and
+single-pole settling from VOCM over the 15.5-tick closed time, and the noise terms of the noise
+bench. Its parameters come from block simulations at each corner, in the signoff bench `model`
+(benches/model/model_bench.py), which also runs one transistor step response and holds the model
+against it. Every deck it runs is written into its own run folder with the corner's models and the
+blocks' netlist (the drawn array extracted); fast mode:
+
+| parameter | from | deck (run at the corner by the model bench) |
+|---|---|---|
+| cu_f (the mean unit), plate_b_frac per tap (sum C_neg / sum C_pos - 1 over the sections the programme enables), c_sumn_f (the tap nodes' coupling to SUMN) | the array alone, AC | benches/arr_ratio.sp |
+| c_bus_f (the mean read loss alpha of six read pairs: C_bus = alpha C_H / (1 - alpha)), read_inj_v (the part of a read's loss common to both slots), tau_buf_s (the follower's unfinished part r of a 0.2 V read into a 7 Cu tap: tau = 87.5 ns / ln(1/r)), tap_inj_v (the tap's sample less its slot, taps 1..6) | a hold bank read by its follower into three taps, transient | benches/readloss.sp |
+| buf_gain_db, buf_a2_per_v, buf_a3_per_v2 | the follower's open-loop gain at slot levels 0.14, 0.25, 0.36 V (7 Cu tap): 1/a(v) fitted by a quadratic b0 + b1 v + b2 v^2, closed-loop a2 = -b1/2, a3 = -b2/3 | benches/ac_buf.sp |
+| sum_gain_db, sum_a2_per_v, sum_a3_per_v2, tau_sum_s | the summer's open-loop gain at VOUT 0.35..0.85 V in the default programme's loop: a2 = -b1/(2 beta), a3 = -b2/(3 beta); tau = 1/(2 pi f_c) at the loop's crossover at 0.6 V, scaled by 1/beta to another programme | benches/ac_sum.sp |
+| buf_noise_vrms, read_sw_noise_vrms, buf_flicker_vrms, sum_noise_vrms, c_hold_f, temp_k | .noise of the followers at their taps and of the summer, the read TG's part, kT and C_H at the corner: the noise bench's terms per tap (over sqrt(sum (h_k/CF)^2) of the default programme; the flicker over sqrt(3.25)) | benches/noise.sp with benches/post/noise_post.py |
+
+Not simulated, and so held at the model's neutral value: the followers' and the summer's slew
+rates (the model does not slew; tau_buf_s, taken from the transient read, carries what a 0.2 V read
+leaves), tap 0's injection (0: no block deck samples VIN on a tap; an offset, no tap weight), and the
+summing node's parasitics beyond the array's (the op-amp's input and the switches' junctions: with
+2 Cu instead of the 2.3 fF that the array gives, the model's taps of the step programme move by at
+most 0.03 % of the coefficient sum at tt, scratch run of the model with the tt parameters).
+
+The transistor side is the step bench's fixture (benches/fixture.inc, prog.inc, the RTL sequencer
+in d_cosim with its kit-cell drivers, benches/model/step1.sp) with the taps row's worst programme
+0,-1,-1,-1,-1,-1,7 / 3 alone, the input stepped by 0.1 V in period 8 after reset (every sample
+that the reference period reads was written after reset), and the step bench's tap extraction. The
+model runs the same programme, step and timing. Figures: tap_agree_pct, the largest |model tap -
+transistor tap| in % of the coefficient sum (row model_taps, 0.5 %), and sndr_db, the model's SNDR
+for the default programme at 0.5 Vpp output near fs/20 with its noise drawn (seed 1; stretch row
+sndr_model, 60 dB); each parameter and each tap's error, model and transistors, is printed too.
