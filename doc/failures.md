@@ -375,3 +375,33 @@ and stays printed as unmet in signoff/pending.
 - Fix: flow/tracks.tcl (0.48 in x, 0.42 in y on Metal1 to Metal5, MAKE_TRACKS), a global-routing
   layer adjustment of 0.3 (flow/fastroute.tcl) and 25 % utilisation: 0 violations, the whole flow
   in about 2.5 minutes on two cores.
+
+## F24. The model bench's first step response ran without its sequencer: fixed
+
+- Seen: the model bench's step deck (benches/model/step1.sp, scratch run at tt before the bench
+  was committed): SMP never fell, VOUT sat at 0.94 V, and the post-processing stopped on "SMP never
+  rises through vdd/2"; ngspice had exited 0 after 230 s with only a warning in its log,
+  "mismatched XSPICE/co-simulator input counts: 34/0".
+- Cause: src/seqdrv.spice names the compiled sequencer as $ROOT/build/rtl/seq_cosim.vvp. signoff
+  writes $ROOT out in the decks it builds itself; a command bench's own deck reaches ngspice with
+  $ROOT as text, d_cosim finds no module and runs with no ports, and nothing switches.
+- Fix: the bench writes copies of the top and of seqdrv.spice into its run folder with $ROOT
+  replaced by the project's root, and treats that warning (and any error line, or a deck's own
+  "error:" echo) as a failed run, so the bench exits 1 instead of measuring a dead filter.
+
+## F25. A planted fault that the model row did not catch: the bus guards on VSS
+
+- Seen: the first circuit fault planted for the model (both bank buses' 12 fF guard strips wired
+  to VSS instead of their followers' outputs, in the top's estimated wiring; model bench on a
+  patched scratch copy at tt): tap_agree_pct 0.080 -> 0.380 %, against the row model_taps' 0.5 %.
+  The transistors' tap 6 went from -0.94 to -1.37 % and tap 4 from +0.57 to +0.85 % of the
+  coefficient sum, while the model (its read loss from the hold-bank deck, whose bus keeps its own
+  guarded wiring) stayed at -0.99 and +0.53 %.
+- Cause: 12 fF more on each bus raises the read loss from 0.22 to about 0.34 % a read and moves
+  the late tap by 0.42 % of the coefficient sum (0.035 % a fF; the model gives the same with its
+  bus raised by 12 fF, scratch run with the tt parameters); at tt the transistors' tap 6 stood
+  0.04 % above the model's, so the row would see a bus of the top about 15 fF heavier than the
+  hold-bank deck's, and not 12. The row bounds the model's agreement, not the bus.
+- Kept instead: a fault whose effect lies far beyond the row (the even bus's route to ground written
+  3p instead of 3f, tests/faults/bus_wire_prefix.patch). The bus in the top and in the hold-bank deck are
+  two estimates of one wire; they are kept equal by hand.
