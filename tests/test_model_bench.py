@@ -285,3 +285,35 @@ def test_fatal_lines_void_a_run():
         assert mb.FATAL.search("info: ok\n" + bad + "\n")
     assert not mb.FATAL.search(case("model_readloss.log"))
     assert not mb.FATAL.search(case("model_ac.log"))
+
+
+# ---- the read path ---------------------------------------------------------------------------
+
+
+def read_line(u, q, v):
+    return f"info: read level {u} V: section {q} V, follower {v} V"
+
+
+def test_read_path_known_answer_in_any_order():
+    # q = 1e-3 + 0.998 u + 0.02 u^2 - 0.5 u^3: gain 0.998, a2 = 0.02/0.998, a3 = -0.5/0.998
+    us = [0.12, -0.06, 0.0, -0.12, 0.06]
+    text = "\n".join(read_line(u, 1e-3 + 0.998 * u + 0.02 * u ** 2 - 0.5 * u ** 3, 0.25 + u)
+                     for u in us)
+    rows = ex.read_levels(text)
+    assert [r[0] for r in rows] == pytest.approx(sorted(us))
+    g, a2, a3 = ex.read_path_poly([r[0] for r in rows], [r[1] for r in rows])
+    assert g == pytest.approx(0.998, rel=1e-9)
+    assert a2 == pytest.approx(0.02 / 0.998, rel=1e-6)
+    assert a3 == pytest.approx(-0.5 / 0.998, rel=1e-6)
+
+
+def test_read_path_missing_or_garbled_fails():
+    lines = [read_line(u, u, 0.25 + u) for u in (-0.12, -0.06, 0, 0.06, 0.12)]
+    with pytest.raises(ex.ExtractError):
+        ex.read_levels("\n".join(lines[:4]))
+    with pytest.raises(ex.ExtractError):
+        ex.read_levels("\n".join(lines[:4] + [lines[1]]))
+    with pytest.raises(ex.ExtractError):
+        ex.read_path_poly([-0.1, 0, 0.1, 0.2, 0.3], [0.5 * u for u in (-0.1, 0, 0.1, 0.2, 0.3)][::-1])
+    with pytest.raises(ex.ExtractError):
+        ex.read_path_poly([-0.1, 0, 0.1, 0.2], [-0.1, 0, 0.1, 0.2])

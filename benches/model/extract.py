@@ -17,6 +17,10 @@ input raises ExtractError: a parameter that can't be extracted fails the bench, 
                              to first order a2 = -b1 / (2 beta), a3 = -b2 / (3 beta) and the linear
                              gain 1 / (1 + b0/beta); returns (gain_db at v = 0, a2, a3)
     loop_tau(fc)             a single pole with the loop's crossover: tau = 1 / (2 pi fc)
+    read_levels(text), read_path_poly(levels, q)
+                             the read path's gain against level: a tap section's held voltage q
+                             against the level u of a bus that a follower reads, a cubic fit
+                             q = c0 + c1 u + c2 u^2 + c3 u^3 -> a2 = c2/c1, a3 = c3/c1
     plate_b(taps, h)         per tap, the negative path's charge over the positive one, less 1,
                              over the sections that |h_k| enables (arr deck's C_pos, C_neg)
     noise_params(...)        noise.sp's terms (default programme) per tap: a term over
@@ -163,6 +167,37 @@ def gain_poly(levels, gains_db, beta):
     if b0 <= 0:
         raise ExtractError("gain against level: the fit's gain at the reference is not positive")
     return -20 * math.log10(b0), -b1 / (2 * beta), -b2 / (3 * beta)
+
+
+_READ = re.compile(r"info: read level (" + NUM + r") V: section (" + NUM + r") V, follower (" + NUM
+                   + r") V")
+
+
+def read_levels(text, nmin=5):
+    """[(level V from VCM, section's held voltage V, follower's output V)] from the read-path deck,
+    in the order of level."""
+    out = [tuple(_num(mt.group(i), "read level") for i in (1, 2, 3)) for mt in _READ.finditer(text)]
+    if len(out) < nmin:
+        raise ExtractError(f"read path: {len(out)} levels, expected at least {nmin}")
+    if len({r[0] for r in out}) != len(out):
+        raise ExtractError("read path: a level given twice")
+    return sorted(out)
+
+
+def read_path_poly(levels, q):
+    """(gain, a2 per V, a3 per V^2) of the read path from the section's held voltage q at levels u:
+    q = c0 + c1 u + c2 u^2 + c3 u^3 (least squares), gain c1, a2 = c2/c1, a3 = c3/c1 (the model's
+    follower: VCM + g (u + a2 u^2 + a3 u^3))."""
+    u = np.asarray(levels, float)
+    y = np.asarray(q, float)
+    if len(u) < 5 or len(u) != len(y) or len(set(u.tolist())) != len(u):
+        raise ExtractError("read path: five distinct levels needed")
+    if not (np.all(np.isfinite(u)) and np.all(np.isfinite(y))):
+        raise ExtractError("read path: a value is not finite")
+    c3, c2, c1, _ = np.polyfit(u, y, 3)
+    if not 0.5 < c1 < 1.5:
+        raise ExtractError(f"read path: gain {c1:.4g}, not a follower's")
+    return c1, c2 / c1, c3 / c1
 
 
 def loop_tau(fc_hz):

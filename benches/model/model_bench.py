@@ -13,7 +13,10 @@ Block simulations (fast mode), each the block deck of the project named, run at 
               -> c_bus_f (mean read loss), read_inj_v, tau_buf_s (the follower's unfinished part of
               a read), tap_inj_v (the tap's sample less its slot)
     ac_buf    the followers with their hold bank and taps (benches/ac_buf.sp): open-loop gain at
-              three slot levels -> buf_gain_db, buf_a2_per_v, buf_a3_per_v2
+              three slot levels -> buf_gain_db (and the open loop's own a2, a3, printed only)
+    readpath  a follower reading a bus held at five levels into a 7 Cu tap, one read window
+              (benches/model/readpath.sp): the section's held voltage against level, a cubic ->
+              buf_a2_per_v, buf_a3_per_v2 (the read path's gain against level)
     ac_sum    the summer in S with the default programme's taps (benches/ac_sum.sp): open-loop gain
               at five output levels and the loop's crossover -> sum_gain_db, sum_a2_per_v,
               sum_a3_per_v2 (at the default programme's beta), tau_sum_s (scaled by 1/beta for
@@ -58,13 +61,12 @@ import dabtap  # noqa: E402
 
 STEP_H, STEP_CF = (0, -1, -1, -1, -1, -1, 7), 3      # the taps row's worst programme
 DEFAULT_H, DEFAULT_CF = (0, 1, 3, 7, 3, 1, 0), 6     # the block decks' programme, and the SNDR's
-STEP_N0 = 8
+STEP_N0 = 10                 # the step bench's first programme: settled from period 9 on
 STEP_V = 0.1
 VCM, VOCM = 0.25, 0.6
 TICK_FAST = 12.5e-9
 SNDR_N = 4096
 SNDR_VPP = 0.5
-BLOCKS = ("arr", "readloss", "ac_buf", "ac_sum", "noise")
 DECKS = {"arr": "benches/arr_ratio.sp", "readloss": "benches/readloss.sp",
          "ac_buf": "benches/ac_buf.sp", "ac_sum": "benches/ac_sum.sp", "noise": "benches/noise.sp"}
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -166,7 +168,16 @@ def block_params(h_step, cf_step):
     ex.figures(text, ["gain_db", "pm_deg"])      # printed only when the deck's own checks held
     rows = ex.buf_gains(text, "e")
     buf_db, buf_a2, buf_a3 = ex.gain_poly([r[0] - VCM for r in rows], [r[1] for r in rows], 1.0)
-    figs += [("buf_gain_db", buf_db), ("buf_a2_per_v", buf_a2), ("buf_a3_per_v2", buf_a3)]
+    figs += [("buf_gain_db", buf_db), ("buf_ol_a2_per_v", buf_a2), ("buf_ol_a3_per_v2", buf_a3)]
+    # the read path's gain against level (follower, tap switches, the section's sampling): the
+    # model's follower terms, in place of the follower's open-loop ones above, which leave out
+    # what the tap's switches inject as the level sets it
+    _, text = run_deck("readpath", deck_body("benches/model/readpath.sp"))
+    rows = ex.read_levels(text)
+    # (its linear gain is printed, not used: the readloss deck's tap errors, from which tau_buf_s
+    # comes, hold the level's linear part already, with the follower's lag)
+    g_rd, buf_a2, buf_a3 = ex.read_path_poly([r[0] for r in rows], [r[1] for r in rows])
+    figs += [("read_gain", g_rd), ("buf_a2_per_v", buf_a2), ("buf_a3_per_v2", buf_a3)]
     # the summer's gain against level, at the default programme's beta
     _, text = run_deck("ac_sum", deck_body(DECKS["ac_sum"]))
     ex.figures(text, ["gain_db", "pm_deg"])

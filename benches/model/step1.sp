@@ -3,12 +3,11 @@
 * The fixture and tap extraction of the step bench: benches/fixture.inc and benches/prog.inc, the
 * RTL sequencer in d_cosim with its kit-cell drivers at transistor level. The programme comes in as
 * .param cs<k>, cm<k>, cfu (written by the script before this file); fast mode.
-* The input steps by astep2 = 0.1 V (500 ohm, 1 ns edge) from VCM - 50 mV, a quarter tick into
-* period n0. n0 = 8: every sample that y[n0 - 1] reads (x[1] .. x[7]) and the bus history of
-* each read before it were written after reset at the pre-step level, so the reference period
-* sees the delay line as a long constant input leaves it (pre_uv, printed by the script, shows how
-* far the output still moved in the period before the step). The run stops after SMP's fall in
-* period n0 + 6, the last sample that the taps need.
+* The input steps by 0.1 V (500 ohm, 1 ns edge) from VCM - 50 mV, a quarter tick into period n0
+* (set by the script). n0 = 10, as the step bench's first programme: from the start the output
+* repeats itself only from period 9 on (at ss_cold, with n0 = 8, y[7] stood 16 mV low: a sample
+* written just after reset still carried its start), so y[n0 - 1] is a settled reference. The run
+* stops after SMP's fall in period n0 + 6, the last sample that the taps need.
 .param astep=0.05
 .param s1={4.5*tck}
 .param ts1={s1 + n0*40*tck + 0.25*tck}

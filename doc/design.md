@@ -230,7 +230,8 @@ blocks' netlist (the drawn array extracted); fast mode:
 |---|---|---|
 | cu_f (the mean unit), plate_b_frac per tap (sum C_neg / sum C_pos - 1 over the sections the programme enables), c_sumn_f (the tap nodes' coupling to SUMN) | the array alone, AC | benches/arr_ratio.sp |
 | c_bus_f (the mean read loss alpha of six read pairs: C_bus = alpha C_H / (1 - alpha)), read_inj_v (the part of a read's loss common to both slots), tau_buf_s (the follower's unfinished part r of a 0.2 V read into a 7 Cu tap: tau = 87.5 ns / ln(1/r)), tap_inj_v (the tap's sample less its slot, taps 1..6) | a hold bank read by its follower into three taps, transient | benches/readloss.sp |
-| buf_gain_db, buf_a2_per_v, buf_a3_per_v2 | the follower's open-loop gain at slot levels 0.14, 0.25, 0.36 V (7 Cu tap): 1/a(v) fitted by a quadratic b0 + b1 v + b2 v^2, closed-loop a2 = -b1/2, a3 = -b2/3 | benches/ac_buf.sp |
+| buf_gain_db | the follower's open-loop gain at slot level 0.25 V (7 Cu tap), from 1/a(v) fitted by a quadratic b0 + b1 v + b2 v^2 over 0.14, 0.25, 0.36 V (its closed-loop a2 = -b1/2, a3 = -b2/3 are printed, not used) | benches/ac_buf.sp |
+| buf_a2_per_v, buf_a3_per_v2 | the read path's gain against level: a follower reads a bus held at VCM - 0.12 .. VCM + 0.12 V into a 7 Cu tap for one read window; the 4 Cu section's held voltage q(u), a cubic c0 + c1 u + c2 u^2 + c3 u^3: a2 = c2/c1, a3 = c3/c1 (the follower's static error and what the tap's switches inject, as the level sets them) | benches/model/readpath.sp |
 | sum_gain_db, sum_a2_per_v, sum_a3_per_v2, tau_sum_s | the summer's open-loop gain at VOUT 0.35..0.85 V in the default programme's loop: a2 = -b1/(2 beta), a3 = -b2/(3 beta); tau = 1/(2 pi f_c) at the loop's crossover at 0.6 V, scaled by 1/beta to another programme | benches/ac_sum.sp |
 | buf_noise_vrms, read_sw_noise_vrms, buf_flicker_vrms, sum_noise_vrms, c_hold_f, temp_k | .noise of the followers at their taps and of the summer, the read TG's part, kT and C_H at the corner: the noise bench's terms per tap (over sqrt(sum (h_k/CF)^2) of the default programme; the flicker over sqrt(3.25)) | benches/noise.sp with benches/post/noise_post.py |
 
@@ -243,8 +244,9 @@ most 0.03 % of the coefficient sum at tt, scratch run of the model with the tt p
 
 The transistor side is the step bench's fixture (benches/fixture.inc, prog.inc, the RTL sequencer
 in d_cosim with its kit-cell drivers, benches/model/step1.sp) with the taps row's worst programme
-0,-1,-1,-1,-1,-1,7 / 3 alone, the input stepped by 0.1 V in period 8 after reset (every sample
-that the reference period reads was written after reset), and the step bench's tap extraction. The
+0,-1,-1,-1,-1,-1,7 / 3 alone, the input stepped by 0.1 V in period 10 after reset (as the step
+bench's first programme: the output repeats itself from period 9 on), and the step bench's tap
+extraction. The
 model runs the same programme, step and timing. Figures: tap_agree_pct, the largest |model tap -
 transistor tap| in % of the coefficient sum (row model_taps, 0.5 %), and sndr_db, the model's SNDR
 for the default programme at 0.5 Vpp output near fs/20 with its noise drawn (seed 1; stretch row

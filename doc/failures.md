@@ -405,3 +405,15 @@ and stays printed as unmet in signoff/pending.
 - Kept instead: a fault whose effect lies far beyond the row (the even bus's route to ground written
   3p instead of 3f, tests/faults/bus_wire_prefix.patch). The bus in the top and in the hold-bank deck are
   two estimates of one wire; they are kept equal by hand.
+
+## F26. The model bench's reference sample at ss_cold still carried the start: fixed
+
+- Seen: model bench at ss_cold with the step in period 8 after reset: tap_agree_pct 4.04 %, all of
+  it tap 0 (+4.04 % against a coefficient of 0); the samples y[6], y[7], y[8] before and at the
+  step stood at 571.5, 549.7 and 565.9 mV against 566.7 mV, so the reference y[7] was 16 mV low.
+  The same bench gave 0.080 % at tt, 0.106 % at ss_hot and 0.087 % at ff_hot.
+- Cause: y[7] reads x[1] with the late tap's 7/3; a sample written in the first periods after
+  reset still carries the start (the step bench notes that the output repeats itself only from
+  period 9 on, and steps its first programme in period 10).
+- Fix: the step in period 10, as the step bench's first programme (two periods more, about 13 %
+  of the step run).
