@@ -417,3 +417,21 @@ and stays printed as unmet in signoff/pending.
   period 9 on, and steps its first programme in period 10).
 - Fix: the step in period 10, as the step bench's first programme (two periods more, about 13 %
   of the step run).
+
+## F27. The model's distortion is short of the transistors': open
+
+- Seen: THD of the default programme at 0.5 Vpp near fs/20, fast mode, tt: the transistors' thd
+  bench -76.7 dBc (CI run of commit b72ab75), the model with the model bench's tt parameters
+  (commit dcbb137, make records) -85.3 dBc, 8.6 dB better.
+- Attempt 1: the followers' and the summer's gain against level from their open-loop gain at
+  three and five levels (ac_buf, ac_sum): -101 dBc, 24 dB better than the transistors.
+- Attempt 2 (kept): the followers' terms from the read path instead (benches/model/readpath.sp:
+  a follower reads a bus held at five levels into a 7 Cu tap, the section's held voltage fitted by
+  a cubic): a2 = 9.0e-4 /V against 2.1e-5 /V for the follower alone at tt, so the tap's switches
+  (their injection as the level sets it, DR-9 and failure note F16) outweigh the follower; -85.3
+  dBc.
+- Not yet in the model: the write switch's tracking (the slot's sample against VIN, wtrack), the
+  summer's charge transfer through the BS switches against level, and any read of a slot with a
+  step before it (the read-path deck reads without one). The sndr_model figure is set by noise
+  (60.6 dB at tt; 85.5 dB without noise), so the gap does not move it; the linearity records of
+  make records are the model's and read 8.6 dB better than the transistors at tt.
