@@ -251,3 +251,30 @@ model runs the same programme, step and timing. Figures: tap_agree_pct, the larg
 transistor tap| in % of the coefficient sum (row model_taps, 0.5 %), and sndr_db, the model's SNDR
 for the default programme at 0.5 Vpp output near fs/20 with its noise drawn (seed 1; stretch row
 sndr_model, 60 dB); each parameter and each tap's error, model and transistors, is printed too.
+
+Figures of the model bench on commit dcbb137 (`signoff sim signoff/dabtapfilter.toml model
+--corner C`, one run a corner; model against the transistors with the extracted array, fast mode;
+CPU time of its ngspice runs):
+
+| corner | tap_agree_pct (row 0.5 %) | transistor / model tap 6, tap 4 (% of the sum) | sndr_db (stretch 60 dB); without noise | CPU (step run) |
+|---|---|---|---|---|
+| tt | 0.085 | -0.945 / -0.984, +0.614 / +0.530 | 60.6; 85.5 | 10.2 min (7.4) |
+| ss_cold | 0.191 | -1.070 / -1.093, +0.714 / +0.627 | 61.9; 72.5 | 12.6 min (7.9) |
+| ss_hot | 0.104 | -1.295 / -1.399, +0.684 / +0.600 | 58.9; 63.7 | 10.4 min (7.8) |
+| ff_hot | 0.097 | -0.968 / -1.053, +0.647 / +0.578 | 59.0; 87.5 | 9.8 min (7.5) |
+
+Parameters at tt: read loss 0.223 % a read (C_bus 22.4 fF on C_H 10.01 pF), read injection -3.5 uV
+a read, tau_buf 11.0 ns, follower gain 72.5 dB, read path a2 = 9.0e-4 /V, a3 = 0.014 /V^2, summer
+gain 79.8 dB, tau_sum 22.0 ns at the default programme's 1/beta of 3.50, plate B 1.29..1.56 % of a
+1 Cu section, noise per tap: follower 84.7 uV, read TG 14.9 uV, 1/f 16.7 uV, summer 98.6 uV at
+VOUT. At ss_cold the output still moved 1.75 mV from period 8 to period 9 (pre_uv), so the
+transistor taps there carry a little of the start. The sndr_db figures are set by noise at tt,
+ss_cold and ff_hot; at ss_hot the read path's a2 (0.014 /V) sets a distortion that the thd bench
+does not show (failure note F27).
+
+Records too long for CI (`make records`): the model with the parameters of the tt run
+(model/params_tt.json, the bench's own parameter file) gives the linearity against level and
+frequency and a 65536-sample spectrum (doc/results/model_level.csv, model_freq.csv,
+model_spectrum.csv, doc/model_records.png): SNDR 60.4 dB, THD -85.3 dBc at 0.5 Vpp near fs/20;
+the gain follows the ideal FIR within 0.1 dB from DC to fs/2 at 0.2 Vpp input. These are the
+model's figures, not a circuit simulation's.

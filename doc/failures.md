@@ -418,7 +418,7 @@ and stays printed as unmet in signoff/pending.
 - Fix: the step in period 10, as the step bench's first programme (two periods more, about 13 %
   of the step run).
 
-## F27. The model's distortion is short of the transistors': open
+## F27. The model's distortion does not follow the transistors' over the corners: open
 
 - Seen: THD of the default programme at 0.5 Vpp near fs/20, fast mode, tt: the transistors' thd
   bench -76.7 dBc (CI run of commit b72ab75), the model with the model bench's tt parameters
@@ -430,8 +430,15 @@ and stays printed as unmet in signoff/pending.
   a cubic): a2 = 9.0e-4 /V against 2.1e-5 /V for the follower alone at tt, so the tap's switches
   (their injection as the level sets it, DR-9 and failure note F16) outweigh the follower; -85.3
   dBc.
+- Over the corners (model bench on commit dcbb137, the model's SNDR without noise against the
+  thd bench's THD of the CI run of commit b72ab75): tt 85.5 dB / -76.7 dBc, ss_cold 72.5 /
+  -72.8, ss_hot 63.7 / -74.3, ff_hot 87.5 / -79.0. The read path's a2 swings from -8.5e-4 /V
+  (ff_hot) to 1.4e-2 /V (ss_hot), so the model is too clean at tt and ff_hot, right at ss_cold and
+  10 dB too distorted at ss_hot, where it pulls sndr_db to 58.9 dB. The deck holds the bus by a
+  source and reads it without a step, with the follower refreshed at the same level; the filter's
+  follower is refreshed at its last read's level in S and reads a slot after a step.
 - Not yet in the model: the write switch's tracking (the slot's sample against VIN, wtrack), the
   summer's charge transfer through the BS switches against level, and any read of a slot with a
   step before it (the read-path deck reads without one). The sndr_model figure is set by noise
-  (60.6 dB at tt; 85.5 dB without noise), so the gap does not move it; the linearity records of
-  make records are the model's and read 8.6 dB better than the transistors at tt.
+  (60.6 dB at tt; 85.5 dB without noise) at tt, ss_cold and ff_hot; the linearity records of make
+  records are the model's and read 8.6 dB better than the transistors at tt.
