@@ -403,7 +403,8 @@ and stays printed as unmet in signoff/pending.
   0.04 % above the model's, so the row would see a bus of the top about 15 fF heavier than the
   hold-bank deck's, and not 12. The row bounds the model's agreement, not the bus.
 - Kept instead: a fault whose effect lies far beyond the row (the even bus's route to ground written
-  3p instead of 3f, tests/faults/bus_wire_prefix.patch). The bus in the top and in the hold-bank deck are
+  3p instead of 3f, tests/faults/bus_wire_prefix.patch): tap_agree_pct 29.3 % at tt (model bench
+  on a patched scratch copy of commit dcbb137). The bus in the top and in the hold-bank deck are
   two estimates of one wire; they are kept equal by hand.
 
 ## F26. The model bench's reference sample at ss_cold still carried the start: fixed
