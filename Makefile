@@ -11,8 +11,10 @@
 #   make test       the project's own tests (measurement code, post scripts)
 #   make demo       the filter at the typical corner on a two-tone sine: output printed and plotted
 #   make signoff    signoff run on every configuration in signoff/ (long: minutes)
-#   make records    the datasheet's records that no row judges, outside CI (records/): supply
-#                   rejection at three ripple frequencies, tt, fast mode (~40 CPU-minutes)
+#   make records    the datasheet's records that no row judges, outside CI: the model's records
+#                   (linearity against level and frequency, a long spectrum) from
+#                   model/params_tt.json into doc/results/ and doc/model_records.png, and supply
+#                   rejection at three ripple frequencies (records/, tt, fast mode, ~40 CPU-minutes)
 PYTHON ?= python3
 IVERILOG ?= iverilog
 MAGIC ?= magic
@@ -141,13 +143,17 @@ demo: all
 	signoff sim signoff/dabtapfilter.toml func --corner tt --at hs=1
 	$(PYTHON) benches/post/plot_func.py $$(ls -d build/signoff/dabtapfilter.sim.func/spec/func/tt_hs_1* | head -n 1) doc/func_tt.png
 
+# model/params_tt.json: the parameters that one model-bench run at tt wrote (its model_params.json,
+# with the run named); the records are the model's, not simulated circuits
+
 signoff: all
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 # psrr: a 10 mV sine on VDD at fs/20, 0.35 fs and 32 fs + fs/20 (where the VCM decap lets VCM
 # follow VDD, review finding R-8), each folded to one bin of the sampled output
 PSRR_RUNS := lo:rc=1 mid:rc=7 hi:kr=32
-records: all
+records: all model/params_tt.json model/records.py model/dabtap.py
+	$(PYTHON) model/records.py model/params_tt.json doc/results doc/model_records.png
 	@for r in $(PSRR_RUNS); do tag=$${r%%:*}; at=$${r#*:}; \
 	  signoff sim records/dabtapfilter.records.toml psrr --corner tt --at hs=1 --at $$at \
 	    --out build/records/psrr_$$tag || exit 1; done

@@ -268,3 +268,67 @@ the step bench runs two programmes at the top end, 0,-1,-1,-1,-1,-1,7 / 3 and -7
 copies of the deck, fast mode): 1/beta ~ 2.5 (CF = 6, 7 Cu of taps) keeps 55.4 deg at ff_hot, and
 a programme of one 1 Cu tap over CF = 15 (1/beta ~ 1.2) falls to 31.4 deg at ff_hot and 45.0 at
 ss_hot, so such programmes are outside what the summer is built for (failure note F20).
+
+## The behavioural model (model/dabtap.py) and its bench (benches/model/)
+
+The model's equations are in its docstring: reads with each bus's history in the read order above,
+the followers' gain against level and single-pole settling over the 7-tick read window, plate B on
+negative taps, the summer's finite loop gain at the programme's 1/beta, its gain against level and
+single-pole settling from VOCM over the 15.5-tick closed time, and the noise terms of the noise
+bench. Its parameters come from block simulations at each corner, in the signoff bench `model`
+(benches/model/model_bench.py), which also runs one transistor step response and holds the model
+against it. Every deck it runs is written into its own run folder with the corner's models and the
+blocks' netlist (the drawn array extracted); fast mode:
+
+| parameter | from | deck (run at the corner by the model bench) |
+|---|---|---|
+| cu_f (the mean unit), plate_b_frac per tap (sum C_neg / sum C_pos - 1 over the sections the programme enables), c_sumn_f (the tap nodes' coupling to SUMN) | the array alone, AC | benches/arr_ratio.sp |
+| c_bus_f (the mean read loss alpha of six read pairs: C_bus = alpha C_H / (1 - alpha)), read_inj_v (the part of a read's loss common to both slots), tau_buf_s (the follower's unfinished part r of a 0.2 V read into a 7 Cu tap: tau = 87.5 ns / ln(1/r)), tap_inj_v (the tap's sample less its slot, taps 1..6) | a hold bank read by its follower into three taps, transient | benches/readloss.sp |
+| buf_gain_db | the follower's open-loop gain at slot level 0.25 V (7 Cu tap), from 1/a(v) fitted by a quadratic b0 + b1 v + b2 v^2 over 0.14, 0.25, 0.36 V (its closed-loop a2 = -b1/2, a3 = -b2/3 are printed, not used) | benches/ac_buf.sp |
+| buf_a2_per_v, buf_a3_per_v2 | the read path's gain against level: a follower reads a bus held at VCM - 0.12 .. VCM + 0.12 V into a 7 Cu tap for one read window; the 4 Cu section's held voltage q(u), a cubic c0 + c1 u + c2 u^2 + c3 u^3: a2 = c2/c1, a3 = c3/c1 (the follower's static error and what the tap's switches inject, as the level sets them) | benches/model/readpath.sp |
+| sum_gain_db, sum_a2_per_v, sum_a3_per_v2, tau_sum_s | the summer's open-loop gain at VOUT 0.35..0.85 V in the default programme's loop: a2 = -b1/(2 beta), a3 = -b2/(3 beta); tau = 1/(2 pi f_c) at the loop's crossover at 0.6 V, scaled by 1/beta to another programme | benches/ac_sum.sp |
+| buf_noise_vrms, read_sw_noise_vrms, buf_flicker_vrms, sum_noise_vrms, c_hold_f, temp_k | .noise of the followers at their taps and of the summer, the read TG's part, kT and C_H at the corner: the noise bench's terms per tap (over sqrt(sum (h_k/CF)^2) of the default programme; the flicker over sqrt(3.25)) | benches/noise.sp with benches/post/noise_post.py |
+
+Not simulated, and so held at the model's neutral value: the followers' and the summer's slew
+rates (the model does not slew; tau_buf_s, taken from the transient read, carries what a 0.2 V read
+leaves), tap 0's injection (0: no block deck samples VIN on a tap; an offset, no tap weight), and the
+summing node's parasitics beyond the array's (the op-amp's input and the switches' junctions: with
+2 Cu instead of the 2.3 fF that the array gives, the model's taps of the step programme move by at
+most 0.03 % of the coefficient sum at tt, scratch run of the model with the tt parameters).
+
+The transistor side is the step bench's fixture (benches/fixture.inc, prog.inc, the RTL sequencer
+in d_cosim with its kit-cell drivers, benches/model/step1.sp) with the taps row's worst programme
+0,-1,-1,-1,-1,-1,7 / 3 alone, the input stepped by 0.1 V in period 10 after reset (as the step
+bench's first programme: the output repeats itself from period 9 on), and the step bench's tap
+extraction. The
+model runs the same programme, step and timing. Figures: tap_agree_pct, the largest |model tap -
+transistor tap| in % of the coefficient sum (row model_taps, 0.5 %), and sndr_db, the model's SNDR
+for the default programme at 0.5 Vpp output near fs/20 with its noise drawn (seed 1; stretch row
+sndr_model, 60 dB); each parameter and each tap's error, model and transistors, is printed too.
+
+Figures of the model bench on commit dcbb137 (`signoff sim signoff/dabtapfilter.toml model
+--corner C`, one run a corner; model against the transistors with the extracted array, fast mode;
+CPU time of its ngspice runs):
+
+| corner | tap_agree_pct (row 0.5 %) | transistor / model tap 6, tap 4 (% of the sum) | sndr_db (stretch 60 dB); without noise | CPU (step run) |
+|---|---|---|---|---|
+| tt | 0.085 | -0.945 / -0.984, +0.614 / +0.530 | 60.6; 85.5 | 10.2 min (7.4) |
+| ss_cold | 0.191 | -1.070 / -1.093, +0.714 / +0.627 | 61.9; 72.5 | 12.6 min (7.9) |
+| ss_hot | 0.104 | -1.295 / -1.399, +0.684 / +0.600 | 58.9; 63.7 | 10.4 min (7.8) |
+| ff_hot | 0.097 | -0.968 / -1.053, +0.647 / +0.578 | 59.0; 87.5 | 9.8 min (7.5) |
+
+Parameters at tt: read loss 0.223 % a read (C_bus 22.4 fF on C_H 10.01 pF), read injection -3.5 uV
+a read, tau_buf 11.0 ns, follower gain 72.5 dB, read path a2 = 9.0e-4 /V, a3 = 0.014 /V^2, summer
+gain 79.8 dB, tau_sum 22.0 ns at the default programme's 1/beta of 3.50, plate B 1.29..1.56 % of a
+1 Cu section, noise per tap: follower 84.7 uV, read TG 14.9 uV, 1/f 16.7 uV, summer 98.6 uV at
+VOUT. At ss_cold the output still moved 1.75 mV from period 8 to period 9 (pre_uv), so the
+transistor taps there carry a little of the start. The sndr_db figures are set by noise at tt,
+ss_cold and ff_hot; at ss_hot the read path's a2 (0.014 /V) sets a distortion that the thd bench
+does not show (failure note F31).
+
+Records too long for CI (`make records`): the model with the parameters of the tt run
+(model/params_tt.json, the bench's own parameter file) gives the linearity against level and
+frequency and a 65536-sample spectrum (doc/results/model_level.csv, model_freq.csv,
+model_spectrum.csv, doc/model_records.png): SNDR 60.4 dB, THD -85.3 dBc at 0.5 Vpp near fs/20;
+the gain follows the ideal FIR within 0.1 dB from DC to fs/2 at 0.2 Vpp input. These are the
+model's figures, not a circuit simulation's.

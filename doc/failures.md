@@ -462,3 +462,71 @@ and stays printed as unmet in signoff/pending.
   reset; the outputs' ticks are those of before (seq_tb 0 failures). seq_edges on the routed
   netlist: 0 mismatches of 1162; seq_glitch_gl: 0 pulses of 134318 output changes through 100
   resets (scratch runs).
+
+## F28. The model bench's first step response ran without its sequencer: fixed
+
+- Seen: the model bench's step deck (benches/model/step1.sp, scratch run at tt before the bench
+  was committed): SMP never fell, VOUT sat at 0.94 V, and the post-processing stopped on "SMP never
+  rises through vdd/2"; ngspice had exited 0 after 230 s with only a warning in its log,
+  "mismatched XSPICE/co-simulator input counts: 34/0".
+- Cause: src/seqdrv.spice names the compiled sequencer as $ROOT/build/rtl/seq_cosim.vvp. signoff
+  writes $ROOT out in the decks it builds itself; a command bench's own deck reaches ngspice with
+  $ROOT as text, d_cosim finds no module and runs with no ports, and nothing switches.
+- Fix: the bench writes copies of the top and of seqdrv.spice into its run folder with $ROOT
+  replaced by the project's root, and treats that warning (and any error line, or a deck's own
+  "error:" echo) as a failed run, so the bench exits 1 instead of measuring a dead filter.
+
+## F29. A planted fault that the model row did not catch: the bus guards on VSS
+
+- Seen: the first circuit fault planted for the model (both bank buses' 12 fF guard strips wired
+  to VSS instead of their followers' outputs, in the top's estimated wiring; model bench on a
+  patched scratch copy at tt): tap_agree_pct 0.080 -> 0.380 %, against the row model_taps' 0.5 %.
+  The transistors' tap 6 went from -0.94 to -1.37 % and tap 4 from +0.57 to +0.85 % of the
+  coefficient sum, while the model (its read loss from the hold-bank deck, whose bus keeps its own
+  guarded wiring) stayed at -0.99 and +0.53 %.
+- Cause: 12 fF more on each bus raises the read loss from 0.22 to about 0.34 % a read and moves
+  the late tap by 0.42 % of the coefficient sum (0.035 % a fF; the model gives the same with its
+  bus raised by 12 fF, scratch run with the tt parameters); at tt the transistors' tap 6 stood
+  0.04 % above the model's, so the row would see a bus of the top about 15 fF heavier than the
+  hold-bank deck's, and not 12. The row bounds the model's agreement, not the bus.
+- Kept instead: a fault whose effect lies far beyond the row (the even bus's route to ground written
+  3p instead of 3f, tests/faults/bus_wire_prefix.patch): tap_agree_pct 29.3 % at tt (model bench
+  on a patched scratch copy of commit dcbb137). The bus in the top and in the hold-bank deck are
+  two estimates of one wire; they are kept equal by hand.
+
+## F30. The model bench's reference sample at ss_cold still carried the start: fixed
+
+- Seen: model bench at ss_cold with the step in period 8 after reset: tap_agree_pct 4.04 %, all of
+  it tap 0 (+4.04 % against a coefficient of 0); the samples y[6], y[7], y[8] before and at the
+  step stood at 571.5, 549.7 and 565.9 mV against 566.7 mV, so the reference y[7] was 16 mV low.
+  The same bench gave 0.080 % at tt, 0.106 % at ss_hot and 0.087 % at ff_hot.
+- Cause: y[7] reads x[1] with the late tap's 7/3; a sample written in the first periods after
+  reset still carries the start (the step bench notes that the output repeats itself only from
+  period 9 on, and steps its first programme in period 10).
+- Fix: the step in period 10, as the step bench's first programme (two periods more, about 13 %
+  of the step run).
+
+## F31. The model's distortion does not follow the transistors' over the corners: open
+
+- Seen: THD of the default programme at 0.5 Vpp near fs/20, fast mode, tt: the transistors' thd
+  bench -76.7 dBc (CI run of commit b72ab75), the model with the model bench's tt parameters
+  (commit dcbb137, make records) -85.3 dBc, 8.6 dB better.
+- Attempt 1: the followers' and the summer's gain against level from their open-loop gain at
+  three and five levels (ac_buf, ac_sum): -101 dBc, 24 dB better than the transistors.
+- Attempt 2 (kept): the followers' terms from the read path instead (benches/model/readpath.sp:
+  a follower reads a bus held at five levels into a 7 Cu tap, the section's held voltage fitted by
+  a cubic): a2 = 9.0e-4 /V against 2.1e-5 /V for the follower alone at tt, so the tap's switches
+  (their injection as the level sets it, DR-9 and failure note F16) outweigh the follower; -85.3
+  dBc.
+- Over the corners (model bench on commit dcbb137, the model's SNDR without noise against the
+  thd bench's THD of the CI run of commit b72ab75): tt 85.5 dB / -76.7 dBc, ss_cold 72.5 /
+  -72.8, ss_hot 63.7 / -74.3, ff_hot 87.5 / -79.0. The read path's a2 swings from -8.5e-4 /V
+  (ff_hot) to 1.4e-2 /V (ss_hot), so the model is too clean at tt and ff_hot, right at ss_cold and
+  10 dB too distorted at ss_hot, where it pulls sndr_db to 58.9 dB. The deck holds the bus by a
+  source and reads it without a step, with the follower refreshed at the same level; the filter's
+  follower is refreshed at its last read's level in S and reads a slot after a step.
+- Not yet in the model: the write switch's tracking (the slot's sample against VIN, wtrack), the
+  summer's charge transfer through the BS switches against level, and any read of a slot with a
+  step before it (the read-path deck reads without one). The sndr_model figure is set by noise
+  (60.6 dB at tt; 85.5 dB without noise) at tt, ss_cold and ff_hot; the linearity records of make
+  records are the model's and read 8.6 dB better than the transistors at tt.
