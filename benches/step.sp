@@ -24,6 +24,8 @@ dabtapfilter step: each tap from a step response (row taps)
 * programme (failure note F11). From tick 0.25 the kick has decayed to ~20 uV by the end of R1's reads.
 .param hs=1
 .include $ROOT/src/dabtapfilter.spice
+* the sequencer: the RTL in d_cosim with its kit-cell drivers
+.include $ROOT/src/seqdrv.spice
 .include $ROOT/benches/fixture.inc
 .param astep=0.05
 * programme p's period 0 starts at s_p (a rising clock edge); programme 1 runs 17 periods and 34
