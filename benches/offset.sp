@@ -10,6 +10,8 @@ dabtapfilter offset: output offset with the input at its common mode (row offset
 .param hs=1
 .param cs0=0 cm0=0 cs1=0 cm1=1 cs2=0 cm2=3 cs3=0 cm3=7 cs4=0 cm4=3 cs5=0 cm5=1 cs6=0 cm6=0 cfu=6
 .include $ROOT/src/dabtapfilter.spice
+* the sequencer: the RTL in d_cosim with its kit-cell drivers
+.include $ROOT/src/seqdrv.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/prog.inc
 .param tstop={4.5*tck + 7*40*tck + 2*tck}

@@ -15,6 +15,8 @@ dabtapfilter park: VOUT in a long reset and with CF = 0 (review finding R-5)
 *   smp_max_s                SMP's largest value (V): low in reset, pulsing once the sequencer runs
 .param hs=0
 .include $ROOT/src/dabtapfilter.spice
+* the sequencer: the RTL in d_cosim with its kit-cell drivers
+.include $ROOT/src/seqdrv.spice
 .include $ROOT/benches/fixture.inc
 .param tclk=25.02u trel=50u tstop=100u
 .csparam tstop={tstop}

@@ -3,17 +3,17 @@
 * Even-odd delay line: VIN is written once, by bottom-plate sampling, into a slot of the bank of
 * the sample's parity (XHE even, XHO odd); each bank is read in place through its own follower
 * (XBUFE, XBUFO) into the tap sections of the coefficient array; the summer adds the tap charges
-* into CF in the summing phase. The sequencer (d_cosim) and its kit-cell drivers are in seqdrv.
+* into CF in the summing phase. The sequencer and its kit-cell drivers are in seqdrv, which the deck
+* includes with this file: src/seqdrv.spice (the RTL in d_cosim, every bench but power) or
+* src/seqdrv_gl.spice (the synthesised netlist at transistor level, the power bench).
 *
 * Ports: see "Cells and ports" in the design notes and the architecture's port table. C<k>_3 is tap k's sign
 * (1 = negative), C<k>_2..0 its magnitude in Cu; CF_3..0 the feedback capacitor in Cu.
-.include seqdrv.spice
-
 .subckt dabtapfilter VDD VSS VIN VCM VOCM VOUT IBIAS HS CLK RST_N
 + C0_3 C0_2 C0_1 C0_0 C1_3 C1_2 C1_1 C1_0 C2_3 C2_2 C2_1 C2_0 C3_3 C3_2 C3_1 C3_0
 + C4_3 C4_2 C4_1 C4_0 C5_3 C5_2 C5_1 C5_0 C6_3 C6_2 C6_1 C6_0 CF_3 CF_2 CF_1 CF_0 SMP
 
-* ---- sequencer and switch drivers (logic in d_cosim, kit cells at transistor level)
+* ---- sequencer and switch drivers (seqdrv: the deck includes one of its two variants)
 XSEQ CLK RST_N C0_3 C0_2 C0_1 C0_0 C1_3 C1_2 C1_1 C1_0 C2_3 C2_2 C2_1 C2_0 C3_3 C3_2 C3_1 C3_0
 + C4_3 C4_2 C4_1 C4_0 C5_3 C5_2 C5_1 C5_0 C6_3 C6_2 C6_1 C6_0 CF_3 CF_2 CF_1 CF_0 VDD VSS
 + W00 W00_N BP00 R00 R00_N W01 W01_N BP01 R01 R01_N W02 W02_N BP02 R02 R02_N W03 W03_N BP03 R03
