@@ -158,6 +158,38 @@ output budget); 0 routing DRC, antenna or unrouted nets. The SDC's port budgets 
 the clock's source, not from the mean clock arrival at the registers that sign-off's timing asks
 for.
 
+## The sequencer at transistor level (make logic, the power bench)
+
+`make logic` turns the flow's final gate-level netlist (build/flow/orfs/.../6_final.v, from
+flow/run.sh) into one SPICE subcircuit of kit cells, build/logic/sequencer.spice (logic/gl2spice.tcl,
+Yosys in Tcl mode): the kit's cells are read as blackboxes in the port order of their SPICE
+subcircuits (directions from the CDL), the netlist is read against them, two ports VDD and VSS are
+added after the module's own and every cell's VDD and VSS pins are tied to them, and write_spice
+writes the module with its buses most significant bit first, constants on VDD and VSS. A cell that
+is not in the kit, or an assign (which write_spice would write as a 0 V source), stops it. The
+ungated netlist of this issue gives 771 cells, 5620 transistors: 74 sg13g2_dfrbpq_1, a clock tree of
+one sg13g2_buf_8 and 16 sg13g2_buf_16 with 15 dummy loads, 237 sg13g2_buf_1, and the decode.
+
+seqdrv has two variants with the same ports: src/seqdrv.spice (the RTL in d_cosim behind bridges)
+and src/seqdrv_gl.spice (that subcircuit fed from CLK, RST_N and the programme pins at their real
+levels); both drive the same kit-cell drivers, seqdrv_cells (src/seqdrv_cells.spice). The top no
+longer includes either: each whole-filter deck includes the one it runs. The power bench runs the
+gate-level one, every other bench the RTL.
+
+What it costs. Each kit transistor is one PSP device; with the logic in, the power deck has 22 341
+equations and a Newton iteration costs about 60 ms: 40 to 46 ms to load the devices and 15 ms to
+factor with Sparse (3 ms with KLU), in scratch runs of the deck's first 80 ns at tt. The time points
+a tick stay about those of the analog part alone (166 over the first 6.4 ticks, about 26 a tick;
+the fixture's note gives 8594 for the whole run without the logic with trtol kept at 7, which the
+gate-level variant keeps too, having no XSPICE device): the logic's activity sits on the clock
+edges, where the analog already takes its small steps. So the cost is the devices, not the
+step control: the power bench at tt in fast mode took 22.5 minutes on one thread with the logic, 3.7
+without it.
+
+The operating point: with the logic, ngspice's direct iteration, gmin stepping and source stepping
+all failed and took minutes before its transient operating point succeeded; the deck goes straight
+to the transient one (optran, 2 us of 10 ns steps).
+
 ## The drawn coefficient array (layout/coefarray.tcl)
 
 The cell `coefarray` is drawn by a Magic script from the kit's generators (`make layout` writes
