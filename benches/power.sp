@@ -8,9 +8,11 @@ dabtapfilter power: average supply power with a sine running, the sequencer at t
 * Default programme, a 0.1 V sine at fs/20 through 500 ohm. Power is VDD's current times VDD,
 * averaged over periods 4 to 7 (whole periods). The bias current IBIAS (10 uA) is drawn from VDD
 * too. The references' own power is printed apart.
-* The logic's share is the power_logic bench's figure (benches/power_logic.sp: the same netlist alone,
-* loaded by the same drivers, on a bench supply of its own); the IP has one supply pin, and a sense
-* element in its supply net would be an element the IP does not have.
+* The logic's share is the power_logic bench's figure (benches/power_logic.sp: the same sequencer and
+* drivers alone, on a bench supply of their own); the IP has one supply pin, and a sense element in
+* its supply net would be an element the IP does not have. Cost: 22.5 minutes on one thread at tt in
+* fast mode (3.7 with the RTL in d_cosim): the logic's 5620 transistors, not more time points (design
+* notes, the sequencer at transistor level).
 .param hs=1
 .param cs0=0 cm0=0 cs1=0 cm1=1 cs2=0 cm2=3 cs3=0 cm3=7 cs4=0 cm4=3 cs5=0 cm5=1 cs6=0 cm6=0 cfu=6
 .include $ROOT/src/dabtapfilter.spice
