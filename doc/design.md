@@ -188,7 +188,11 @@ without it.
 
 The operating point: with the logic, ngspice's direct iteration, gmin stepping and source stepping
 all failed and took minutes before its transient operating point succeeded; the deck goes straight
-to the transient one (optran, 2 us of 10 ns steps).
+to the transient one (optran, 2 us of 10 ns steps). Its result is no operating point: in the
+initial solution it prints, every logic and driver node sits at 0 to 0.2 V with VDD at 1.2 V, and
+the IP's op-amps are off (VOUT 0.2 mV, the bank buses at 0), so the run is in effect a power-up,
+with RST_N low. Fast mode reads 4 periods later, slow mode 16 us later; whether every block has left
+that start by then is not shown yet (failure note F27: the slow-mode figure).
 
 ## The drawn coefficient array (layout/coefarray.tcl)
 

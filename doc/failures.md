@@ -375,3 +375,22 @@ and stays printed as unmet in signoff/pending.
 - Fix: flow/tracks.tcl (0.48 in x, 0.42 in y on Metal1 to Metal5, MAKE_TRACKS), a global-routing
   layer adjustment of 0.3 (flow/fastroute.tcl) and 25 % utilisation: 0 violations, the whole flow
   in about 2.5 minutes on two cores.
+
+## F27. The power rows with the logic at transistor level: power_fast and power_slow missed, the slow figure unexplained: open
+
+- Seen: the power bench with the gate-level sequencer at transistor level (src/seqdrv_gl.spice,
+  this issue's ungated netlist, schematic blocks), tt: 1.692 mW in fast mode (power_fast, 1.5) and
+  1.230 mW in slow mode (power_slow, 0.4); the same bench with the RTL in d_cosim read 1.340 and
+  0.209 mW. A scratch merge with the clock-gated sequencer (its own flow run, 696 cells) read
+  1.836 mW in fast mode, where the flow's own estimate of that netlist (OpenSTA, typical Liberty,
+  activity from a gate-level simulation with its delays) is 0.132 mW for the logic.
+- Cause, fast mode: the logic adds 0.35 mW (the difference of the two runs), against the plan's
+  0.15 mW (design review DR-5, R-2): 74 flops on the free clock, none gated, driven by a clock tree of
+  one sg13g2_buf_8 and 16 sg13g2_buf_16, and 237 sg13g2_buf_1.
+- Not explained yet: slow mode adds 1.02 mW, where a logic that only switches would add about an
+  eighth of the fast-mode share; and the gated netlist reads more than the ungated one. The run
+  starts from ngspice's transient operating point, which leaves every logic and driver node near
+  0 V and the op-amps off (design notes, the sequencer at transistor level), so a block that does
+  not leave that start, or a switch overlap at transistor level that the RTL does not show, would
+  read as power. Next: the same run with VOUT and the supply current saved per period, and the
+  power_logic bench (the logic and its drivers alone, direct operating point) in both modes.
