@@ -10,9 +10,9 @@ dabtapfilter power: average supply power with a sine running, the sequencer at t
 * too. The references' own power is printed apart.
 * The logic's share is the power_logic bench's figure (benches/power_logic.sp: the same sequencer and
 * drivers alone, on a bench supply of their own); the IP has one supply pin, and a sense element in
-* its supply net would be an element the IP does not have. Cost: 22.5 minutes on one thread at tt in
-* fast mode (3.7 with the RTL in d_cosim): the logic's 5620 transistors, not more time points (design
-* notes, the sequencer at transistor level).
+* its supply net would be an element the IP does not have. Cost: not known yet; the logic alone ran
+* about 20 s a tick in a scratch run (design notes, the sequencer at transistor level; failure note
+* F27).
 .param hs=1
 .param cs0=0 cm0=0 cs1=0 cm1=1 cs2=0 cm2=3 cs3=0 cm3=7 cs4=0 cm4=3 cs5=0 cm5=1 cs6=0 cm6=0 cfu=6
 .include $ROOT/src/dabtapfilter.spice
@@ -30,10 +30,6 @@ VCLK clk_src 0 pulse(0 {vdd} {0.5*tck} {tedge} {tedge} {0.5*tck-tedge} {tck})
 .control
 set num_threads=1
 save v(vout) i(VDD) i(VVCM) i(VVOCM)
-* operating point: straight to ngspice's transient one (2 us of 10 ns steps, sources at their
-* start values); with the logic at transistor level its direct iteration, gmin stepping and source
-* stepping all failed here and took minutes before the transient one succeeded
-optran 0 0 0 10n 2u 0
 tran $&tmaxs $&tstop
 meas tran ivdd avg i(VDD) from=$&ta to=$&tb
 meas tran ivcm avg i(VVCM) from=$&ta to=$&tb

@@ -14,9 +14,7 @@ dabtapfilter power_logic: the sequencer's own power, its gate-level netlist at t
 * 1 kOhm, released at 4 ticks); mode from hs. CLK and RST_N carry 10 fF each of estimated pin and
 * route. The logic has no analog state to settle: it repeats from period 0 but for its slot
 * pointers, so the average is taken over periods 1 and 2, one of each parity, whole periods from a
-* rising edge. (With the logic and the drivers instantiated apart at this level on two supplies,
-* the operating point needed gmin stepping and the run crawled, ~20 s a tick, and stopped at 269 ns
-* on a time step too small; through seqdrv the direct operating point converges, ~3 s a tick.)
+* rising edge.
 .param hs=1
 .param cs0=0 cm0=0 cs1=0 cm1=1 cs2=0 cm2=3 cs3=0 cm3=7 cs4=0 cm4=3 cs5=0 cm5=1 cs6=0 cm6=0 cfu=6
 .include $ROOT/src/seqdrv_gl.spice

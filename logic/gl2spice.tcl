@@ -10,9 +10,12 @@
 # SPICE ports stops the script. The netlist is read against them, so write_spice writes each
 # instance's nets in the order the kit's subcircuit takes them.
 #
-# Power: the flow's netlist carries no power pins. The script adds two ports, VDD and VSS, to the
+# Power: the flow's netlist carries no power pins. The script adds two ports, VPWR and VGND, to the
 # top module (after its own ports) and ties every kit cell's VDD and VSS pin to them; write_spice
-# names constant 1 and 0 VDD and VSS too (-pos, -neg), so a tied-off input lands on the supply. A
+# names constant 1 and 0 VPWR and VGND too (-pos, -neg), so a tied-off input lands on the supply.
+# Not VDD: ngspice (45) replaces a node token that matches a .param name (every deck has vdd) with
+# that parameter in a long subcircuit line, from about its 100th token on, which leaves the cells
+# unpowered without an error. A
 # cell (fill) with no devices stays an empty instance; tap and decap cells, if any, stay as they
 # are. Bus ports are written most significant bit first (-big_endian), as the d_cosim shell lists
 # them.
@@ -86,8 +89,8 @@ yosys hierarchy -check -top $top
 yosys cd $top
 # every cell must be one of the kit's (hierarchy -check already refuses an unknown one)
 yosys select -assert-none "t:* %n"
-yosys add -inout VDD 1
-yosys add -inout VSS 1
+yosys add -inout VPWR 1
+yosys add -inout VGND 1
 
 set listing "[file rootname $out]_cells.txt"
 yosys select -write $listing "t:*"
@@ -98,13 +101,13 @@ if {[llength $names] == 0} { error "gl2spice: $netlist has no cells" }
 foreach n $names {
     # select -write prints module/cell
     set cell [string range $n [expr {[string first / $n] + 1}] end]
-    yosys connect -port $cell VDD VDD
-    yosys connect -port $cell VSS VSS
+    yosys connect -port $cell VDD VPWR
+    yosys connect -port $cell VSS VGND
 }
 yosys cd ..
 # write_spice writes the top module as the main circuit, without a .subckt: unmark it
 yosys setattr -mod -unset top $top
-yosys write_spice -big_endian -pos VDD -neg VSS $out
+yosys write_spice -big_endian -pos VPWR -neg VGND $out
 
 # Only kit-cell instances may come out: a net joined to another net or to a constant without a
 # cell (an assign in the netlist) would be written as a 0 V source, an ideal element: refuse it.

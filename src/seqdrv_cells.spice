@@ -1,8 +1,9 @@
 * seqdrv_cells: the switch drivers, one kit cell per switch control, at transistor level.
 *
-* Inputs: the sequencer's 161 active-low controls, sn_<name> = sw_n[index] (0 closes the switch),
-* listed as the sequencer gives them, sw_n[160] (RFB) first down to sw_n[0] (W00); then VDD VSS; then
-* the switch gates, as the top wires them. An inverter from sw_n gives the active-high gate (NMOS,
+* Ports: VDD VSS first (ngspice replaces a node named like a .param, vdd, far down a long line); the
+* sequencer's 161 active-low controls, sn_<name> = sw_n[index] (0 closes the switch), as the
+* sequencer gives them, sw_n[160] (RFB) first down to sw_n[0] (W00); then the switch gates, as the
+* top wires them. An inverter from sw_n gives the active-high gate (NMOS,
 * or a TG's NMOS); a TG's PMOS gate is sw_n through a buffer of the same strength, so the pair
 * differs by one inverter delay. SMP leaves the block active high from its own inverter. The
 * sequencer that feeds them is in seqdrv (RTL in d_cosim, src/seqdrv.spice) or in seqdrv with the
@@ -22,31 +23,29 @@
 *     loop (DR-3; 20 + 20 um a unit: 40..250 fF on YO, 32..186 fF on YO_N).
 *
 * Edges as run (seq_edges at tt, fast mode, with the RTL sequencer): see src/seqdrv.spice.
-.subckt seqdrv_cells sn_RFB sn_SMP sn_LSR sn_LSS sn_YV3 sn_YO3 sn_XV3 sn_XS3 sn_YV2 sn_YO2 sn_XV2
-+ sn_XS2 sn_YV1 sn_YO1 sn_XV1 sn_XS1 sn_YV0 sn_YO0 sn_XV0 sn_XS0 sn_MO6 sn_ME6 sn_MO5 sn_ME5 sn_MO4
-+ sn_ME4 sn_MO3 sn_ME3 sn_MO2 sn_ME2 sn_MO1 sn_ME1 sn_BS62 sn_BT62 sn_BV62 sn_AV62 sn_AT62 sn_BS61
-+ sn_BT61 sn_BV61 sn_AV61 sn_AT61 sn_BS60 sn_BT60 sn_BV60 sn_AV60 sn_AT60 sn_BS52 sn_BT52 sn_BV52
-+ sn_AV52 sn_AT52 sn_BS51 sn_BT51 sn_BV51 sn_AV51 sn_AT51 sn_BS50 sn_BT50 sn_BV50 sn_AV50 sn_AT50
-+ sn_BS42 sn_BT42 sn_BV42 sn_AV42 sn_AT42 sn_BS41 sn_BT41 sn_BV41 sn_AV41 sn_AT41 sn_BS40 sn_BT40
-+ sn_BV40 sn_AV40 sn_AT40 sn_BS32 sn_BT32 sn_BV32 sn_AV32 sn_AT32 sn_BS31 sn_BT31 sn_BV31 sn_AV31
-+ sn_AT31 sn_BS30 sn_BT30 sn_BV30 sn_AV30 sn_AT30 sn_BS22 sn_BT22 sn_BV22 sn_AV22 sn_AT22 sn_BS21
-+ sn_BT21 sn_BV21 sn_AV21 sn_AT21 sn_BS20 sn_BT20 sn_BV20 sn_AV20 sn_AT20 sn_BS12 sn_BT12 sn_BV12
-+ sn_AV12 sn_AT12 sn_BS11 sn_BT11 sn_BV11 sn_AV11 sn_AT11 sn_BS10 sn_BT10 sn_BV10 sn_AV10 sn_AT10
-+ sn_BS02 sn_BT02 sn_BV02 sn_AV02 sn_AT02 sn_BS01 sn_BT01 sn_BV01 sn_AV01 sn_AT01 sn_BS00 sn_BT00
-+ sn_BV00 sn_AV00 sn_AT00 sn_R13 sn_BP13 sn_W13 sn_R12 sn_BP12 sn_W12 sn_R11 sn_BP11 sn_W11 sn_R10
-+ sn_BP10 sn_W10 sn_R03 sn_BP03 sn_W03 sn_R02 sn_BP02 sn_W02 sn_R01 sn_BP01 sn_W01 sn_R00 sn_BP00
-+ sn_W00
-+ VDD VSS W00 W00_N BP00 R00 R00_N W01 W01_N BP01 R01 R01_N W02 W02_N BP02 R02 R02_N W03 W03_N BP03
-+ R03 R03_N W10 W10_N BP10 R10 R10_N W11 W11_N BP11 R11 R11_N W12 W12_N BP12 R12 R12_N W13 W13_N
-+ BP13 R13 R13_N AT00 AV00 BV00 BT00 BS00 AT01 AV01 BV01 BT01 BS01 AT02 AV02 BV02 BT02 BS02 AT10
-+ AV10 BV10 BT10 BS10 AT11 AV11 BV11 BT11 BS11 AT12 AV12 BV12 BT12 BS12 AT20 AV20 BV20 BT20 BS20
-+ AT21 AV21 BV21 BT21 BS21 AT22 AV22 BV22 BT22 BS22 AT30 AV30 BV30 BT30 BS30 AT31 AV31 BV31 BT31
-+ BS31 AT32 AV32 BV32 BT32 BS32 AT40 AV40 BV40 BT40 BS40 AT41 AV41 BV41 BT41 BS41 AT42 AV42 BV42
-+ BT42 BS42 AT50 AV50 BV50 BT50 BS50 AT51 AV51 BV51 BT51 BS51 AT52 AV52 BV52 BT52 BS52 AT60 AV60
-+ BV60 BT60 BS60 AT61 AV61 BV61 BT61 BS61 AT62 AV62 BV62 BT62 BS62 ME1 MO1 ME2 MO2 ME3 MO3 ME4 MO4
-+ ME5 MO5 ME6 MO6 XS0 XV0 YO0 YO0_N YV0 YV0_N XS1 XV1 YO1 YO1_N YV1 YV1_N XS2 XV2 YO2 YO2_N YV2
-+ YV2_N XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N SMP RFB
-* hold banks: W (TG), BP, R (TG) of bank b, slot s
+.subckt seqdrv_cells VDD VSS sn_RFB sn_SMP sn_LSR sn_LSS sn_YV3 sn_YO3 sn_XV3 sn_XS3 sn_YV2 sn_YO2
++ sn_XV2 sn_XS2 sn_YV1 sn_YO1 sn_XV1 sn_XS1 sn_YV0 sn_YO0 sn_XV0 sn_XS0 sn_MO6 sn_ME6 sn_MO5 sn_ME5
++ sn_MO4 sn_ME4 sn_MO3 sn_ME3 sn_MO2 sn_ME2 sn_MO1 sn_ME1 sn_BS62 sn_BT62 sn_BV62 sn_AV62 sn_AT62
++ sn_BS61 sn_BT61 sn_BV61 sn_AV61 sn_AT61 sn_BS60 sn_BT60 sn_BV60 sn_AV60 sn_AT60 sn_BS52 sn_BT52
++ sn_BV52 sn_AV52 sn_AT52 sn_BS51 sn_BT51 sn_BV51 sn_AV51 sn_AT51 sn_BS50 sn_BT50 sn_BV50 sn_AV50
++ sn_AT50 sn_BS42 sn_BT42 sn_BV42 sn_AV42 sn_AT42 sn_BS41 sn_BT41 sn_BV41 sn_AV41 sn_AT41 sn_BS40
++ sn_BT40 sn_BV40 sn_AV40 sn_AT40 sn_BS32 sn_BT32 sn_BV32 sn_AV32 sn_AT32 sn_BS31 sn_BT31 sn_BV31
++ sn_AV31 sn_AT31 sn_BS30 sn_BT30 sn_BV30 sn_AV30 sn_AT30 sn_BS22 sn_BT22 sn_BV22 sn_AV22 sn_AT22
++ sn_BS21 sn_BT21 sn_BV21 sn_AV21 sn_AT21 sn_BS20 sn_BT20 sn_BV20 sn_AV20 sn_AT20 sn_BS12 sn_BT12
++ sn_BV12 sn_AV12 sn_AT12 sn_BS11 sn_BT11 sn_BV11 sn_AV11 sn_AT11 sn_BS10 sn_BT10 sn_BV10 sn_AV10
++ sn_AT10 sn_BS02 sn_BT02 sn_BV02 sn_AV02 sn_AT02 sn_BS01 sn_BT01 sn_BV01 sn_AV01 sn_AT01 sn_BS00
++ sn_BT00 sn_BV00 sn_AV00 sn_AT00 sn_R13 sn_BP13 sn_W13 sn_R12 sn_BP12 sn_W12 sn_R11 sn_BP11 sn_W11
++ sn_R10 sn_BP10 sn_W10 sn_R03 sn_BP03 sn_W03 sn_R02 sn_BP02 sn_W02 sn_R01 sn_BP01 sn_W01 sn_R00
++ sn_BP00 sn_W00 W00 W00_N BP00 R00 R00_N W01 W01_N BP01 R01 R01_N W02 W02_N BP02 R02 R02_N W03
++ W03_N BP03 R03 R03_N W10 W10_N BP10 R10 R10_N W11 W11_N BP11 R11 R11_N W12 W12_N BP12 R12 R12_N
++ W13 W13_N BP13 R13 R13_N AT00 AV00 BV00 BT00 BS00 AT01 AV01 BV01 BT01 BS01 AT02 AV02 BV02 BT02
++ BS02 AT10 AV10 BV10 BT10 BS10 AT11 AV11 BV11 BT11 BS11 AT12 AV12 BV12 BT12 BS12 AT20 AV20 BV20
++ BT20 BS20 AT21 AV21 BV21 BT21 BS21 AT22 AV22 BV22 BT22 BS22 AT30 AV30 BV30 BT30 BS30 AT31 AV31
++ BV31 BT31 BS31 AT32 AV32 BV32 BT32 BS32 AT40 AV40 BV40 BT40 BS40 AT41 AV41 BV41 BT41 BS41 AT42
++ AV42 BV42 BT42 BS42 AT50 AV50 BV50 BT50 BS50 AT51 AV51 BV51 BT51 BS51 AT52 AV52 BV52 BT52 BS52
++ AT60 AV60 BV60 BT60 BS60 AT61 AV61 BV61 BT61 BS61 AT62 AV62 BV62 BT62 BS62 ME1 MO1 ME2 MO2 ME3
++ MO3 ME4 MO4 ME5 MO5 ME6 MO6 XS0 XV0 YO0 YO0_N YV0 YV0_N XS1 XV1 YO1 YO1_N YV1 YV1_N XS2 XV2 YO2
++ YO2_N YV2 YV2_N XS3 XV3 YO3 YO3_N YV3 YV3_N LSS LSS_N LSR LSR_N SMP RFB
 XW00 W00 sn_W00 VDD VSS sg13g2_inv_2
 XW00_N W00_N sn_W00 VDD VSS sg13g2_buf_2
 XBP00 BP00 sn_BP00 VDD VSS sg13g2_inv_2

@@ -41,28 +41,28 @@ def test_ports_power_and_pin_order(tmp_path):
     name, ports, cells = parse(out.read_text())
     assert name == "small"
     # module ports in order, buses most significant bit first, then the added supply ports
-    assert ports == ["clk", "rst_n", "a.1", "a.0", "y.2", "y.1", "y.0", "VDD", "VSS"]
+    assert ports == ["clk", "rst_n", "a.1", "a.0", "y.2", "y.1", "y.0", "VPWR", "VGND"]
     by_cell = {}
     for nets, cell in cells.values():
         by_cell.setdefault(cell, []).append(nets)
     assert len(cells) == 7
     # the kit's SPICE order (Q CLK D RESET_B VDD VSS), whatever the netlist's order
     (ff,) = by_cell["sg13g2_dfrbpq_1"]
-    assert ff[0] == "y.2" and ff[1] == "clk" and ff[3] == "rst_n" and ff[4:] == ["VDD", "VSS"]
+    assert ff[0] == "y.2" and ff[1] == "clk" and ff[3] == "rst_n" and ff[4:] == ["VPWR", "VGND"]
     (nand,) = by_cell["sg13g2_nand2_1"]
     assert nand[0] == ff[2]                      # Y drives the flop's D
     assert nand[1:3] == ["a.1", "a.0"]          # A, then B
     (tie,) = by_cell["sg13g2_tiehi"]
     (and2,) = by_cell["sg13g2_and2_1"]
-    assert and2[:3] == ["y.1", tie[0], "VSS"]   # X A B: the tied-off input lands on VSS
-    assert by_cell["sg13g2_inv_1"] == [["y.0", "a.0", "VDD", "VSS"]]
+    assert and2[:3] == ["y.1", tie[0], "VGND"]   # X A B: the tied-off input lands on VSS
+    assert by_cell["sg13g2_inv_1"] == [["y.0", "a.0", "VPWR", "VGND"]]
     # an unconnected output gets a net of its own, the input stays on clk
     (buf,) = by_cell["sg13g2_buf_1"]
     assert buf[1] == "clk" and buf[0] not in ports
     # the fill cell is kept as an instance on the supplies only
-    assert by_cell["sg13g2_fill_1"] == [["VDD", "VSS"]]
+    assert by_cell["sg13g2_fill_1"] == [["VPWR", "VGND"]]
     # every cell on the supplies, in the kit's last two places
-    assert all(nets[-2:] == ["VDD", "VSS"] for nets, _ in cells.values())
+    assert all(nets[-2:] == ["VPWR", "VGND"] for nets, _ in cells.values())
 
 
 def test_unknown_cell_fails(tmp_path):

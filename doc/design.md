@@ -176,23 +176,18 @@ levels); both drive the same kit-cell drivers, seqdrv_cells (src/seqdrv_cells.sp
 longer includes either: each whole-filter deck includes the one it runs. The power bench runs the
 gate-level one, every other bench the RTL.
 
-What it costs. Each kit transistor is one PSP device; with the logic in, the power deck has 22 341
-equations and a Newton iteration costs about 60 ms: 40 to 46 ms to load the devices and 15 ms to
-factor with Sparse (3 ms with KLU), in scratch runs of the deck's first 80 ns at tt. The time points
-a tick stay about those of the analog part alone (166 over the first 6.4 ticks, about 26 a tick;
-the fixture's note gives 8594 for the whole run without the logic with trtol kept at 7, which the
-gate-level variant keeps too, having no XSPICE device): the logic's activity sits on the clock
-edges, where the analog already takes its small steps. So the cost is the devices, not the
-step control: the power bench at tt in fast mode took 22.5 minutes on one thread with the logic, 3.7
-without it.
+Supply names. Inside seqdrv the supply net is VPWR, and the sequencer's supply ports are VPWR and
+VGND: ngspice (45) replaces a node token that matches a .param name (every deck has vdd) with that
+parameter when it stands far down a long subcircuit line (from about its 100th token on, in a scratch
+test), without an error, so a port called VDD there left every logic cell and driver unpowered
+(failure note F27). seqdrv_cells takes VDD and VSS first for the same reason.
 
-The operating point: with the logic, ngspice's direct iteration, gmin stepping and source stepping
-all failed and took minutes before its transient operating point succeeded; the deck goes straight
-to the transient one (optran, 2 us of 10 ns steps). Its result is no operating point: in the
-initial solution it prints, every logic and driver node sits at 0 to 0.2 V with VDD at 1.2 V, and
-the IP's op-amps are off (VOUT 0.2 mV, the bank buses at 0), so the run is in effect a power-up,
-with RST_N low. Fast mode reads 4 periods later, slow mode 16 us later; whether every block has left
-that start by then is not shown yet (failure note F27: the slow-mode figure).
+What it costs, and what is not done yet. With the cells powered, the logic-alone bench in its first
+form (scratch run, tt, fast mode) ran about 20 s a tick, against about 0.7 s a tick for the whole
+analog filter with the RTL sequencer, and stopped at 269 ns with a time step too small at a node of
+the logic (wptr_nx_3_). Each kit transistor is one PSP device and the logic has 5620 of them; where
+the time goes (iterations a time point, rejected points at the clock edges, the operating point) is
+not measured yet on a powered run. No power figure with the logic at transistor level exists yet.
 
 ## The drawn coefficient array (layout/coefarray.tcl)
 

@@ -376,21 +376,23 @@ and stays printed as unmet in signoff/pending.
   layer adjustment of 0.3 (flow/fastroute.tcl) and 25 % utilisation: 0 violations, the whole flow
   in about 2.5 minutes on two cores.
 
-## F27. The power rows with the logic at transistor level: power_fast and power_slow missed, the slow figure unexplained: open
+## F27. The gate-level sequencer ran unpowered at transistor level: fixed; no power figure with it yet: open
 
-- Seen: the power bench with the gate-level sequencer at transistor level (src/seqdrv_gl.spice,
-  this issue's ungated netlist, schematic blocks), tt: 1.692 mW in fast mode (power_fast, 1.5) and
-  1.230 mW in slow mode (power_slow, 0.4); the same bench with the RTL in d_cosim read 1.340 and
-  0.209 mW. A scratch merge with the clock-gated sequencer (its own flow run, 696 cells) read
-  1.836 mW in fast mode, where the flow's own estimate of that netlist (OpenSTA, typical Liberty,
-  activity from a gate-level simulation with its delays) is 0.132 mW for the logic.
-- Cause, fast mode: the logic adds 0.35 mW (the difference of the two runs), against the plan's
-  0.15 mW (design review DR-5, R-2): 74 flops on the free clock, none gated, driven by a clock tree of
-  one sg13g2_buf_8 and 16 sg13g2_buf_16, and 237 sg13g2_buf_1.
-- Not explained yet: slow mode adds 1.02 mW, where a logic that only switches would add about an
-  eighth of the fast-mode share; and the gated netlist reads more than the ungated one. The run
-  starts from ngspice's transient operating point, which leaves every logic and driver node near
-  0 V and the op-amps off (design notes, the sequencer at transistor level), so a block that does
-  not leave that start, or a switch overlap at transistor level that the RTL does not show, would
-  read as power. Next: the same run with VOUT and the supply current saved per period, and the
-  power_logic bench (the logic and its drivers alone, direct operating point) in both modes.
+- Seen: the first power runs with the gate-level sequencer at transistor level (src/seqdrv_gl.spice,
+  scratch and signoff sim runs at tt) read 1.692 mW in fast mode and 1.230 mW in slow mode (1.340 and
+  0.209 with the RTL in d_cosim), a clock-gated scratch merge 1.836 mW; the initial solution showed
+  every logic and driver node at 0 to 0.2 V with VDD at 1.2 V. The RTL benches broke with the same
+  split: seq_edges found no edge (every driver output stayed below 0.05 V).
+- Cause: ngspice (45) replaces a node token that matches a .param name with that parameter in a long
+  subcircuit line, from about its 100th token on (scratch test: a 200-port subcircuit with a port VDD
+  at place 100 and a .param vdd: the port read 0; at place 30 it read right), without a message. The
+  drivers' subcircuit took VDD at place 162 and the sequencer's at place 196, so their cells hung on a
+  node of their own, {vdd}, fed by nothing. Every figure above is void.
+- Fix: the sequencer's supply ports are VPWR and VGND (logic/gl2spice.tcl), seqdrv's supply net is
+  VPWR, seqdrv_cells takes VDD and VSS first. seq_edges on the RTL reads 0 mismatches over 1162
+  checks again (tt, 1.26..1.56 ns, as before the split).
+- Open: with the cells powered, the logic-alone bench (first form, scratch, tt, fast) ran about 20 s a
+  tick and stopped at 269 ns with a time step too small at a node of the logic; the power bench with
+  the logic at transistor level has not completed, so power_fast and power_slow have no figure with
+  the logic yet. The flow's own estimate of the clock-gated netlist (OpenSTA, typical Liberty,
+  activity from a gate-level simulation with its delays, scratch merge) is 0.132 mW for the logic.
