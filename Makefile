@@ -46,9 +46,10 @@ build/tb/%.vvp: tb/%.sv rtl/sequencer.sv
 # The sequencer at transistor level (src/seqdrv_gl.spice, the power bench): the stock flow's final
 # gate-level netlist (flow/run.sh writes it under build/flow/orfs) read by Yosys against the kit's
 # cells as blackboxes in their SPICE port order, written as one subcircuit, sequencer, whose ports
-# are the module's (buses most significant bit first) followed by VDD and VSS. The netlist has no
+# are the module's (buses most significant bit first) followed by VPWR and VGND. The netlist has no
 # power pins: logic/gl2spice.tcl adds the two ports and ties every cell's VDD and VSS pin to them
-# (yosys connect -port, cell by cell); constants become VDD and VSS (write_spice -pos, -neg).
+# (yosys connect -port, cell by cell); constants become VPWR and VGND (write_spice -pos, -neg).
+# Not VDD: ngspice would take a late port of that name for the parameter vdd (failure note F27).
 LOGIC_GL ?= build/flow/orfs/results/ihp-sg13g2/sequencer/base/6_final.v
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 logic: build/logic/sequencer.spice
