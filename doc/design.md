@@ -185,7 +185,8 @@ test), without an error, so a port called VDD there left every logic cell and dr
 What it costs, and what is not done yet. With the cells powered, the logic-alone bench in its first
 form (scratch run, tt, fast mode) ran about 20 s a tick, against about 0.7 s a tick for the whole
 analog filter with the RTL sequencer, and stopped at 269 ns with a time step too small at a node of
-the logic (wptr_nx_3_). Each kit transistor is one PSP device and the logic has 5620 of them; where
+the logic (wptr_nx_3_); the power bench stopped at the same node at 50.3 ns, as RST_N rises, after an
+operating point by dynamic gmin stepping. Each kit transistor is one PSP device and the logic has 5620 of them; where
 the time goes (iterations a time point, rejected points at the clock edges, the operating point) is
 not measured yet on a powered run. No power figure with the logic at transistor level exists yet.
 

@@ -392,7 +392,9 @@ and stays printed as unmet in signoff/pending.
   VPWR, seqdrv_cells takes VDD and VSS first. seq_edges on the RTL reads 0 mismatches over 1162
   checks again (tt, 1.26..1.56 ns, as before the split).
 - Open: with the cells powered, the logic-alone bench (first form, scratch, tt, fast) ran about 20 s a
-  tick and stopped at 269 ns with a time step too small at a node of the logic; the power bench with
-  the logic at transistor level has not completed, so power_fast and power_slow have no figure with
-  the logic yet. The flow's own estimate of the clock-gated netlist (OpenSTA, typical Liberty,
+  tick and stopped at 269 ns with a time step too small at the logic's node wptr_nx_3_ (an
+  sg13g2_inv_1 output into a flop's D and a nor2); the power bench (signoff sim, tt, fast) found its
+  operating point by dynamic gmin stepping and stopped at 50.3 ns, as RST_N rises, with a time step
+  too small at the same node (7.3 CPU-minutes). power_fast and power_slow have no figure with the
+  logic yet; the bench as committed does not complete. The flow's own estimate of the clock-gated netlist (OpenSTA, typical Liberty,
   activity from a gate-level simulation with its delays, scratch merge) is 0.132 mW for the logic.
