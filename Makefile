@@ -7,6 +7,8 @@
 #   make seq-power  the routed sequencer's power from OpenSTA (typical Liberty, fast-mode activity
 #                   from a simulation of the netlist), build/gl/power.rpt
 #   make layout     the coefficient array's layout, build/layout/coefarray.gds (Magic, batch)
+#   make logic      the sequencer's gate-level netlist as a SPICE subcircuit of kit cells,
+#                   build/logic/sequencer.spice (the power bench's logic at transistor level)
 #   make plot-layout  doc/coefarray_layout.png, the layout's picture (KLayout)
 #   make test       the project's own tests (measurement code, post scripts)
 #   make demo       the filter at the typical corner on a two-tone sine: output printed and plotted
@@ -49,8 +51,8 @@ TYP_LIB := $(FLOW_PLATFORM)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 # the gate-level benches run the fast mode's clock, 12.5 ns a tick
 GL_TICK_NS := 12.5
 
-.PHONY: all setup test demo signoff clean layout plot-layout seq-power records
-all: build/rtl/seq_cosim.vvp build/gl/seq_cosim.vvp $(SEQ_TBS) build/layout/coefarray.gds
+.PHONY: all setup test demo signoff clean layout plot-layout seq-power records logic
+all: build/rtl/seq_cosim.vvp build/gl/seq_cosim.vvp $(SEQ_TBS) build/logic/sequencer.spice build/layout/coefarray.gds
 
 layout: build/layout/coefarray.gds
 
@@ -132,6 +134,23 @@ build/gl/power.rpt: build/gl/seq_power.vvp flow/power.tcl $(SEQ_ODB)
 
 seq-power: build/gl/power.rpt
 	@grep -E '^(Sequential|Combinational|Clock|Total|logic_)' $<
+
+# The sequencer at transistor level (src/seqdrv_gl.spice, the power bench): the stock flow's final
+# gate-level netlist (flow/run.sh writes it under build/flow/orfs) read by Yosys against the kit's
+# cells as blackboxes in their SPICE port order, written as one subcircuit, sequencer, whose ports
+# are the module's (buses most significant bit first) followed by VPWR and VGND. The netlist has no
+# power pins: logic/gl2spice.tcl adds the two ports and ties every cell's VDD and VSS pin to them
+# (yosys connect -port, cell by cell); constants become VPWR and VGND (write_spice -pos, -neg).
+# Not VDD: ngspice would take a late port of that name for the parameter vdd (failure note F32).
+LOGIC_GL ?= $(SEQ_GL)
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+logic: build/logic/sequencer.spice
+build/logic/sequencer.spice: $(LOGIC_GL) logic/gl2spice.tcl
+	mkdir -p build/logic
+	rm -f $@
+	GL_NETLIST=$(LOGIC_GL) GL_TOP=sequencer GL_OUT=$@ \
+	GL_CELLS=$(STDCELL)/spice/sg13g2_stdcell.spice GL_CDL=$(STDCELL)/cdl/sg13g2_stdcell.cdl \
+	    yosys -q -l build/logic/gl2spice.log -c logic/gl2spice.tcl
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

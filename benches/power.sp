@@ -1,12 +1,19 @@
 dabtapfilter power: average supply power with a sine running (rows power_fast, power_slow)
-* Transistors with the sequencer running (its kit-cell drivers at transistor level; the RTL itself
-* draws nothing in d_cosim, so the logic's own power is not in this figure until the gate-level
-* sequencer runs here). Default programme, a 0.1 V sine at fs/20 through 500 ohm. Power is VDD's
-* current times VDD, averaged over periods 4 to 7 (whole periods). The bias current IBIAS (10 uA)
-* is drawn from VDD too. The references' own power is printed apart.
+* The analog blocks and the kit-cell drivers at transistor level, with the sequencer's routed
+* netlist in d_cosim (src/seqdrv.spice); the logic itself draws nothing in d_cosim, so its own power
+* is not in this figure. The flow's estimate for it is 0.132 mW at tt, fast mode (make seq-power:
+* OpenSTA on the routed netlist, typical Liberty, activity from a simulation of the netlist with its
+* delays). The transistor-level route, the netlist as kit cells (make logic, src/seqdrv_gl.spice,
+* benches/power_logic.sp), does not complete a run yet (failure note F32); it stands in
+* signoff/pending.
+* Default programme, a 0.1 V sine at fs/20 through 500 ohm. Power is VDD's current times VDD,
+* averaged over periods 4 to 7 (whole periods). The bias current IBIAS (10 uA) is drawn from VDD
+* too. The references' own power is printed apart.
 .param hs=1
 .param cs0=0 cm0=0 cs1=0 cm1=1 cs2=0 cm2=3 cs3=0 cm3=7 cs4=0 cm4=3 cs5=0 cm5=1 cs6=0 cm6=0 cfu=6
 .include $ROOT/src/dabtapfilter.spice
+* the sequencer: the routed netlist in d_cosim, with the kit-cell drivers
+.include $ROOT/src/seqdrv.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/prog.inc
 .param tstop={4.5*tck + 8*40*tck}
@@ -15,6 +22,7 @@ dabtapfilter power: average supply power with a sine running (rows power_fast, p
 .csparam tb={4.5*tck + 8*40*tck}
 VIN vin_src 0 sin({vcm} 0.1 {fs/20})
 VCLK clk_src 0 pulse(0 {vdd} {0.5*tck} {tedge} {tedge} {0.5*tck-tedge} {tck})
+
 .control
 set num_threads=1
 save v(vout) i(VDD) i(VVCM) i(VVOCM)

@@ -221,16 +221,18 @@ def programme_params(h, cf):
 
 def transistor_taps(h, cf):
     """The transistor taps of programme (h, cf) from one step response, and the pre-step drift."""
-    # the top and its sequencer, with $ROOT (the compiled sequencer's path in d_cosim) written
+    # the top, its sequencer (the routed netlist in d_cosim) and the drivers, with $ROOT (the compiled
+    # sequencer's path in d_cosim) written
     # out: ngspice does not expand it, signoff does so only in the decks it writes itself
     d = os.path.join(env("SIGNOFF_DIR"), "step")
     os.makedirs(d, exist_ok=True)
-    for name in ("dabtapfilter.spice", "seqdrv.spice"):
+    for name in ("dabtapfilter.spice", "seqdrv.spice", "seqdrv_cells.spice"):
         with open(os.path.join(ROOT, "src", name)) as fh:
             text = fh.read().replace("$ROOT", ROOT)
         with open(os.path.join(d, name), "w") as fh:
             fh.write(text)
     body = "\n".join([f".include {d}/dabtapfilter.spice",
+                      f".include {d}/seqdrv.spice",
                       f".include {ROOT}/benches/fixture.inc",
                       f".include {ROOT}/benches/prog.inc",
                       f".include {ROOT}/benches/model/step1.sp"])

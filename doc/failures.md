@@ -530,3 +530,26 @@ and stays printed as unmet in signoff/pending.
   step before it (the read-path deck reads without one). The sndr_model figure is set by noise
   (60.6 dB at tt; 85.5 dB without noise) at tt, ss_cold and ff_hot; the linearity records of make
   records are the model's and read 8.6 dB better than the transistors at tt.
+
+## F32. The gate-level sequencer ran unpowered at transistor level: fixed; no power figure with it yet: open
+
+- Seen: the first power runs with the gate-level sequencer at transistor level (src/seqdrv_gl.spice,
+  scratch and signoff sim runs at tt) read 1.692 mW in fast mode and 1.230 mW in slow mode (1.340 and
+  0.209 with the RTL in d_cosim), a clock-gated scratch merge 1.836 mW; the initial solution showed
+  every logic and driver node at 0 to 0.2 V with VDD at 1.2 V. The RTL benches broke with the same
+  split: seq_edges found no edge (every driver output stayed below 0.05 V).
+- Cause: ngspice (45) replaces a node token that matches a .param name with that parameter in a long
+  subcircuit line, from about its 100th token on (scratch test: a 200-port subcircuit with a port VDD
+  at place 100 and a .param vdd: the port read 0; at place 30 it read right), without a message. The
+  drivers' subcircuit took VDD at place 162 and the sequencer's at place 196, so their cells hung on a
+  node of their own, {vdd}, fed by nothing. Every figure above is void.
+- Fix: the sequencer's supply ports are VPWR and VGND (logic/gl2spice.tcl), seqdrv's supply net is
+  VPWR, seqdrv_cells takes VDD and VSS first. seq_edges on the RTL reads 0 mismatches over 1162
+  checks again (tt, 1.26..1.56 ns, as before the split).
+- Open: with the cells powered, the logic-alone bench (first form, scratch, tt, fast) ran about 20 s a
+  tick and stopped at 269 ns with a time step too small at the logic's node wptr_nx_3_ (an
+  sg13g2_inv_1 output into a flop's D and a nor2); the power bench (signoff sim, tt, fast) found its
+  operating point by dynamic gmin stepping and stopped at 50.3 ns, as RST_N rises, with a time step
+  too small at the same node (7.3 CPU-minutes). power_fast and power_slow have no figure with the
+  logic yet; the bench as committed does not complete. The flow's own estimate of the clock-gated netlist (OpenSTA, typical Liberty,
+  activity from a gate-level simulation with its delays, scratch merge) is 0.132 mW for the logic.
