@@ -43,8 +43,8 @@ The plan's review (DR-1 to DR-12)
      - met
    * - DR-5 logic power not derived
      - power bench: VDD's power with the kit-cell drivers at transistor level (the RTL in d_cosim draws nothing); drivers' share from a scratch copy of the top with a 0 V probe in each block's supply (power bench, tt)
-     - 1.340 mW fast, 0.209 mW slow at tt; drivers 0.005 mW fast
-     - open: the logic's own power needs the gate-level sequencer (not built; review finding R-2)
+     - 1.340 mW fast, 0.209 mW slow at tt; drivers 0.005 mW fast; the logic itself, from the flow (make seq-power: OpenSTA, typical Liberty, activity from a simulation of the routed netlist with its delays, scratch run): 0.132 mW at tt fast with the phase registers clock-gated, 0.650 mW before
+     - open: the power rows do not count the logic at transistor level yet; the netlist as kit cells (make logic) stops on a time step too small (F32; signoff/pending, gate_level_sequencer)
    * - DR-6 read loss: a 5 fF bus cannot be built
      - C_H = 10 pF, read TG 2 um; the followers' fold nodes follow the input (their pair's gate-drain capacitance leaves the bus); readloss bench (one slot read six times, alternating with another, through the array's real tap); taps row
      - read_loss 0.247 % (ff_hot; 0.214 % at ss_hot) (limit 0.18 %); taps worst 1.29 % (ss_hot, programme 3; 1.07 % ss_cold, 0.94 % tt, 0.97 % ff_hot)
@@ -115,8 +115,8 @@ The review of the first landed circuit (R-1 to R-8)
      - fixed
    * - R-2 logic power not counted
      - power bench counts the analog blocks and the kit-cell drivers; the analog budget is 1.35 mW at tt fast
-     - 1.340 mW at tt fast (analog and drivers)
-     - open: the gate-level sequencer and its clock gating come with the sequencer's flow (signoff/pending: gate_level_sequencer)
+     - 1.340 mW at tt fast (analog and drivers); logic 0.132 mW gated (OpenSTA on the routed netlist, make seq-power, scratch run), 0.650 mW before the gating (its clock tree alone 0.285 mW, F25); every whole-filter bench runs the routed netlist with its SDF in d_cosim
+     - clock gating built (two sg13g2_lgcp_1, 70 of 76 flops behind them; flow rows met); the power rows' transistor-level logic open (F32; signoff/pending, gate_level_sequencer)
    * - R-3 even/odd offset pattern averaged away
      - offset bench (30 draws, tt, fast) prints vos_even_mv, vos_odd_mv and fs2_mv; the offset row takes the parity larger in magnitude; project row fs2_pattern (mean +- 3 sigma <= 0.5 mV)
      - offset -7.7 .. 6.5 mV; fs2_pattern -1.00 .. 1.07 mV

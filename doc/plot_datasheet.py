@@ -2,8 +2,10 @@
 
     python3 doc/plot_datasheet.py [RESULTS_DIR [OUT_DIR]]     (defaults: doc/results, doc)
 
-Writes datasheet_response.png (the ideal FIR of three programmes, with the response of the taps
-that the step bench measured on transistors at each corner as points), datasheet_thd.png (the
+Writes datasheet_response.png (three programmes: the behavioural model's response, its taps from a
+step with the parameters of the model bench's run at tt (model/params_tt.json), as curves; the
+response of the taps that the step bench measured on transistors at tt as points; the ideal FIR
+thin), datasheet_thd.png (the
 thd row's record at its worst corner: harmonics 1..9 in dBc of the fundamental) and
 datasheet_taps.png (each programme's tap error in % of the coefficient sum, per corner).
 """
@@ -17,6 +19,11 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches", "post"))
 import measure as m  # noqa: E402
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import dabtap  # noqa: E402
+import records  # noqa: E402  (the model bench's parameter files)
+
+PARAMS = os.path.join(HERE, "..", "model", "params_tt.json")
 
 # the step bench's five programmes (benches/step.sp): taps in units, CF in units
 PROGRAMMES = {1: ([0, 1, 3, 7, 3, 1, 0], 6), 2: ([0, 1, 3, -7, 3, 1, 0], 6),
@@ -66,6 +73,11 @@ def response(w, f_over_fs):
     return m.fir_response(w, 1.0, f_over_fs)
 
 
+def model_taps(p, h, cf):
+    """The model's tap weights of programme (h, cf) from a step, as the step bench takes them."""
+    return np.asarray(dabtap.step_taps(p, np.asarray(h), cf), float)
+
+
 def thd_record(rows, corner):
     """(y, cycles) of one corner's thd record."""
     sel = [r for r in rows if r["corner"] == corner]
@@ -86,7 +98,7 @@ def worst_thd(rows):
     return worst, wt
 
 
-def main(res, out):
+def main(res, out, params=PARAMS):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -94,25 +106,28 @@ def main(res, out):
     taps = measured_taps(read_rows(os.path.join(res, "taps.csv")))
     thd_rows = read_rows(os.path.join(res, "thd_samples.csv"))
 
+    p_model, about = records.load_params(params)
     f = np.linspace(0, 0.5, 201)
     fig, ax = plt.subplots(figsize=(7, 3.2))
     fp = np.linspace(0, 0.5, 11)
     for p, col in ((1, "C0"), (3, "C1"), (4, "C2")):
         h, cf = PROGRAMMES[p]
-        ax.plot(f, 20 * np.log10(np.maximum(m.fir_response(h, cf, f), 1e-6)), col,
-                label=f"{','.join(map(str, h))} / {cf}: ideal")
-        for c, mk in zip(CORNERS, "o^vs"):
-            if (c, p) in taps:
-                ax.plot(fp, 20 * np.log10(np.maximum(response(taps[(c, p)], fp), 1e-6)), mk,
-                        color=col, ms=3.5, mfc="none",
-                        label=f"measured taps, {c}" if p == 1 else None)
+        ax.plot(f, 20 * np.log10(np.maximum(m.fir_response(h, cf, f), 1e-6)), col, lw=0.6,
+                ls=":", label="ideal FIR" if p == 1 else None)
+        ax.plot(f, 20 * np.log10(np.maximum(response(model_taps(p_model, h, cf), f), 1e-6)), col,
+                label=f"{','.join(map(str, h))} / {cf}: model")
+        if ("tt", p) not in taps:
+            raise m.MeasureError(f"no measured taps of programme {p} at tt")
+        ax.plot(fp, 20 * np.log10(np.maximum(response(taps[("tt", p)], fp), 1e-6)), "o",
+                color=col, ms=3.5, mfc="none",
+                label="transistors (step bench, tt)" if p == 1 else None)
     ax.set_xlabel("f / fs")
     ax.set_ylabel("|H| (dB)")
     ax.set_ylim(-50, 15)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=6, ncol=2, loc="lower left")
-    ax.set_title("frequency response: ideal FIR and the step bench's measured taps "
-                 "(transistors, extracted array)", fontsize=8)
+    ax.set_title(f"tt, fast: model (parameters: {about['run']}) and the transistors' taps "
+                 "(step bench, extracted array)", fontsize=7)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "datasheet_response.png"), dpi=110)
     plt.close(fig)

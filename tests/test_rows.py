@@ -85,7 +85,7 @@ def test_table_rows_and_status(tmp_path):
     assert lines[0] == "Every row of the specification, from the CI run of commit abc:"
     body = {ln.split(" | ")[0].strip("| "): ln for ln in lines[4:]}
     assert set(body) == {"gain", "taps", "sndr", "fs2", "arr_ratio"}
-    assert "71.5 dB (ff_hot hs=1)" in body["gain"] and body["gain"].endswith("| met |")
+    assert "71.5 dB (ff_hot hs=1) | 71.5 .. 74 |" in body["gain"] and body["gain"].endswith("| met |")
     assert "1.29 % (ss_hot)" in body["taps"] and "not met (pending)" in body["taps"]
     assert "stretch, not met" in body["sndr"] and "model" in body["sndr"]
     assert "0.4 mV" in body["fs2"] and body["fs2"].endswith("| met |")

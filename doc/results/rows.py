@@ -5,7 +5,7 @@
 Reads the rows ([[spec]]) of signoff/dabtapfilter.limits.toml, signoff/dabtapfilter.toml and
 signoff/coefarray.toml, the figures of one sign-off run in doc/results/values.csv and
 doc/results/values_coefarray.csv (written by extract.py, whose first line names the run), and the
-open rows of signoff/pending; writes the table into doc/datasheet.md between the lines
+open rows of signoff/pending; writes the table into doc/datasheet.md and README.md between the lines
 "<!-- rows: begin -->" and "<!-- rows: end -->" (the part between them is generated).
 
 The worst figure of a row: against a lone max the largest value, against a lone min the smallest;
@@ -116,8 +116,8 @@ def table(root=ROOT, results=HERE):
     for cfg, fname in VALUES.items():
         label, vals[cfg] = load_values(os.path.join(results, fname))
         labels.add(label)
-    lines.append("| row | limit | worst figure (where) | source | status |")
-    lines.append("|---|---|---|---|---|")
+    lines.append("| row | limit | worst figure (where) | range | source | status |")
+    lines.append("|---|---|---|---|---|---|")
     for cfg, r in load_rows(root):
         name = r["name"]
         got = vals[cfg].get(name)
@@ -144,7 +144,10 @@ def table(root=ROOT, results=HERE):
         src = SOURCE.get(bench)
         if src is None:
             raise RowsError(f"row {name}: no source known for bench {bench}")
-        lines.append(f"| {name} | {limit} {unit} | {fmt(v)} {unit} ({where}) | {src} | {status} |")
+        xs = [x for _, x, _ in got]
+        rng = f"{fmt(min(xs))} .. {fmt(max(xs))}" if len(xs) > 1 else ""
+        lines.append(f"| {name} | {limit} {unit} | {fmt(v)} {unit} ({where}) | {rng} | {src} | "
+                     f"{status} |")
     if len(labels) != 1:
         raise RowsError(f"figures from more than one run: {sorted(labels)}")
     head = f"Every row of the specification, from the {labels.pop()}:"
@@ -165,6 +168,8 @@ def write(doc, lines):
 
 if __name__ == "__main__":
     try:
-        write(os.path.join(ROOT, "doc", "datasheet.md"), table())
+        t = table()
+        for doc in ("doc/datasheet.md", "README.md"):
+            write(os.path.join(ROOT, doc), t)
     except (RowsError, OSError, tomllib.TOMLDecodeError) as e:
         sys.exit(f"rows.py: {e}")

@@ -29,11 +29,21 @@ Blocks, one file each: [src/holdbank.spice](src/holdbank.spice), [src/opamp.spic
 [layout/coefarray.tcl](layout/coefarray.tcl)), [src/summer.spice](src/summer.spice),
 [src/bias.spice](src/bias.spice), [src/tg.spice](src/tg.spice), the top
 [src/dabtapfilter.spice](src/dabtapfilter.spice), the sequencer [rtl/sequencer.sv](rtl/sequencer.sv)
-with its drivers [src/seqdrv.spice](src/seqdrv.spice), its self-checking bench and reset test
-[tb/](tb/) and its OpenROAD flow [flow/run.sh](flow/run.sh). Switch table, timing, the drawn array and the
+(its phase registers clock-gated) with its drivers [src/seqdrv_cells.spice](src/seqdrv_cells.spice),
+run in the benches as the flow's routed netlist with its SDF in d_cosim
+([src/seqdrv.spice](src/seqdrv.spice)), its self-checking bench, reset test and glitch test on the
+RTL and on the routed netlist [tb/](tb/), its OpenROAD flow [flow/run.sh](flow/run.sh) (`make`
+runs it, about 2 minutes), and the netlist as kit cells at transistor level
+([src/seqdrv_gl.spice](src/seqdrv_gl.spice), `make logic`, [logic/gl2spice.tcl](logic/gl2spice.tcl);
+it does not complete a run yet, failure note F32). Switch table, timing, the drawn array and the
 block budget: [doc/design.md](doc/design.md). Review table: [doc/design_review.rst](doc/design_review.rst).
 Design failures: [doc/failures.md](doc/failures.md). Datasheet: [doc/datasheet.md](doc/datasheet.md). Behavioural
-model (first cut, not yet characterised from block runs): [model/dabtap.py](model/dabtap.py).
+model: [model/dabtap.py](model/dabtap.py), characterised at each corner by the model bench
+([benches/model/model_bench.py](benches/model/model_bench.py): block runs give its parameters, a
+transistor step response of one programme is what it is held to). Records too long for CI, `make
+records`: the model's linearity against level and frequency and a long spectrum
+([doc/model_records.png](doc/model_records.png)), and the supply rejection (benches/psrr.sp), into
+[doc/results/](doc/results/).
 
 ## Results
 
@@ -48,49 +58,8 @@ the readloss, noise and arr benches simulate the coefficient array as extracted 
 (Magic, capacitance only); the other blocks are schematics with junction areas. Taps by corner:
 0.94 % tt, 1.07 % ss_cold, 1.29 % ss_hot, 0.97 % ff_hot.
 
-| row | limit | worst (corner, mode) | range over corners and modes | simulated on | status |
-|---|---|---|---|---|---|
-| function_tt | <= 2.00 % | 0.461 % (tt, fast) |  | extracted array | met |
-| function | <= 2.00 % | 0.519 % (ff_hot, fast) | 0.334 .. 0.519 | extracted array | met |
-| taps | <= 1.00 % | 1.29 % (ss_hot) | 0.944 .. 1.29 | extracted array | not met |
-| thd | <= -60.0 dBc | -72.8 dBc (ss_cold, fast) | -79.0 .. -72.8 | extracted array | met |
-| settle_fast | <= 200.0 ns | 178.3 ns (ss_hot, fast) | 109.5 .. 178.3 | extracted array | met |
-| settle_slow | <= 1600 ns | 746.2 ns (ss_hot, slow) | 477.6 .. 746.1 | extracted array | met |
-| sum_gain | >= 60.0 dB | 74.0 dB (ff_hot, fast) | 74.0 .. 81.9 | schematic | met |
-| sum_pm | >= 55.0 deg | 66.2 deg (ff_hot, fast) | 66.2 .. 74.2 | schematic | met |
-| buf_gain | >= 60.0 dB | 68.8 dB (ss_hot, fast) | 68.8 .. 81.1 | schematic | met |
-| buf_pm | >= 55.0 deg | 56.3 deg (ff_hot, slow) | 56.3 .. 75.5 | schematic | met |
-| noise | <= 150.0 uVrms | 211.9 uVrms (ff_hot, slow) | 137.8 .. 211.9 | extracted array taps, schematic op-amps | not met |
-| offset | -50.0 .. 50.0 mV | -7.74 mV (tt; 3sigma of 30 samples) | -7.74 .. 6.47 | extracted array | met |
-| power_fast | <= 1.50 mW | 1.34 mW (tt, fast) |  | extracted array | met |
-| power_slow | <= 0.4 mW | 0.209 mW (tt, slow) |  | extracted array | met |
-| model_taps | <= 0.5 % | not built (the model comes next) |  | model | not met |
-| seq_bench | <= 0 count | 0 count (tt) |  | RTL | met |
-| seq_bench_checks | >= 1000 count | 1247267 count (tt) |  | RTL | met |
-| seq_reset | <= 0 count | 0 count (tt) |  | RTL | met |
-| seq_reset_checks | >= 1.00 count | 106099 count (tt) |  | RTL | met |
-| flow_setup_slow | >= 0 ns | 2.00 ns (tt) |  | routed sequencer | met |
-| flow_hold_slow | >= 0 ns | 0.196 ns (tt) |  | routed sequencer | met |
-| flow_setup_fast | >= 0 ns | 3.17 ns (tt) |  | routed sequencer | met |
-| flow_hold_fast | >= 0 ns | 0.1 ns (tt) |  | routed sequencer | met |
-| flow_derate | >= 5.00 % | 5.00 % (tt) |  | routed sequencer | met |
-| flow_violations | <= 0 count | 0 count (tt) |  | routed sequencer | met |
-| settle_closed_fast | <= 193.8 ns | 178.3 ns (ss_hot, fast) | 109.5 .. 178.3 | extracted array | met |
-| settle_closed_slow | <= 1550 ns | 746.2 ns (ss_hot, slow) | 477.6 .. 746.1 | extracted array | met |
-| seq_edges | <= 0 count | 0 count (tt) |  | schematic drivers, RTL | met |
-| seq_edges_checks | >= 1000 count | 1162 count (tt) |  | schematic drivers, RTL | met |
-| read_loss | <= 0.18 % | 0.247 % (ff_hot) | 0.214 .. 0.247 | extracted array tap, schematic bank | not met |
-| hold_droop | <= 50.0 uV | 688.4 uV (ff_hot) | 1.50 .. 688.4 | schematic | not met |
-| write_ron | <= 150.0 ohm | 138.1 ohm (ss_hot) | 78.9 .. 138.1 | schematic | met |
-| fs2_pattern | -0.5 .. 0.5 mV | 1.07 mV (tt; 3sigma of 30 samples) | -1.00 .. 1.07 | extracted array | not met |
-| park_reset_min | >= 0.35 V | 0.6 V (ff_hot, slow) |  | extracted array | met |
-| park_reset_max | <= 0.85 V | 0.601 V (ff_hot, slow) |  | extracted array | met |
-| park_reset_drift | -0.002 .. 0.002 mV/us | 4.33e-05 mV/us (ff_hot, slow) |  | extracted array | met |
-| park_cf0_min | >= 0.35 V | 0.6 V (ff_hot, slow) |  | extracted array | met |
-| park_cf0_max | <= 0.85 V | 0.604 V (ff_hot, slow) |  | extracted array | met |
-| park_cf0_drift | -0.002 .. 0.002 mV/us | 5.71e-05 mV/us (ff_hot, slow) |  | extracted array | met |
-| park_cf0_runs | >= 0.6 V | 1.33 V (ff_hot, slow) |  | extracted array | met |
-| arr_ratio | <= 0.3 % | 0.395 % (ff_hot) | 0.323 .. 0.395 | extracted array | not met |
+<!-- rows: begin -->
+<!-- rows: end -->
 
 The drawn array alone (signoff/coefarray.toml, same run): DRC 0 markers, LVS match, extraction
 passed; arr_ratio as in the table; area 388 x 432 um (0.168 mm2). Planted faults, each caught in

@@ -1,4 +1,4 @@
-# dabtapfilter: datasheet (first edition)
+# dabtapfilter: datasheet
 
 A seven-tap programmable switched-capacitor FIR filter IP for IHP SG13G2 (sg13_lv devices, one
 1.2 V supply). It sits between a sensor's analog front end and the chip's SAR converter: it takes
@@ -36,8 +36,9 @@ Timing (one period = 40 ticks of CLK; tick c starts at a rising edge, c + ½ is 
 edge): reads R1 = [0, 8), R2 = [8, 16), R3 = [16, 24), summing phase S = [24, 40). SMP rises at
 tick 24 and falls at 39½, half a tick (6.25 ns fast, 50 ns slow) before any summing or feedback
 switch opens at 40; the converter must finish its sampling within that half tick. Every switch
-edge, SMP's too, comes 1.26..1.56 ns after the CLK edge that sets it (seq_edges, tt; the logic's
-clock-to-output stands in d_cosim as 1 ns plus the kit drivers). Output sample n at SMP's fall in
+edge, SMP's too, comes 1.79..2.57 ns after the CLK edge that sets it (seq_edges, tt: the routed
+netlist with its typical SDF in d_cosim, whose own output delay is 1 ns, and the kit drivers at
+transistor level). Output sample n at SMP's fall in
 period n:
 
     y[n] = VOCM + sum_{k=0..6} h_k (x[n-k] - VCM) / CF,
@@ -71,22 +72,12 @@ guaranteed (failure note F20). The default programme 0,1,3,7,3,1,0 / 6 has 1/bet
 
 ## Characteristics
 
-Worst over the four corners and both modes unless the row names fewer; limits are the
-specification's.
+Every row of the specification, with its worst figure over the corners and modes that the row
+names, where that worst is, the spread, and what the figure is simulated on (the table is generated
+by doc/results/rows.py from the run's values; limits are the specification's):
 
-| figure | limit | worst (corner, mode) | status |
-|---|---|---|---|
-| response error at fs/20 and 0.385 fs, default programme | <= 2 % of DC gain | 0.52 % (ff_hot, fast) | met |
-| tap error from a step, five programmes | <= 1 % of sum | 1.29 % (ss_hot; 1.07 % ss_cold, 0.94 % tt, 0.97 % ff_hot) | not met at the slow corners |
-| THD at 0.5 Vpp out, fs/20, fast | <= -60 dBc | -72.8 dBc (ss_cold) | met (also the -70 dBc stretch) |
-| settling to 0.5 mV of a full-scale step, fast | <= 200 ns (SMP's fall: 193.75 ns) | 178.3 ns (ss_hot) | met |
-| settling, slow | <= 1600 ns (1550 ns) | 746.2 ns (ss_hot) | met |
-| summer open-loop gain / phase margin | >= 60 dB / 55 deg | 74.0 dB / 66.2 deg (ff_hot, fast) | met |
-| bank buffers' gain / phase margin | >= 60 dB / 55 deg | 68.8 dB (ss_hot, fast) / 56.3 deg (ff_hot, slow) | met |
-| output noise (estimate: .noise and kT/C) | <= 150 uVrms | 211.9 uVrms (ff_hot, slow); tt 167.3 fast, 181.6 slow | not met |
-| output offset, 30 draws (tt, fast), worse parity | ±50 mV | -7.7 .. 6.5 mV | met |
-| power, tt | <= 1.5 mW fast / 0.4 mW slow | 1.340 / 0.209 mW (the logic's own power not counted yet) | met |
-| hold droop over 24 us | <= 50 uV | 688 uV (ff_hot) | not met (out of reach) |
+<!-- rows: begin -->
+<!-- rows: end -->
 
 The even/odd pattern. Even taps are read through the own bank's follower and odd taps through the
 other's, so the two followers' offset difference does not cancel: even and odd output samples
@@ -110,12 +101,32 @@ and above the op-amps' unity gain (tens of MHz) the summer's output stage reject
 the converter samples VOUT as it is at SMP's fall. The two paths were not separated by a run. Keep
 VDD quiet near the clock's harmonics; at 64 MHz a 1 mV ripple puts ~0.6 mV on the sample.
 
+## The behavioural model
+
+model/dabtap.py runs the filter period by period: the ideal FIR, then each tap's weight error (the
+read loss with each bus's history in the read order, the followers' and the summer's finite gain,
+plate B on negative taps, injection), single-pole settling in each window, the followers' and the
+summer's gain against level, and noise (kT/C of every sampling capacitor and the amplifiers' .noise
+terms). The model bench (benches/model/model_bench.py) takes its parameters from block runs at each
+corner and holds its taps against a transistor step response of the programme
+0,-1,-1,-1,-1,-1,7 / 3 in the same bench: rows model_taps and sndr_model in the table above. Its
+distortion does not follow the transistors' over the corners (8.6 dB cleaner than the thd bench at
+tt, 10 dB worse at ss_hot; failure note F31), so its THD and SNDR records are indications, not
+guarantees. `make records` writes the model's linearity against level and frequency and a
+65536-sample spectrum (doc/results/model_*.csv, doc/model_records.png) from the parameters of the
+model bench's run at tt (model/params_tt.json).
+
 ## Power and noise
 
 Power at tt, by block (a probe run of the power bench, fast / slow): summer 0.732 / 0.109 mW, each
 bank buffer 0.284 / 0.042 mW, bias 0.023 / 0.003 mW, switch drivers 0.005 / 0.001 mW, IBIAS
-0.012 mW; 1.340 / 0.209 mW in all. The logic draws nothing in these runs (the RTL runs in
-d_cosim); its budget is 0.15 mW.
+0.012 mW; 1.340 / 0.209 mW in all. The logic draws nothing in these runs (its routed netlist runs in
+d_cosim). Its own power from the flow (make seq-power: OpenSTA on the routed netlist, typical
+Liberty, activity from a simulation of the netlist with its delays, fast mode; scratch run): 0.132
+mW with the phase registers clock-gated (sequential 0.091, combinational 0.019, clock tree 0.021),
+against a budget of 0.15 mW; 0.650 mW before the gating. With it the fast-mode total would be about
+1.47 mW against 1.5 mW. The transistor-level run of the logic does not complete yet (failure note
+F32).
 
 Noise at tt, fast / slow (noise bench, uVrms at VOUT): bank buffers 117 / 143, summer 99 / 94,
 tap sampling (kT/C) 42, flicker 30 / 22, hold slots (kT/C) 28, CF reset (kT/C) 26, read switches
@@ -124,16 +135,20 @@ tap sampling (kT/C) 42, flicker 30 / 22, hold slots (kT/C) 28, CF reset (kT/C) 2
 ## Area
 
 Only the coefficient array is drawn: 388 x 432 um (0.168 mm2), 64 units of 1 pF in a common
-centroid with dummies (doc/coefarray_layout.png). The hold banks (8 x 10 pF), the op-amps, the
-decaps and the sequencer are not drawn yet; the sequencer's routed block from the stock flow
-(flow/run.sh) is not counted here.
+centroid with dummies (doc/coefarray_layout.png). The hold banks (8 x 10 pF), the op-amps and the
+decaps are not drawn yet. The sequencer's routed block from the stock flow (flow/run.sh, as `make`
+runs it): 202 x 202 um, 8911 um2 of cells at 33 % utilisation (76 flops, two clock gates).
 
 ## Plots
 
-![Frequency response: the ideal FIR of three programmes and the response of the taps measured by
-the step bench at each corner](datasheet_response.png)
+![Frequency response of three programmes at tt, fast: the model's curves (the parameters of the
+model bench's run at tt) and the response of the taps that the step bench measured on transistors
+(points)](datasheet_response.png)
 
 ![THD record at its worst corner](datasheet_thd.png)
+
+![The model's records (make records, parameters of the model bench's run at tt): spectrum,
+SNDR and THD against level, gain against frequency](model_records.png)
 
 ![Tap error per programme and corner](datasheet_taps.png)
 
