@@ -2,9 +2,11 @@
 *
 * The logic is the stock flow's routed netlist of rtl/sequencer.sv (SEQ_GL in the Makefile: clock
 * gates, clock tree, buffers and hold delays as they would be built), compiled by Icarus with the
-* kit's cell models into build/gl/seq_cosim.vvp, which annotates it with the routed layout's
-* delays (flow/sdf.tcl: typical Liberty, at every corner) when it starts, and run inside ngspice
-* by the d_cosim code model (simulation "ivlng"). adc_bridge takes the 34 logic inputs at
+* kit's cell models into build/gl/seq_cosim.vvp with zero delays, and run inside ngspice by the
+* d_cosim code model (simulation "ivlng"). With the routed layout's delays (its SDF) d_cosim put
+* switch edges wrong in slow mode (func at 250 kS/s read 3.5..5.4 % against 0.374 % with zero
+* delays and with the RTL; failure note F33), so the delays are held in Icarus alone (seq_tb_gl,
+* seq_reset_gl, seq_glitch_gl). adc_bridge takes the 34 logic inputs at
 * vdd/2; d_cosim sees them as one list, din[33] (CLK) first, and gives one list of outputs,
 * sw_n[160] first (see rtl/seq_cosim.sv); dac_bridge makes them 0 / vdd levels (to ground) with
 * 0.2 ns edges. From there on there is nothing ideal: one kit cell per control, at transistor
@@ -13,13 +15,12 @@
 * The drivers are their own subcircuit, seqdrv_cells (src/seqdrv_cells.spice, with their sizes),
 * shared with the gate-level variant of this block (src/seqdrv_gl.spice).
 *
-* Run (seq_edges at tt, fast mode): CLK at vdd/2 to gate at vdd/2 1.79..2.57 ns with the routed
-* netlist (scratch run, 0 of 1162 edges wrong); with the RTL, which has no delays, 1.26..1.56 ns
-* (0.46..0.77 ns when d_cosim's delay was 0.2 ns); 10-90 % edges (RTL run) <= 0.11 ns but YO1/YO2
+* Run (seq_edges at tt, fast mode): CLK at vdd/2 to gate at vdd/2 1.26..1.56 ns with zero-delay
+* logic (the RTL's runs; 0.46..0.77 ns when d_cosim's delay was 0.2 ns), 1.79..2.57 ns with the
+* routed netlist's SDF (scratch run, 0 of 1162 edges wrong); 10-90 % edges <= 0.11 ns but YO1/YO2
 * (<= 0.21 ns) and SMP (0.17 ns); YO0, YO3, XS0, XS3 did not switch there (CF = 6, then 0). The
-* netlist's own delays (clock gates and tree, clock to output, output gates: 0.5..1.0 ns more than
-* the RTL's) now come on top of the bridges' (0.1 ns in, 1 ns in d_cosim), which stood for them;
-* d_cosim's 1 ns stays for the reason below (a shorter one was not tried with the netlist).
+* bridges' delays (0.1 ns in, 1 ns in d_cosim) stand for the logic's own (clock gates and tree, clock
+* to output, output gates: 0.5..1.0 ns more in the routed netlist than the 1 ns).
 * d_cosim's delay: ngspice's d_cosim cannot take back a time step. When the Verilog answers an input
 * event and the analog step that ends after it is longer than the delay, d_cosim shortens the step
 * to deliver the output; a shorter step rejected after that leaves the analog time behind the

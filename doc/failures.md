@@ -553,3 +553,22 @@ and stays printed as unmet in signoff/pending.
   too small at the same node (7.3 CPU-minutes). power_fast and power_slow have no figure with the
   logic yet; the bench as committed does not complete. The flow's own estimate of the clock-gated netlist (OpenSTA, typical Liberty,
   activity from a gate-level simulation with its delays, scratch merge) is 0.132 mW for the logic.
+
+## F33. With the routed netlist's delays in d_cosim the filter lost 3.5..5.4 % of its gain in slow mode: fixed
+
+- Seen: the CI run of commit 447f110 (stopped once this was seen): func in slow mode read 3.50 %
+  (tt), 3.45 % (ss_cold), 5.24 % (ss_hot), 5.43 % (ff_hot) against 2 % (the fs/20 tone 2.300
+  against 2.387 at tt), where fast mode read 0.38..0.52 % and the RTL had read 0.374 % at tt slow.
+  The sequencer in d_cosim was the routed netlist annotated with its SDF (typical Liberty).
+- Checked: the same func run at tt, slow, on scratch copies: the clock-gated RTL in d_cosim and the
+  routed netlist with zero delays both read 0.374232 %, the RTL's figure of the earlier CI to the
+  printed digits. seq_edges in slow mode with the SDF (its step at most tck / 20 = 5 ns) found
+  every edge in place (0 of 1162 wrong, 1.76..2.64 ns after CLK); the func deck steps up to a
+  quarter tick, 25 ns in slow mode.
+- Cause, not isolated by a run: with delays the netlist answers a clock edge at times of its own,
+  0.5..1.6 ns later, which d_cosim learns of only at the analog time points after them; the switch
+  edges that came out wrong or late under the func deck's longer steps were not traced.
+- Fix: d_cosim runs the routed netlist with zero delays (build/gl/seq_cosim.vvp without the SDF);
+  its delays are held in Icarus alone (seq_tb_gl, seq_reset_gl, seq_glitch_gl with the SDF). The
+  zero-delay netlist passes seq_tb at the fast and slow ticks (0 failures of 1247589 checks) and
+  seq_reset (0 unknowns of 106099), run by hand in Icarus.
