@@ -30,7 +30,7 @@ Blocks, one file each: [src/holdbank.spice](src/holdbank.spice), [src/opamp.spic
 [src/bias.spice](src/bias.spice), [src/tg.spice](src/tg.spice), the top
 [src/dabtapfilter.spice](src/dabtapfilter.spice), the sequencer [rtl/sequencer.sv](rtl/sequencer.sv)
 (its phase registers clock-gated) with its drivers [src/seqdrv_cells.spice](src/seqdrv_cells.spice),
-run in the benches as the flow's routed netlist with its SDF in d_cosim
+run in the benches as the flow's routed netlist in d_cosim (zero delays; its SDF in the Icarus benches, failure note F33)
 ([src/seqdrv.spice](src/seqdrv.spice)), its self-checking bench, reset test and glitch test on the
 RTL and on the routed netlist [tb/](tb/), its OpenROAD flow [flow/run.sh](flow/run.sh) (`make`
 runs it, about 2 minutes), and the netlist as kit cells at transistor level

@@ -36,9 +36,10 @@ Timing (one period = 40 ticks of CLK; tick c starts at a rising edge, c + ½ is 
 edge): reads R1 = [0, 8), R2 = [8, 16), R3 = [16, 24), summing phase S = [24, 40). SMP rises at
 tick 24 and falls at 39½, half a tick (6.25 ns fast, 50 ns slow) before any summing or feedback
 switch opens at 40; the converter must finish its sampling within that half tick. Every switch
-edge, SMP's too, comes 1.79..2.57 ns after the CLK edge that sets it (seq_edges, tt: the routed
-netlist with its typical SDF in d_cosim, whose own output delay is 1 ns, and the kit drivers at
-transistor level). Output sample n at SMP's fall in
+edge, SMP's too, comes 1.26..1.56 ns after the CLK edge that sets it in the benches (seq_edges, tt:
+the routed netlist with zero delays in d_cosim, whose own output delay of 1 ns stands for the
+logic's, and the kit drivers at transistor level); with the routed layout's delays (its SDF,
+typical Liberty) 1.79..2.57 ns (seq_edges on a scratch copy, 0 of 1162 edges wrong). Output sample n at SMP's fall in
 period n:
 
     y[n] = VOCM + sum_{k=0..6} h_k (x[n-k] - VCM) / CF,
