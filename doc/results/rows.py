@@ -30,12 +30,15 @@ SOURCE = {
     "func": "transistors, extracted array", "step": "transistors, extracted array",
     "thd": "transistors, extracted array", "settle": "transistors, extracted array",
     "offset": "transistors, extracted array", "power": "transistors, extracted array",
-    "park": "transistors, extracted array", "seq_edges": "transistors, extracted array",
+    "park": "transistors, extracted array", "seq_edges": "kit-cell drivers, routed netlist in d_cosim",
     "noise": "transistors (.noise and kT/C), extracted array",
     "ac_buf": "schematic", "ac_sum": "schematic", "readloss": "schematic", "droop": "schematic",
     "wtrack": "schematic", "arr": "extracted array",
     "model": "model (block runs at the corner) against a transistor step",
     "seq_tb": "RTL, Icarus", "seq_reset": "RTL, Icarus", "flow": "routed sequencer, OpenSTA",
+    "seq_tb_gl": "routed netlist with its SDF, Icarus",
+    "seq_reset_gl": "routed netlist with its SDF, Icarus",
+    "seq_glitch_gl": "routed netlist with its SDF, Icarus",
 }
 
 
