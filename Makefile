@@ -17,6 +17,9 @@
 #                   (linearity against level and frequency, a long spectrum) from
 #                   model/params_tt.json into doc/results/ and doc/model_records.png, and supply
 #                   rejection at three ripple frequencies (records/, tt, fast mode, ~40 CPU-minutes)
+#   make records-logic  the sequencer's own power with its routed netlist at transistor level, tt,
+#                   both modes (records/, power_logic; two runs of about 50 minutes side by side),
+#                   doc/results/power_logic.csv
 PYTHON ?= python3
 IVERILOG ?= iverilog
 MAGIC ?= magic
@@ -51,7 +54,7 @@ TYP_LIB := $(FLOW_PLATFORM)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 # the gate-level benches run the fast mode's clock, 12.5 ns a tick
 GL_TICK_NS := 12.5
 
-.PHONY: all setup test demo signoff clean layout plot-layout seq-power records logic
+.PHONY: all setup test demo signoff clean layout plot-layout seq-power records records-logic logic
 all: build/rtl/seq_cosim.vvp build/gl/seq_cosim.vvp $(SEQ_TBS) build/logic/sequencer.spice build/layout/coefarray.gds
 
 layout: build/layout/coefarray.gds
@@ -81,7 +84,7 @@ build/tb/seq_tb.vvp build/tb/seq_reset.vvp: build/tb/%.vvp: tb/%.sv rtl/sequence
 
 # The flow, from source, in an emptied build/flow/orfs; make all runs it when the RTL or the
 # flow's files change (ORFS itself would not rerun its steps for a changed setting in config.mk).
-$(SEQ_GL) $(SEQ_ODB) &: $(FLOW_SRC)
+$(SEQ_GL) $(SEQ_ODB) $(FLOW_RESULTS)/6_final.spef &: $(FLOW_SRC)
 	rm -rf build/flow/orfs
 	SIGNOFF_DIR= FLOW_HOME=$(FLOW_HOME) sh flow/run.sh
 
@@ -145,15 +148,19 @@ seq-power: build/gl/power.rpt
 # power pins: logic/gl2spice.tcl adds the two ports and ties every cell's VDD and VSS pin to them
 # (yosys connect -port, cell by cell); constants become VPWR and VGND (write_spice -pos, -neg).
 # Not VDD: ngspice would take a late port of that name for the parameter vdd (failure note F32).
+# Then each net's route capacitance from the flow's extraction (6_final.spef), lumped to VGND
+# (logic/spef_caps.py); a net of the SPEF that the netlist lacks stops it.
 LOGIC_GL ?= $(SEQ_GL)
+LOGIC_SPEF ?= $(FLOW_RESULTS)/6_final.spef
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 logic: build/logic/sequencer.spice
-build/logic/sequencer.spice: $(LOGIC_GL) logic/gl2spice.tcl
+build/logic/sequencer.spice: $(LOGIC_GL) $(LOGIC_SPEF) logic/gl2spice.tcl logic/spef_caps.py
 	mkdir -p build/logic
-	rm -f $@
-	GL_NETLIST=$(LOGIC_GL) GL_TOP=sequencer GL_OUT=$@ \
+	rm -f $@ build/logic/sequencer_gates.spice
+	GL_NETLIST=$(LOGIC_GL) GL_TOP=sequencer GL_OUT=build/logic/sequencer_gates.spice \
 	GL_CELLS=$(STDCELL)/spice/sg13g2_stdcell.spice GL_CDL=$(STDCELL)/cdl/sg13g2_stdcell.cdl \
 	    yosys -q -l build/logic/gl2spice.log -c logic/gl2spice.tcl
+	$(PYTHON) logic/spef_caps.py $(LOGIC_SPEF) build/logic/sequencer_gates.spice $@
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -181,6 +188,19 @@ records: all model/params_tt.json model/records.py model/dabtap.py
 	    --out build/records/psrr_$$tag || exit 1; done
 	$(PYTHON) doc/results/psrr_record.py "records run (make records) of commit $$(git rev-parse --short HEAD)" \
 	  $$(ls -d build/records/psrr_*/spec/psrr/*)
+
+# the logic's own power at transistor level (benches/power_logic.sp: the routed netlist as kit cells
+# with its route capacitance, and the drivers, each on a supply of its own), tt, both modes, two
+# runs side by side of about 50 minutes each, into doc/results/power_logic.csv
+records-logic: all
+	@for r in fast:1 slow:0; do tag=$${r%%:*}; hs=$${r#*:}; \
+	  signoff sim records/dabtapfilter.records.toml power_logic --corner tt --at hs=$$hs \
+	    --out build/records/power_logic_$$tag > build/records_power_logic_$$tag.log 2>&1 & done; \
+	  wait; cat build/records_power_logic_*.log
+	$(PYTHON) doc/results/power_logic_record.py \
+	  "power_logic runs (make records-logic, tt) of commit $$(git rev-parse --short HEAD)" \
+	  fast=$$(ls -d build/records/power_logic_fast/spec/power_logic/*) \
+	  slow=$$(ls -d build/records/power_logic_slow/spec/power_logic/*)
 
 clean:
 	rm -rf build
