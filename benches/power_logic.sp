@@ -18,19 +18,21 @@ dabtapfilter power_logic: the sequencer's own power, its routed netlist at trans
 * but for its slot pointers, so the average is taken over periods 1 and 2, one of each parity,
 * whole periods from a rising edge. KLU: about a fifth less time than the default solver on this
 * deck (4 min 17 s against 3 min 32 s for the first 120 ns at tt); the bench has no .noise.
-* Integration: trapezoidal, over the configuration's gear. With gear the run stopped on a time step
-* too small just after a clock edge (at 106 ns, 150 ns, 163 ns in fast mode, 650 ns and 1.35 us in
-* slow mode, by run), blamed on a node that a saved run showed static at the time (a flop's inner
-* stack node at 0 V, with its clock, data and outputs still): not a stiff node but a step that no
-* longer converged anywhere. The route capacitance, a node shunt and backward Euler did not stop
-* it; with trap the same deck ran through the fast mode's 163 ns (scratch runs, failure note F32).
+* Integration: trapezoidal, over the configuration's gear, and a charge tolerance of 1e-18 C
+* (ngspice's default 1e-14). With the defaults, gear or trap, runs stopped on a time step too small
+* just after a clock edge (106 ns to 1.35 us, by run), blamed on a node that a saved run showed
+* static at the time (a flop's inner stack node at 0 V): not a stiff node but a step that no longer
+* converged anywhere. Three kit cells do the same (one sg13g2_lgcp_1, one sg13g2_dfrbpq_1 and an
+* inverter toggling it, scratch deck: stopped at 1.21 us with gear, 1.11 us with reltol = 1e-4); the
+* same three cells ran their 2 us with trap and chgtol = 1e-18, and with reltol = 1e-5 (twice the
+* time). Route capacitance and a node shunt did not stop it (failure note F32).
 * rshunt: 1e-10 S from every node to ground, for the inner nodes of the cells' transistor stacks,
-* which float whenever both their transistors are off (kept from the scratch runs; at most
-* 1.2 V x 1e-10 S on each of about 3000 nodes: under 0.4 uW, 0.3 % of the logic's figure).
+* which float whenever both their transistors are off (at most 1.2 V x 1e-10 S on each of about
+* 3000 nodes: under 0.4 uW, 0.3 % of the logic's figure).
 * Cost: about 26 s of one core a tick, 55 minutes a run: a records bench (make records-logic).
 .option klu
 .option rshunt=1e10
-.option method=trap
+.option method=trap chgtol=1e-18
 .param hs=1
 .param cs0=0 cm0=0 cs1=0 cm1=1 cs2=0 cm2=3 cs3=0 cm3=7 cs4=0 cm4=3 cs5=0 cm5=1 cs6=0 cm6=0 cfu=6
 .include $ROOT/src/seqdrv_cells.spice

@@ -212,23 +212,27 @@ why the delays are held by the SDF benches. In seq_tb a check that falls less th
 asynchronous reset waits until then: the reset reaches the outputs through its buffers and the
 output gates (more than 1.25 ns for some, F26).
 
-## The sequencer at transistor level (make logic, the power bench)
+## The sequencer at transistor level (make logic, the logic's power)
 
 `make logic` turns the flow's final gate-level netlist (build/flow/orfs/.../6_final.v, from
-flow/run.sh) into one SPICE subcircuit of kit cells, build/logic/sequencer.spice (logic/gl2spice.tcl,
-Yosys in Tcl mode): the kit's cells are read as blackboxes in the port order of their SPICE
-subcircuits (directions from the CDL), the netlist is read against them, two ports VDD and VSS are
-added after the module's own and every cell's VDD and VSS pins are tied to them, and write_spice
-writes the module with its buses most significant bit first, constants on VDD and VSS. A cell that
-is not in the kit, or an assign (which write_spice would write as a 0 V source), stops it. The
-ungated netlist of this issue gives 771 cells, 5620 transistors: 74 sg13g2_dfrbpq_1, a clock tree of
-one sg13g2_buf_8 and 16 sg13g2_buf_16 with 15 dummy loads, 237 sg13g2_buf_1, and the decode.
+flow/run.sh) into one SPICE subcircuit of kit cells, build/logic/sequencer.spice. First
+logic/gl2spice.tcl (Yosys in Tcl mode): the kit's cells are read as blackboxes in the port order of
+their SPICE subcircuits (directions from the CDL), the netlist is read against them, two ports VPWR
+and VGND are added after the module's own and every cell's VDD and VSS pins are tied to them, and
+write_spice writes the module with its buses most significant bit first, constants on VPWR and VGND.
+A cell that is not in the kit, or an assign (which write_spice would write as a 0 V source), stops
+it. Then logic/spef_caps.py adds each net's route capacitance from the flow's extraction
+(6_final.spef, total wire capacitance per net), lumped to VGND: 727 nets, 2.36 pF in all, the
+largest the clock nets (clk 21 fF, the gated clock's root 24 fF); wire resistance is left out. The
+clock-gated netlist gives 696 cells, 5386 transistors: 76 sg13g2_dfrbpq_1, 2 sg13g2_lgcp_1, 216
+sg13g2_buf_1 (output and hold buffers), 14 sg13g2_buf_4 of the gated trees, and the decode.
 
-seqdrv has two variants with the same ports: src/seqdrv.spice (the RTL in d_cosim behind bridges)
-and src/seqdrv_gl.spice (that subcircuit fed from CLK, RST_N and the programme pins at their real
-levels); both drive the same kit-cell drivers, seqdrv_cells (src/seqdrv_cells.spice). The top no
-longer includes either: each whole-filter deck includes the one it runs. The power bench runs the
-gate-level one, every other bench the RTL.
+seqdrv has two variants with the same ports: src/seqdrv.spice (the routed netlist in d_cosim behind
+bridges, every whole-filter bench) and src/seqdrv_gl.spice (build/logic/sequencer.spice fed from
+CLK, RST_N and the programme pins at their real levels); both drive the same kit-cell drivers,
+seqdrv_cells (src/seqdrv_cells.spice). The top includes neither: each whole-filter deck includes
+the one it runs. No CI bench runs the gate-level variant inside the whole filter: at about 26 s of
+one core a tick, the power bench's 325 ticks would take more than 2.3 hours a run.
 
 Supply names. Inside seqdrv the supply net is VPWR, and the sequencer's supply ports are VPWR and
 VGND: ngspice (45) replaces a node token that matches a .param name (every deck has vdd) with that
@@ -236,13 +240,14 @@ parameter when it stands far down a long subcircuit line (from about its 100th t
 test), without an error, so a port called VDD there left every logic cell and driver unpowered
 (failure note F32). seqdrv_cells takes VDD and VSS first for the same reason.
 
-What it costs, and what is not done yet. With the cells powered, the logic-alone bench in its first
-form (scratch run, tt, fast mode) ran about 20 s a tick, against about 0.7 s a tick for the whole
-analog filter with the RTL sequencer, and stopped at 269 ns with a time step too small at a node of
-the logic (wptr_nx_3_); the power bench stopped at the same node at 50.3 ns, as RST_N rises, after an
-operating point by dynamic gmin stepping. Each kit transistor is one PSP device and the logic has 5620 of them; where
-the time goes (iterations a time point, rejected points at the clock edges, the operating point) is
-not measured yet on a powered run. No power figure with the logic at transistor level exists yet.
+The logic's own power (benches/power_logic.sp, `make records-logic`, outside CI): the sequencer and
+its drivers alone, the logic on one bench supply and the drivers on another, the drivers loaded by
+the switch gates' estimated loads, clock, reset and programme as in the power bench, averaged over
+periods 1 and 2 (one of each parity). Trapezoidal integration with a 1e-10 S shunt on every node:
+with the configuration's gear the runs stopped on a time step too small just after a clock edge,
+at a different time and node in each run (F32).
+
+POWER_LOGIC_RESULT
 
 ## The drawn coefficient array (layout/coefarray.tcl)
 
