@@ -4,8 +4,8 @@ dabtapfilter power: average supply power with a sine running (rows power_fast, p
 * is not in this figure. The flow's estimate for it is 0.132 mW at tt, fast mode (make seq-power:
 * OpenSTA on the routed netlist, typical Liberty, activity from a simulation of the netlist with its
 * delays). The transistor-level route, the netlist as kit cells (make logic, src/seqdrv_gl.spice,
-* benches/power_logic.sp), does not complete a run yet (failure note F32); it stands in
-* signoff/pending.
+* benches/power_logic.sp), runs about 26 s of one core a tick and has no complete run yet (failure
+* note F32); it stands in signoff/pending.
 * Default programme, a 0.1 V sine at fs/20 through 500 ohm. Power is VDD's current times VDD,
 * averaged over periods 4 to 7 (whole periods). The bias current IBIAS (10 uA) is drawn from VDD
 * too. The references' own power is printed apart.

@@ -44,7 +44,7 @@ The plan's review (DR-1 to DR-12)
    * - DR-5 logic power not derived
      - power bench: VDD's power with the kit-cell drivers at transistor level (the RTL in d_cosim draws nothing); drivers' share from a scratch copy of the top with a 0 V probe in each block's supply (power bench, tt)
      - 1.340 mW fast, 0.209 mW slow at tt; drivers 0.005 mW fast; the logic itself, from the flow (make seq-power: OpenSTA, typical Liberty, activity from a simulation of the routed netlist with its delays, scratch run): 0.132 mW at tt fast with the phase registers clock-gated, 0.650 mW before
-     - open: the power rows do not count the logic at transistor level yet; the netlist as kit cells (make logic) stops on a time step too small (F32; signoff/pending, gate_level_sequencer)
+     - open: the power rows do not count the logic at transistor level yet; the netlist as kit cells (make logic, with its route capacitance; records bench power_logic) stops on a time step too small (F32; signoff/pending, gate_level_sequencer)
    * - DR-6 read loss: a 5 fF bus cannot be built
      - C_H = 10 pF, read TG 2 um; the followers' fold nodes follow the input (their pair's gate-drain capacitance leaves the bus); readloss bench (one slot read six times, alternating with another, through the array's real tap); taps row
      - read_loss 0.247 % (ff_hot; 0.214 % at ss_hot) (limit 0.18 %); taps worst 1.29 % (ss_hot, programme 3; 1.07 % ss_cold, 0.94 % tt, 0.97 % ff_hot)

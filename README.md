@@ -34,8 +34,9 @@ run in the benches as the flow's routed netlist in d_cosim (zero delays; its SDF
 ([src/seqdrv.spice](src/seqdrv.spice)), its self-checking bench, reset test and glitch test on the
 RTL and on the routed netlist [tb/](tb/), its OpenROAD flow [flow/run.sh](flow/run.sh) (`make`
 runs it, about 2 minutes), and the netlist as kit cells at transistor level
-([src/seqdrv_gl.spice](src/seqdrv_gl.spice), `make logic`, [logic/gl2spice.tcl](logic/gl2spice.tcl);
-it does not complete a run yet, failure note F32). Switch table, timing, the drawn array and the
+([src/seqdrv_gl.spice](src/seqdrv_gl.spice), `make logic`, [logic/gl2spice.tcl](logic/gl2spice.tcl)
+with each net's route capacitance from the flow's SPEF, [logic/spef_caps.py](logic/spef_caps.py);
+its power bench, `make records-logic`, has no complete run yet, failure note F32). Switch table, timing, the drawn array and the
 block budget: [doc/design.md](doc/design.md). Review table: [doc/design_review.rst](doc/design_review.rst).
 Design failures: [doc/failures.md](doc/failures.md). Datasheet: [doc/datasheet.md](doc/datasheet.md). Behavioural
 model: [model/dabtap.py](model/dabtap.py), characterised at each corner by the model bench

@@ -126,8 +126,9 @@ d_cosim). Its own power from the flow (make seq-power: OpenSTA on the routed net
 Liberty, activity from a simulation of the netlist with its delays, fast mode; scratch run): 0.132
 mW with the phase registers clock-gated (sequential 0.091, combinational 0.019, clock tree 0.021),
 against a budget of 0.15 mW; 0.650 mW before the gating. With it the fast-mode total would be about
-1.47 mW against 1.5 mW. The transistor-level run of the logic does not complete yet (failure note
-F32).
+1.47 mW against 1.5 mW. The logic at transistor level (its routed netlist as kit cells with the
+route capacitance of its layout, benches/power_logic.sp, make records-logic) has no complete run
+yet: ngspice stops on a time step too small just after a clock edge (failure note F32).
 
 Noise at tt, fast / slow (noise bench, uVrms at VOUT): bank buffers 117 / 143, summer 99 / 94,
 tap sampling (kT/C) 42, flicker 30 / 22, hold slots (kT/C) 28, CF reset (kT/C) 26, read switches

@@ -243,11 +243,14 @@ test), without an error, so a port called VDD there left every logic cell and dr
 The logic's own power (benches/power_logic.sp, `make records-logic`, outside CI): the sequencer and
 its drivers alone, the logic on one bench supply and the drivers on another, the drivers loaded by
 the switch gates' estimated loads, clock, reset and programme as in the power bench, averaged over
-periods 1 and 2 (one of each parity). Trapezoidal integration with a 1e-10 S shunt on every node:
-with the configuration's gear the runs stopped on a time step too small just after a clock edge,
-at a different time and node in each run (F32).
-
-POWER_LOGIC_RESULT
+periods 1 and 2 (one of each parity). Trapezoidal integration, a charge tolerance of 1e-18 C and
+a 1e-10 S shunt on every node: with ngspice's defaults (gear or trap) the runs stopped on a time step
+too small just after a clock edge, at a different time and node in each run, and three kit cells
+(a clock gate, a flop and an inverter) do the same in a scratch deck (F32). With these settings the
+slow-mode run still stopped, at 1.50 us; the fast-mode run went 30 minutes without a stop before a
+time-out ended it. No complete run exists yet, so the logic's power in this document is the flow's
+estimate (OpenSTA, above); where the time goes at 26 s a tick (iterations a time point, rejected
+points at the clock edges) is not measured.
 
 ## The drawn coefficient array (layout/coefarray.tcl)
 
@@ -286,7 +289,7 @@ Figures from the sign-off run that the README names (extracted coefficient array
 whole-filter benches, schematic blocks), at tt and at the block's worst corner; the power split from
 a scratch copy of the top with a 0 V probe in each block's supply, power bench at tt (the sign-off's
 power rows count the total only). The logic's own power is in none of these figures: in d_cosim
-the sequencer (now its routed netlist) draws nothing. Its power from OpenSTA is 0.130 mW at tt in
+the sequencer (now its routed netlist) draws nothing. Its power from OpenSTA is 0.132 mW at tt in
 fast mode (the section on the flow above; budget 0.15 mW, the analog blocks with their drivers
 1.35 mW).
 

@@ -531,7 +531,7 @@ and stays printed as unmet in signoff/pending.
   (60.6 dB at tt; 85.5 dB without noise) at tt, ss_cold and ff_hot; the linearity records of make
   records are the model's and read 8.6 dB better than the transistors at tt.
 
-## F32. The gate-level sequencer ran unpowered at transistor level: fixed; no power figure with it yet: open
+## F32. The gate-level sequencer ran unpowered at transistor level: fixed; its runs stopped on a time step too small
 
 - Seen: the first power runs with the gate-level sequencer at transistor level (src/seqdrv_gl.spice,
   scratch and signoff sim runs at tt) read 1.692 mW in fast mode and 1.230 mW in slow mode (1.340 and
@@ -553,6 +553,34 @@ and stays printed as unmet in signoff/pending.
   too small at the same node (7.3 CPU-minutes). power_fast and power_slow have no figure with the
   logic yet; the bench as committed does not complete. The flow's own estimate of the clock-gated netlist (OpenSTA, typical Liberty,
   activity from a gate-level simulation with its delays, scratch merge) is 0.132 mW for the logic.
+- Attempts on the time step, each a run of power_logic at tt (logic and drivers on supplies of their
+  own; signoff sim with the records configuration, or scratch copies of its deck):
+  1. Route capacitance from the flow's SPEF on every net (logic/spef_caps.py, 2.36 pF): stopped at
+     163 ns (fast) and 1.35 us (slow), at a flop's inner node x0.net12; an earlier scratch copy
+     reached 120 ns, its end.
+  2. With rshunt = 1e10 as well: stopped at 163 ns (fast) and 650 ns (slow). A copy that saved the
+     flop's nodes stopped at 150 ns: the flop blamed was static (clock low, data, outputs and the
+     inner node at their rails); every stop fell 0 to 0.5 ns into a clock edge. Not a stiff node:
+     a step from which Newton converged nowhere, the node named being one of the first in the list.
+  3. Trapezoidal integration: a scratch copy ran to its end at 175 ns; the records runs stopped at
+     144 ns (fast) and at 650 ns (slow) again. Backward Euler (maxord = 1) ran too slowly to tell.
+  Three kit cells reproduce it in a scratch deck with the configuration's header (one
+  sg13g2_lgcp_1 whose enable is RST_N, one sg13g2_dfrbpq_1 on its gated clock and an sg13g2_inv_1
+  toggling it; CLK through 50 ohm, 1 ns edges): stopped at 1.21 us with gear; 1.11 us with
+  reltol = 1e-4; 0.32 us with gmin = 1e-9; ran its 2 us with trap and chgtol = 1e-18 (57 s) and
+  with gear and reltol = 1e-5 (83 s). Four flops of a counter with an ideal clock stopped at 344 ns
+  (gear), ran 2 us with chgtol = 1e-18 or reltol = 1e-4. A single flop toggling, the clock gate
+  alone and two inverters ran 2 us with the defaults. With trap and chgtol = 1e-18 the three cells
+  ran 6 us and the four-flop counter 4 us; gear with chgtol = 1e-18 ran the three cells 2 us too.
+  4. Trapezoidal integration with chgtol = 1e-18 (the deck as committed, records runs of commit
+     fa96570): slow mode stopped at 1.50 us (tick 14.5, just after a clock edge) at x0.net11;
+     fast mode ran on, 30 minutes beside the sign-off's eight runs, until signoff's default time-out
+     for a bench (30 minutes) ended it, with no stop of its own. The records bench now has a time-out
+     of 120 minutes.
+- Open: no complete run of the logic at transistor level yet, so no power figure from it; the
+  flow's 0.132 mW stands for the logic. The stops are a property of the simulator with the kit's
+  PSP cells on fast edges (three cells reproduce them), not of the netlist; what tolerance makes
+  every run complete is not known.
 
 ## F33. With the routed netlist's delays in d_cosim the filter lost 3.5..5.4 % of its gain in slow mode: fixed
 
