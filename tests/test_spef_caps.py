@@ -27,7 +27,7 @@ def caps(text):
 
 def test_caps_named_and_scaled(tmp_path):
     out = tmp_path / "small.spice"
-    r = run(CASES / "spef_small.spef", CASES / "spef_small.spice", out)
+    r = run(CASES / "spef_small_handwritten.txt", CASES / "spef_small.spice", out)
     assert r.returncode == 0, r.stderr
     text = out.read_text()
     found, where = caps(text)
@@ -44,7 +44,7 @@ def test_caps_named_and_scaled(tmp_path):
 
 def test_net_not_in_netlist_fails(tmp_path):
     spef = tmp_path / "extra.spef"
-    spef.write_text((CASES / "spef_small.spef").read_text()
+    spef.write_text((CASES / "spef_small_handwritten.txt").read_text()
                     .replace("*3 wptr_nx\\[3\\]", "*3 wptr_nx\\[4\\]"))
     out = tmp_path / "small.spice"
     r = run(spef, CASES / "spef_small.spice", out)
@@ -55,7 +55,7 @@ def test_net_not_in_netlist_fails(tmp_path):
 
 def test_garbled_net_line_fails(tmp_path):
     spef = tmp_path / "garbled.spef"
-    spef.write_text((CASES / "spef_small.spef").read_text().replace("*D_NET *2 0.0005", "*D_NET *2"))
+    spef.write_text((CASES / "spef_small_handwritten.txt").read_text().replace("*D_NET *2 0.0005", "*D_NET *2"))
     out = tmp_path / "small.spice"
     r = run(spef, CASES / "spef_small.spice", out)
     assert r.returncode != 0
@@ -64,7 +64,7 @@ def test_garbled_net_line_fails(tmp_path):
 
 def test_other_unit_fails(tmp_path):
     spef = tmp_path / "ff.spef"
-    spef.write_text((CASES / "spef_small.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+    spef.write_text((CASES / "spef_small_handwritten.txt").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
     out = tmp_path / "small.spice"
     assert run(spef, CASES / "spef_small.spice", out).returncode != 0
     assert not out.exists()
