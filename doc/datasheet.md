@@ -10,8 +10,11 @@ Sources of the figures. Unless a line says otherwise, every figure is from the C
 b72ab75 on a clean clone (`.ci/run`, `signoff run` at the corners tt; ss_cold: ss, 1.14 V,
 -40 C; ss_hot: ss, 1.14 V, 85 C; ff_hot: ff, 1.32 V, 85 C), simulated on transistors (ngspice,
 the RTL sequencer in d_cosim with its kit-cell drivers at transistor level); the coefficient array
-is the one extracted from its drawn layout, the other blocks are schematics. The behavioural
-model is not built yet, so no figure here comes from a model. The run results the plots use are
+is the one extracted from its drawn layout, the other blocks are schematics. Figures of the
+behavioural model say so where they stand (the model's section: the model bench's run at tt,
+model/params_tt.json, and make records). The rows of the model, the routed sequencer and its flow
+have no CI figure here yet: no CI run with them has completed on an unloaded machine (the table
+below is generated from a complete run only). The run results the plots use are
 in doc/results/ (extracted from that run by doc/results/extract.py); doc/plot_datasheet.py draws
 them.
 
