@@ -575,8 +575,9 @@ and stays printed as unmet in signoff/pending.
   4. Trapezoidal integration with chgtol = 1e-18 (the deck as committed, records runs of commit
      fa96570): slow mode stopped at 1.50 us (tick 14.5, just after a clock edge) at x0.net11;
      fast mode ran on, 30 minutes beside the sign-off's eight runs, until signoff's default time-out
-     for a bench (30 minutes) ended it, with no stop of its own. The records bench now has a time-out
-     of 120 minutes.
+     for a bench (30 minutes) ended it, with no stop of its own; a rerun with a time-out of 40
+     minutes (the setting is the whole time-out, not a multiple), beside the sign-off's runs, ran
+     its 40 minutes with no stop. The records bench now has a time-out of 120 minutes.
 - Open: no complete run of the logic at transistor level yet, so no power figure from it; the
   flow's 0.132 mW stands for the logic. The stops are a property of the simulator with the kit's
   PSP cells on fast edges (three cells reproduce them), not of the netlist; what tolerance makes
