@@ -377,6 +377,12 @@ and stays printed as unmet in signoff/pending.
   rows do not allow; a faster path needs the model of the next part of the plan, which can carry
   the long records, while the transistor benches keep one run per row and corner.
 
+- Seen too: the CI run of commit fa96570 on a clean clone, with two records runs and scratch runs
+  beside it, ended SIGNOFF FAIL: the four step runs passed signoff's default time-out (30 minutes)
+  and the model bench at ss_cold its 20 minutes. A first fix (step minutes = 15, read as a multiple)
+  lowered the step time-out instead: minutes is the whole time-out. Fix: step 45, model 30
+  (sign-off configuration); CI not run yet with them.
+
 ## F23. The sequencer's detailed routing stalled on the platform's tracks: fixed
 
 - Seen: flow/run.sh, first run (platform tracks, 30 % utilisation): pin access took minutes, and the
