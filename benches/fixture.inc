@@ -13,6 +13,11 @@
 * settings' samples were unchanged: the same THD to 0.01 dB over periods 8..27); the power deck at
 * tt, run with xtrtol = 7 in both, went from 10014 to 8594 time points with power.p_mw at 1.41574
 * and 1.41578 mW.
+* Linear solver: KLU. Against ngspice's default (Sparse 1.3) it left every printed figure of the
+* scratch runs unchanged to the digits printed (the CI decks of commit fa96570: thd at ss_cold
+* -72.7771 dBc both, settle at ss_hot fast 178.282 ns both, an offset sample at tt to 1 nV) and took
+* 16..19 % less time. (.noise is not run through this fixture: KLU breaks it.)
+.option klu
 .param tck={12.5n + (1-hs)*87.5n}
 .param tedge=1n
 .csparam tmaxs={tck/4}

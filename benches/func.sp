@@ -9,6 +9,9 @@ dabtapfilter func: the whole filter filtering a two-tone sine (rows function_tt,
 * the sequencer: the RTL in d_cosim with its kit-cell drivers
 .include $ROOT/src/seqdrv.spice
 .include $ROOT/benches/fixture.inc
+* time steps: ngspice's own trtol (7), which XSPICE lowers to 1 when d_cosim is in the deck; see
+* the [spice] section of signoff/dabtapfilter.toml for the scratch runs that compared the two
+.option xtrtol=7
 .include $ROOT/benches/prog.inc
 .param f1={fs/20} f2={0.385*fs} a1=0.05 a2=0.05
 .csparam f1={f1}

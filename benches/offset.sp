@@ -13,6 +13,9 @@ dabtapfilter offset: output offset with the input at its common mode (row offset
 * the sequencer: the RTL in d_cosim with its kit-cell drivers
 .include $ROOT/src/seqdrv.spice
 .include $ROOT/benches/fixture.inc
+* time steps: ngspice's own trtol (7), which XSPICE lowers to 1 when d_cosim is in the deck; see
+* the [spice] section of signoff/dabtapfilter.toml for the scratch runs that compared the two
+.option xtrtol=7
 .include $ROOT/benches/prog.inc
 .param tstop={4.5*tck + 7*40*tck + 2*tck}
 .csparam tstop={tstop}

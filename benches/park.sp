@@ -18,6 +18,9 @@ dabtapfilter park: VOUT in a long reset and with CF = 0 (review finding R-5)
 * the sequencer: the RTL in d_cosim with its kit-cell drivers
 .include $ROOT/src/seqdrv.spice
 .include $ROOT/benches/fixture.inc
+* time steps: ngspice's own trtol (7), which XSPICE lowers to 1 when d_cosim is in the deck; see
+* the [spice] section of signoff/dabtapfilter.toml for the scratch runs that compared the two
+.option xtrtol=7
 .param tclk=25.02u trel=50u tstop=100u
 .csparam tstop={tstop}
 .csparam tmaxp={tck/2}

@@ -15,6 +15,9 @@ dabtapfilter power: average supply power with a sine running (rows power_fast, p
 * the sequencer: the routed netlist in d_cosim, with the kit-cell drivers
 .include $ROOT/src/seqdrv.spice
 .include $ROOT/benches/fixture.inc
+* time steps: ngspice's own trtol (7), which XSPICE lowers to 1 when d_cosim is in the deck; see
+* the [spice] section of signoff/dabtapfilter.toml for the scratch runs that compared the two
+.option xtrtol=7
 .include $ROOT/benches/prog.inc
 .param tstop={4.5*tck + 8*40*tck}
 .csparam tstop={tstop}

@@ -16,6 +16,9 @@ dabtapfilter settle: settling of a full-scale output in the summing phase (rows 
 * the sequencer: the RTL in d_cosim with its kit-cell drivers
 .include $ROOT/src/seqdrv.spice
 .include $ROOT/benches/fixture.inc
+* time steps: ngspice's own trtol (7), which XSPICE lowers to 1 when d_cosim is in the deck; see
+* the [spice] section of signoff/dabtapfilter.toml for the scratch runs that compared the two
+.option xtrtol=7
 .include $ROOT/benches/prog.inc
 * period n starts at 4.5 + 40 n ticks, and 32 ticks later once the first hold is over (the second
 * hold counts from the clock, not from time); the clock is held low from just before tick 30 of a

@@ -27,6 +27,9 @@ dabtapfilter step: each tap from a step response (row taps)
 * the sequencer: the RTL in d_cosim with its kit-cell drivers
 .include $ROOT/src/seqdrv.spice
 .include $ROOT/benches/fixture.inc
+* time steps: ngspice's own trtol (7), which XSPICE lowers to 1 when d_cosim is in the deck; see
+* the [spice] section of signoff/dabtapfilter.toml for the scratch runs that compared the two
+.option xtrtol=7
 .param astep=0.05
 * programme p's period 0 starts at s_p (a rising clock edge); programme 1 runs 17 periods and 34
 * ticks, programmes 2..4 9 periods and 34 ticks; its reset falls 4.25 ticks before s_p, its pins

@@ -10,6 +10,10 @@ dabtapfilter thd: distortion of a coherent sine near fs/20 at 0.5 Vpp output (ro
 * the sequencer: the RTL in d_cosim with its kit-cell drivers
 .include $ROOT/src/seqdrv.spice
 .include $ROOT/benches/fixture.inc
+* time steps: trtol stays at 1 (XSPICE's) here, unlike the other whole-filter decks: with ngspice's
+* own 7 the THD at ss_cold read -71.36 against -72.78 dBc (HD2 2.1 dB higher), harmonics near
+* 50 uV being the smallest signals that any row measures (the [spice] section of
+* signoff/dabtapfilter.toml)
 .include $ROOT/benches/prog.inc
 .param ain=0.1047
 .param tstop={4.5*tck + 30*40*tck + 2*tck}

@@ -8,6 +8,9 @@
 * repeats itself only from period 9 on (at ss_cold, with n0 = 8, y[7] stood 16 mV low: a sample
 * written just after reset still carried its start), so y[n0 - 1] is a settled reference. The run
 * stops after SMP's fall in period n0 + 6, the last sample that the taps need.
+* time steps: ngspice's own trtol (7), which XSPICE lowers to 1 when d_cosim is in the deck; see
+* the [spice] section of signoff/dabtapfilter.toml for the scratch runs that compared the two
+.option xtrtol=7
 .param astep=0.05
 .param s1={4.5*tck}
 .param ts1={s1 + n0*40*tck + 0.25*tck}

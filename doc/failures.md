@@ -382,6 +382,27 @@ and stays printed as unmet in signoff/pending.
   and the model bench at ss_cold its 20 minutes. A first fix (step minutes = 15, read as a multiple)
   lowered the step time-out instead: minutes is the whole time-out. Fix: step 45, model 30
   (sign-off configuration); CI not run yet with them.
+- Seen next: the CI of commit fba4dc5 did not finish within its 120 minutes: the spec check
+  alone took 6240 s on the 8 cores, and the faults rerun the model bench at every corner after it.
+  A whole-filter run is some 700 PSP transistors (426 of them in the kit-cell drivers) evaluated
+  about three times at each of ~35 time points a tick; device evaluation is 87 % of a run's time
+  (ngspice's rusage on a one-period cut of the offset deck: 25 of 28.8 s), so only fewer time
+  points or fewer iterations cut it. Cuts made:
+  - the KLU solver for every whole-filter deck (benches/fixture.inc): 16..19 % less time, figures
+    unchanged to the digits printed (thd at ss_cold, settle at ss_hot, a two-period cut of an
+    offset sample; scratch runs of the decks of commit fa96570). The earlier note found 9 % on the
+    power deck alone on a loaded machine and did not take it; with the CI past its time it is taken.
+  - xtrtol = 7 (ngspice's own trtol) in every whole-filter deck but thd: about 16 % less time
+    again. Figures moved by less than their margins (the [spice] section of the sign-off
+    configuration lists them: func at tt 0.461 -> 0.420 %, settle +0.04 ns and +0.13 ns, power
+    +0.01 %, an offset sample -59 uV); thd at ss_cold moved 1.4 dB (-72.78 -> -71.36 dBc), so
+    thd keeps trtol = 1.
+  - the park rows first among the project's rows, so that the one 100 us slow-mode run starts
+    with the model bench instead of after the short benches.
+  Not cut: the model bench's fault (bus_wire_prefix) reruns the model at four corners side by side
+  with the park fault, so the faults take one model run's time; fewer step programmes or a shorter
+  func record (tried on paper: 14 samples instead of 20 raise the fit's error on the fs/20 tone by
+  1.6x) would change what the rows measure.
 
 ## F23. The sequencer's detailed routing stalled on the platform's tracks: fixed
 
