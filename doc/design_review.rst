@@ -135,7 +135,7 @@ The review of the first landed circuit (R-1 to R-8)
      - met
    * - R-7 CI costs ~350 CPU-minutes
      - whole CI on a clean clone; bench costs from its run folders (README)
-     - 65 minutes on 8 cores for the whole CI, 409 CPU-minutes of ngspice runs (CI run of b72ab75)
+     - 115 minutes on 8 cores for the whole CI, 717 CPU-minutes of ngspice runs (CI run of 848e938, the model bench and the routed sequencer included; 65 minutes and 409 CPU-minutes without them in the CI run of b72ab75)
      - not met (F22)
    * - R-8 the VCM decap is a PMOS on VDD
      - psrr bench (benches/psrr.sp; a 10 mV sine on the fixture's VDD, VIN at VCM; run by make records, outside CI; doc/results/psrr.csv); datasheet, supply rejection

@@ -399,10 +399,18 @@ and stays printed as unmet in signoff/pending.
     thd keeps trtol = 1.
   - the park rows first among the project's rows, so that the one 100 us slow-mode run starts
     with the model bench instead of after the short benches.
-  Not cut: the model bench's fault (bus_wire_prefix) reruns the model at four corners side by side
-  with the park fault, so the faults take one model run's time; fewer step programmes or a shorter
-  func record (tried on paper: 14 samples instead of 20 raise the fit's error on the fs/20 tone by
-  1.6x) would change what the rows measure.
+  Not cut: fewer step programmes or a shorter func record (on paper: 14 samples instead of 20 raise
+  the fit's error on the fs/20 tone by 1.6x) would change what the rows measure.
+- Seen then: the CI run of commit 848e938 on a clean clone passed (SIGNOFF OPEN, exit 0) in 115
+  minutes, 5 short of CI's limit, with a records run beside it for 75 of them: build and tests 3
+  minutes, the spec check 87 (5235 s), the faults check 25 (1485 s). 717 CPU-minutes of ngspice:
+  func 146, step 128, offset 120, thd 88, settle 69, the model bench 51 and its fault 47.
+  The faults check reran the model bench at every corner for the planted fault bus_wire_prefix,
+  and signoff ran those four runs two at a time beside the park fault's one run.
+- Fix: the planted circuit fault is now buffer_cc_short (the bank buffers' Cc at a third; caught
+  by buf_pm, eight short AC runs; it moves the model's follower noise and read time constant:
+  sndr_db 60.56 -> 58.75 dB at tt). The faults check then takes about the park fault's run, some
+  11 minutes; the whole CI about 100 minutes on this machine, still four times R-7's 25.
 
 ## F23. The sequencer's detailed routing stalled on the platform's tracks: fixed
 
@@ -520,6 +528,9 @@ and stays printed as unmet in signoff/pending.
   3p instead of 3f, tests/faults/bus_wire_prefix.patch): tap_agree_pct 29.3 % at tt (model bench
   on a patched scratch copy of commit dcbb137). The bus in the top and in the hold-bank deck are
   two estimates of one wire; they are kept equal by hand.
+- Later: bus_wire_prefix was caught at every corner in the CI run of commit 848e938 (model_taps
+  28.4..29.9 %), but its four model runs held the CI's end for 25 minutes; it was replaced by
+  buffer_cc_short, caught by buf_pm (F22), and its patch removed.
 
 ## F30. The model bench's reference sample at ss_cold still carried the start: fixed
 
@@ -605,6 +616,9 @@ and stays printed as unmet in signoff/pending.
      for a bench (30 minutes) ended it, with no stop of its own; a rerun with a time-out of 40
      minutes (the setting is the whole time-out, not a multiple), beside the sign-off's runs, ran
      its 40 minutes with no stop. The records bench now has a time-out of 120 minutes.
+     With 120 minutes (records run of commit fba4dc5, fast mode, beside a CI run of eight
+     sign-off runs for 75 of them): 117 CPU-minutes, then the time-out, with no stop and no end.
+     ngspice prints nothing while it runs, so how far it got is not known.
 - Open: no complete run of the logic at transistor level yet, so no power figure from it; the
   flow's 0.132 mW stands for the logic. The stops are a property of the simulator with the kit's
   PSP cells on fast edges (three cells reproduce them), not of the netlist; what tolerance makes
