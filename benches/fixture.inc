@@ -15,8 +15,9 @@
 * and 1.41578 mW.
 * Linear solver: KLU. Against ngspice's default (Sparse 1.3) it left every printed figure of the
 * scratch runs unchanged to the digits printed (the CI decks of commit fa96570: thd at ss_cold
-* -72.7771 dBc both, settle at ss_hot fast 178.282 ns both, an offset sample at tt to 1 nV) and took
-* 16..19 % less time. (.noise is not run through this fixture: KLU breaks it.)
+* -72.7771 dBc both, settle at ss_hot fast 178.282 ns both, the last point of a two-period cut of an
+* offset sample at tt to 1 nV) and took 16..19 % less time. (.noise is not run through this
+* fixture: KLU breaks it.)
 .option klu
 .param tck={12.5n + (1-hs)*87.5n}
 .param tedge=1n

@@ -15,7 +15,7 @@ dabtapfilter park: VOUT in a long reset and with CF = 0 (review finding R-5)
 *   smp_max_s                SMP's largest value (V): low in reset, pulsing once the sequencer runs
 .param hs=0
 .include $ROOT/src/dabtapfilter.spice
-* the sequencer: the RTL in d_cosim with its kit-cell drivers
+* the sequencer: the routed netlist in d_cosim (zero delays), with its kit-cell drivers
 .include $ROOT/src/seqdrv.spice
 .include $ROOT/benches/fixture.inc
 * time steps: ngspice's own trtol (7), which XSPICE lowers to 1 when d_cosim is in the deck; see

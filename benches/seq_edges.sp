@@ -1,5 +1,5 @@
 seq_edges: the sequencer with its kit drivers, every switch gate's edge against the timing table (DR-10)
-* seqdrv (rtl/sequencer.sv in d_cosim, kit-cell drivers at transistor level) on a 80 MHz clock
+* seqdrv (the routed netlist in d_cosim, zero delays; kit-cell drivers at transistor level) on a 80 MHz clock
 * (fast mode; hs = 0: 10 MHz) for a reset and four periods of the default programme
 * C = 0, 1, 3, 7, 3, 1, 0 with CF = 6; then RST_N falls in the summing phase of the fifth period,
 * the pins change under reset to C3 = -7 (sign bit set) and CF = 0, and two more periods run.

@@ -13,7 +13,7 @@ dabtapfilter settle: settling of a full-scale output in the summing phase (rows 
 .param hs=1
 .param cs0=0 cm0=0 cs1=0 cm1=1 cs2=0 cm2=3 cs3=0 cm3=7 cs4=0 cm4=3 cs5=0 cm5=1 cs6=0 cm6=0 cfu=6
 .include $ROOT/src/dabtapfilter.spice
-* the sequencer: the RTL in d_cosim with its kit-cell drivers
+* the sequencer: the routed netlist in d_cosim (zero delays), with its kit-cell drivers
 .include $ROOT/src/seqdrv.spice
 .include $ROOT/benches/fixture.inc
 * time steps: ngspice's own trtol (7), which XSPICE lowers to 1 when d_cosim is in the deck; see

@@ -24,7 +24,7 @@ dabtapfilter step: each tap from a step response (row taps)
 * programme (failure note F11). From tick 0.25 the kick has decayed to ~20 uV by the end of R1's reads.
 .param hs=1
 .include $ROOT/src/dabtapfilter.spice
-* the sequencer: the RTL in d_cosim with its kit-cell drivers
+* the sequencer: the routed netlist in d_cosim (zero delays), with its kit-cell drivers
 .include $ROOT/src/seqdrv.spice
 .include $ROOT/benches/fixture.inc
 * time steps: ngspice's own trtol (7), which XSPICE lowers to 1 when d_cosim is in the deck; see

@@ -25,7 +25,7 @@ Block simulations (fast mode), each the block deck of the project named, run at 
               benches/post/noise_post.py) -> buf_noise_vrms, read_sw_noise_vrms,
               buf_flicker_vrms, sum_noise_vrms, c_hold_f, temp_k
 Transistor step response (benches/model/step1.sp): the programme 0,-1,-1,-1,-1,-1,7 / 3 with the
-step bench's fixture (benches/fixture.inc, prog.inc; the RTL sequencer in d_cosim) and its tap
+step bench's fixture (benches/fixture.inc, prog.inc; the routed sequencer in d_cosim) and its tap
 extraction (measure.taps_from_step).
 
 Printed: tap_agree_pct (largest |model tap - transistor tap| in % of the coefficient sum),

@@ -1,8 +1,8 @@
 * model bench, transistor part: the step response of one programme (included by
 * benches/model/model_bench.py after the corner's header, the blocks' netlist and the kit's cells).
 * The fixture and tap extraction of the step bench: benches/fixture.inc and benches/prog.inc, the
-* RTL sequencer in d_cosim with its kit-cell drivers at transistor level. The programme comes in as
-* .param cs<k>, cm<k>, cfu (written by the script before this file); fast mode.
+* routed sequencer netlist in d_cosim with its kit-cell drivers at transistor level. The programme
+* comes in as .param cs<k>, cm<k>, cfu (written by the script before this file); fast mode.
 * The input steps by 0.1 V (500 ohm, 1 ns edge) from VCM - 50 mV, a quarter tick into period n0
 * (set by the script). n0 = 10, as the step bench's first programme: from the start the output
 * repeats itself only from period 9 on (at ss_cold, with n0 = 8, y[7] stood 16 mV low: a sample
