@@ -173,7 +173,9 @@ model bench's run at tt (model/params_tt.json).
 
 ## Power and noise
 
-Power at tt, by block (a probe run of the power bench, fast / slow): summer 0.732 / 0.109 mW, each
+Power at tt, by block (the power bench on a scratch copy of the top with a 0 V probe in each
+block's supply, transistors with the extracted array, run for failure note F19's change of trade;
+not a CI run, its totals equal the table's to the digits shown; fast / slow): summer 0.732 / 0.109 mW, each
 bank buffer 0.284 / 0.042 mW, bias 0.023 / 0.003 mW, switch drivers 0.005 / 0.001 mW, IBIAS
 0.012 mW; 1.340 / 0.209 mW in all. The logic draws nothing in these runs (its routed netlist runs in
 d_cosim). Its own power from the flow (make seq-power: OpenSTA on the routed netlist, typical
