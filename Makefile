@@ -17,6 +17,9 @@
 #                   (linearity against level and frequency, a long spectrum) from
 #                   model/params_tt.json into doc/results/ and doc/model_records.png, and supply
 #                   rejection at three ripple frequencies (records/, tt, fast mode, ~40 CPU-minutes)
+#   make records-buf  the bank buffers' loop (ac_buf, all six load configurations) at the crossings of
+#                   1.14 and 1.32 V with -40 and 85 C for slow, typical and fast devices, both modes
+#                   (24 runs, some 40 CPU-minutes), doc/results/buf_pm.csv
 #   make records-logic  the sequencer's own power with its routed netlist at transistor level, tt,
 #                   both modes (records/, power_logic; two runs of about 50 minutes side by side),
 #                   doc/results/power_logic.csv
@@ -54,7 +57,7 @@ TYP_LIB := $(FLOW_PLATFORM)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 # the gate-level benches run the fast mode's clock, 12.5 ns a tick
 GL_TICK_NS := 12.5
 
-.PHONY: all setup test demo signoff clean layout plot-layout seq-power records records-logic logic
+.PHONY: all setup test demo signoff clean layout plot-layout seq-power records records-buf records-logic logic
 all: build/rtl/seq_cosim.vvp build/gl/seq_cosim.vvp $(SEQ_TBS) build/logic/sequencer.spice build/layout/coefarray.gds
 
 layout: build/layout/coefarray.gds
@@ -188,6 +191,17 @@ records: all model/params_tt.json model/records.py model/dabtap.py
 	    --out build/records/psrr_$$tag || exit 1; done
 	$(PYTHON) doc/results/psrr_record.py "records run (make records) of commit $$(git rev-parse --short HEAD)" \
 	  $$(ls -d build/records/psrr_*/spec/psrr/*)
+
+# the bank buffers' loop at the supply and temperature crossings: the corners tt, ss_cold and ff_hot
+# give the devices (with their R and C corners), --at the supply and the temperature
+BUF_X_CORNERS := tt ss_cold ff_hot
+records-buf: all
+	@for c in $(BUF_X_CORNERS); do \
+	  signoff sim signoff/dabtapfilter.toml ac_buf --corner $$c --at vdd=1.14,1.32 --at temp=-40,85 \
+	    --at hs=0,1 --at nconf=6 --out build/records/buf_$$c || exit 1; done
+	$(PYTHON) doc/results/buf_record.py \
+	  "ac_buf runs (make records-buf, schematic buffers, extracted array) of commit $$(git rev-parse --short HEAD)" \
+	  $$(ls -d build/records/buf_*/spec/ac_buf/*)
 
 # the logic's own power at transistor level (benches/power_logic.sp: the routed netlist as kit cells
 # with its route capacitance, and the drivers, each on a supply of its own), tt, both modes, two

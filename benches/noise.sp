@@ -85,7 +85,7 @@ vtg1 st1 sv1 dc 0 ac 0
 xrd1 sv1 bus1 gon goff vdd 0 tg wn=2u wp=0.5u
 cbg1 bus1 out1 12f
 cbs1 bus1 0 3f
-xbuf1 bus1 out1 out1 vbp vdd 0 rf1 opamp
+xbuf1 bus1 out1 out1 vbp vdd 0 rf1 hsn opamp
 cwo1 out1 0 60f
 rslt3 slotsrc st3 10meg noisy=0
 xch3 st3 vcm cap_cmim w=81.65u l=81.65u
@@ -93,7 +93,7 @@ vtg3 st3 sv3 dc 0 ac 0
 xrd3 sv3 bus3 gon goff vdd 0 tg wn=2u wp=0.5u
 cbg3 bus3 out3 12f
 cbs3 bus3 0 3f
-xbuf3 bus3 out3 out3 vbp vdd 0 rf3 opamp
+xbuf3 bus3 out3 out3 vbp vdd 0 rf3 hsn opamp
 cwo3 out3 0 60f
 rslt7 slotsrc st7 10meg noisy=0
 xch7 st7 vcm cap_cmim w=81.65u l=81.65u
@@ -101,7 +101,7 @@ vtg7 st7 sv7 dc 0 ac 0
 xrd7 sv7 bus7 gon goff vdd 0 tg wn=2u wp=0.5u
 cbg7 bus7 out7 12f
 cbs7 bus7 0 3f
-xbuf7 bus7 out7 out7 vbp vdd 0 rf7 opamp
+xbuf7 bus7 out7 out7 vbp vdd 0 rf7 hsn opamp
 cwo7 out7 0 60f
 * refresh gates of the followers' class-AB stages (level set in the control section)
 vrf1 rf1 0 {vdd}

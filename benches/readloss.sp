@@ -115,7 +115,7 @@ XIRF rf rfn vdd 0 sg13g2_inv_1
 XIGN gon on_n vdd 0 sg13g2_inv_1
 XIGF goff off_n vdd 0 sg13g2_inv_1
 XHB vin vcm bus vdd 0 w0 w1 wx wx w0_n w1_n wx_n wx_n bp0 bp1 bpx bpx r0 r1 wx wx r0_n r1_n wx_n wx_n holdbank
-XBUF bus be be vbp vdd 0 rf opamp
+XBUF bus be be vbp vdd 0 rf hs_n opamp
 * bus wiring as estimated in the top: 12 fF guarded by the buffer output, 3 fF to ground; the
 * buffer output's route to the six taps' mux switches
 CBG bus be 12f

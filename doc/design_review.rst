@@ -26,7 +26,7 @@ The plan's review (DR-1 to DR-12)
      - figure
      - status
    * - DR-1 follower output stage out of headroom at the bottom of the range
-     - ac_buf: followers at 0.14, 0.25 and 0.36 V in, 1 and 7 pF taps, both modes, every corner (row buf_gain); class-AB second stage, its NMOS at gm/Id ~ 19; thd at every corner
+     - ac_buf: followers at 0.14, 0.15, 0.25, 0.35 and 0.36 V in, loads from no section to 7 Cu, both modes, every corner (row buf_gain); class-AB second stage, its NMOS at gm/Id ~ 19; thd at every corner
      - buf_gain worst 68.8 dB (ss_hot, fast); thd worst -72.8 dBc (ss_cold, fast)
      - met
    * - DR-2 summer restarted from VCM each S
@@ -38,8 +38,8 @@ The plan's review (DR-1 to DR-12)
      - sum_pm worst 66.2 deg (ff_hot, fast); settle_fast at ss_cold 168.1 ns
      - met
    * - DR-4 nulling resistor fixed while slow mode divides the currents
-     - nulling MOS biased through a replica of the second stage; ac_buf and ac_sum at hs = 0 and 1, 1 and 7 pF taps, every corner
-     - buf_pm worst 56.3 deg (ff_hot, slow); sum_pm worst 66.2 deg (ff_hot, fast)
+     - nulling MOS biased through a replica of the second stage; ac_buf (double injection, loads from no section to 7 Cu) and ac_sum at hs = 0 and 1, every corner
+     - buf_pm worst 61.6 deg (ff_hot, fast); sum_pm worst 66.2 deg (ff_hot, fast)
      - met
    * - DR-5 logic power not derived
      - power bench: VDD's power with the kit-cell drivers at transistor level (the RTL in d_cosim draws nothing); drivers' share from a scratch copy of the top with a 0 V probe in each block's supply (power bench, tt)
@@ -141,6 +141,22 @@ The review of the first landed circuit (R-1 to R-8)
      - psrr bench (benches/psrr.sp; a 10 mV sine on the fixture's VDD, VIN at VCM; run by make records, outside CI; doc/results/psrr.csv); datasheet, supply rejection
      - psrr runs of commit 692812d, tt, fast, extracted array: 42.4 dB at 100 kHz, 29.2 dB at 700 kHz, 4.7 dB at 64.1 MHz (5.8 mV at the output for 10 mV on VDD)
      - characterised, in the datasheet; no design change (the decap and the summer's rejection near its unity gain not separated by a run)
+
+Found on the landed filter
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 30 14
+
+   * - finding
+     - run or test
+     - figure
+     - status
+   * - bank buffers with a tap of magnitude 0: 49.5 deg (ss_cold, slow)
+     - ac_buf by double injection, no section to 7 Cu; make records-buf, twelve supply and temperature crossings
+     - buf_pm worst 61.6 deg (ff_hot, fast); crossings CROSSING_FIG
+     - fixed (F34)
 
 The second review's cases
 =========================

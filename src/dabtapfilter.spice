@@ -41,8 +41,8 @@ XHO VIN VCM BUSO VDD VSS W10 W11 W12 W13 W10_N W11_N W12_N W13_N BP10 BP11 BP12 
 
 * ---- bank buffers: unity-gain followers, each bank read through its own; their class-AB gates
 * are refreshed by RFB while they idle in S
-XBUFE BUSE BE BE VBP VDD VSS RFB opamp
-XBUFO BUSO BO BO VBP VDD VSS RFB opamp
+XBUFE BUSE BE BE VBP VDD VSS RFB HS_N opamp
+XBUFO BUSO BO BO VBP VDD VSS RFB HS_N opamp
 
 * ---- coefficient array (taps, sign switches, parity mux, CF capacitors)
 XARR VIN BE BO VCM SUMN X0 X1 X2 X3 Y0 Y1 Y2 Y3 VSS

@@ -37,15 +37,17 @@
 * Fingers stay <= 10 um wide: in this kit's PSP model a single finger much wider than ~15 um conducts
 * far less than its width says (a 40 um finger in triode gave 1/6 of a 10 um one; simulated at tt).
 * Sizing parameters: wi/li/ngi input pair; l5 the tail's L; wc/lc compensation capacitor
-* (1.5 fF/um^2); nz nulling MOS fingers (5 um / lz); w10 its replica; wsn sink W per quarter unit
-* (L = 2 um); w7f M7 W per unit; w6f/l6 M6 W per unit and L; nb6 units through VB6's diode; lls the
-* fold-follow resistor's length; wab CAB's side.
-* Defaults: the bank buffer (n1 = 12, nf = 1, n2 = 6: ~190 uA at tt fast with its bias branches;
-* Cc = 3 pF, nz = 5: unity gain 16..21 MHz at the 7 pF tap over the corners, ac_buf). The summer
-* passes its own sizing, see summer.spice.
+* (1.5 fF/um^2); wcs/lcs the slow-mode section of it; nz nulling MOS fingers (5 um / lz); w10 its
+* replica; wsn sink W per quarter unit (L = 2 um); w7f M7 W per unit; w6f/l6 M6 W per unit and L;
+* nb6 units through VB6's diode; lls the fold-follow resistor's length; wab CAB's side.
+* SLOW: high in slow mode (the top drives it with HS_N); it joins the slow-mode section of Cc.
+* Defaults: the bank buffer (n1 = 12, nf = 1, n2 = 8: ~0.24 mA at tt fast with its bias branches;
+* Cc = 3.5 pF, 4.5 pF in slow mode, nz = 6: unity gain 14.5..32 MHz fast and 3.4..8.9 MHz slow at the
+* 7 Cu tap over the corners, ac_buf). The summer passes its own sizing, with SLOW on VSS, see
+* summer.spice.
 * Junction areas: fingers of W/ng, 0.34 um diffusion beside each finger, as in tg.spice.
-.subckt opamp INP INM OUT VBP VDD VSS RF
-+ wi=48u li=1u ngi=6 n1=12 nf=1 n2=8 wc=45u lc=45u nz=5 lz=0.5u w10=3u
+.subckt opamp INP INM OUT VBP VDD VSS RF SLOW
++ wi=48u li=1u ngi=6 n1=12 nf=1 n2=8 wc=48.6u lc=48.6u wcs=25.82u lcs=25.82u nz=6 lz=0.5u w10=3u
 + wsn=2u w7f=24u w6f=15u l6=1u nb6=0.5 l5=2u lls=8u wab=36.5u
 *
 * ---- stage 1 -------------------------------------------------------------------------------
@@ -139,13 +141,34 @@ XM10 VGZ VGZ NR NR sg13_lv_pmos w={w10} l={lz} ng=1
 + ad={w10*0.34u} as={w10*0.34u} pd={2*(w10+0.34u)} ps={2*(w10+0.34u)}
 XMN11 VGZ VB6 VSS VSS sg13_lv_nmos w={w6f/4} l={l6} ng=1
 + ad={w6f/4*0.34u} as={w6f/4*0.34u} pd={2*(w6f/4+0.34u)} ps={2*(w6f/4+0.34u)}
-* MZ: nulling PMOS in triode (no DC current), n-well on its N1 side like M10's on its source; nz
-* sets Rz, chosen on the follower's read (readloss: the unfinished part of a 0.2 V step at the tap's
-* sample) and phase margin: in the buffer nz = 3 left a slow tail (2.5 % unfinished at ss_hot), 8
-* and 10 less phase margin (47..58 deg at ff_hot), 5 gives 0.22 % at ss_hot and >= 59 deg
+* MZ: nulling PMOS in triode (no DC current), n-well on its N1 side like M10's on its source. With
+* Rz above 1/gm2 its zero, 1/(Cc (Rz - 1/gm2)), sits near the output pole of the 7 Cu tap, gm2/C_L,
+* and takes its phase back; with no section on the output (a tap of magnitude 0: the tap node, the
+* mux and the input pair's gate) that pole is far out and the zero only lifts the loop gain, to gm1
+* (Rz - 1/gm2) above it, into the fold and mirror poles. MZ runs in weak inversion in slow mode,
+* where Rz follows the stage-2 current that the output level sets (M6's V_DS: +33 % from 0.14 to
+* 0.36 V at ss_cold, operating points) instead of its inverse: nz = 5 left the bare tap 49.5 deg at
+* 0.36 V, ss_cold, slow (gain margin 4.9 dB, crossover 32 MHz). nz = 6 holds a bare tap at >= 80.9
+* deg at every corner and mode; the 7 Cu tap, whose zero then sits a little above its pole, takes
+* its margin back from Cc (below). nz = 3 had left a slow tail in the read (2.5 % unfinished at
+* ss_hot).
 XMZ NZ VGZ N1 N1 sg13_lv_pmos w={nz*5u} l={lz} ng={nz}
 + ad={5u*0.34u*(nz+1)/2} as={5u*0.34u*(nz+1)/2} pd={(5u+0.34u)*(nz+1)} ps={(5u+0.34u)*(nz+1)}
-* Cc: cap_cmim (buffer 3 pF), top plate (PLUS) on NZ, bottom plate on OUT (its parasitic to
-* substrate on the low-impedance node)
+* Cc: cap_cmim (buffer 3.5 pF), top plate (PLUS) on NZ, bottom plate on OUT (its parasitic to
+* substrate on the low-impedance node). 3.5 pF holds the 7 Cu tap at >= 60.6 deg fast over the
+* supply and temperature crossings (ac_buf, make records-buf); more costs the fast read's linearity
+* at ss_cold (thd at ss_cold, scratch runs with nz = 6: 3.0 pF -74.0, 3.54 pF -72.7, 3.6 pF -71.7,
+* 3.8 pF -68.5 dBc)
 XCC NZ OUT cap_cmim w={wc} l={lc}
+* Slow-mode section: 1 pF more (CCS) in parallel with Cc, joined to OUT by MSL while SLOW is high.
+* In slow mode every current is an eighth and the mirror's pole (MP3/MP4, by hand ~4.5 MHz at
+* ff_hot) sits near the crossover: with 3.5 pF the 7 Cu tap kept 55.0 deg at ff, 1.32 V, -40 C
+* (scratch runs), with 4.5 pF >= 64.9 deg at every crossing (make records-buf); the slow read (8
+* ticks of 100 ns) has the time. MSL (2 um NMOS on OUT, 0.14..0.36 V: ~1 kohm by hand, against
+* CCS's ~16 kohm at 10 MHz) keeps its junctions on the low-impedance node; off, CCS hangs from NZ
+* through its bottom plate's ~6 fF (CCSP).
+XCCS NZ CSX cap_cmim w={wcs} l={lcs}
+CCSP CSX VSS {6f*wcs*lcs/666.7p}
+XMSL CSX SLOW OUT VSS sg13_lv_nmos w=2u l=0.13u ng=1
++ ad={2u*0.34u} as={2u*0.34u} pd={2*(2u+0.34u)} ps={2*(2u+0.34u)}
 .ends opamp

@@ -39,7 +39,10 @@
 * full-scale step at ss_hot settled in 206.4 ns against 193.75 (settle, extracted array); 14 pF
 * gave 178.3 ns there (settle, ss_hot); phase margin 66.2 degrees at its worst, ff_hot fast (ac_sum,
 * 68.3 with 16 pF); noise estimate 167.3 / 181.6 uVrms at tt fast / slow (noise, extracted array).
-XOP VCM SUMN OUT VBP VDD VSS RF opamp wi=200u li=0.5u ngi=20 n1=46 nf=2 n2=8 wc=96.6u lc=96.6u
+* SLOW on VSS: the cell's slow-mode Cc section (the bank buffers') is never joined here; wcs, lcs
+* draw it at its least (37.5 fF, floating from NZ).
+XOP VCM SUMN OUT VBP VDD VSS RF VSS opamp wi=200u li=0.5u ngi=20 n1=46 nf=2 n2=8 wc=96.6u lc=96.6u
++ wcs=5u lcs=5u
 + nz=42 lz=0.5u w10=3u wsn=1u w7f=24u w6f=15u l6=1u l5=1u
 *
 * ---- CF section switches --------------------------------------------------------------------

@@ -159,13 +159,24 @@ def test_gain_poly_bad_input_fails():
         ex.gain_poly([-0.1, 0.0, 0.1], [70, 70, 70], 1.5)
 
 
+def buf_case(level, buf, load, gain, fc=2e7):
+    return dict(level=level, tag=f"0{round(level * 100):02d}", buffer=buf, load_cu=load,
+                gain_db=gain, fc_hz=fc, pm_deg=70.0, gm_db=None)
+
+
+BUF_CASES = [buf_case(0.25, "e", 7, 72.1, 3.1e7), buf_case(0.14, "e", 7, 71.5),
+             buf_case(0.36, "e", 7, 72.5), buf_case(0.25, "e", 0, 60.0),
+             buf_case(0.14, "o", 7, 73.0), buf_case(0.25, "o", 7, 72.4),
+             buf_case(0.36, "o", 7, 72.4)]
+
+
 def test_level_gain_parsers():
-    text = case("model_ac.log")
-    e = ex.buf_gains(text, "e")
+    e = ex.buf_gains(BUF_CASES, "e", 7)
     assert [r[0] for r in e] == pytest.approx([0.14, 0.25, 0.36])
     assert e[1][1] == pytest.approx(72.1) and e[1][2] == pytest.approx(3.1e7)
-    o = ex.buf_gains(text, "o")
+    o = ex.buf_gains(BUF_CASES, "o", 7)
     assert o[0][1] == pytest.approx(73.0)
+    text = case("model_ac.log")
     s = ex.sum_gains(text)
     assert [r[0] for r in s] == pytest.approx([0.35, 0.475, 0.6, 0.725, 0.85])
     assert ex.at_level(s, 0.6)[2] == pytest.approx(9.5e6)
@@ -174,13 +185,12 @@ def test_level_gain_parsers():
 
 
 def test_level_gain_parsers_short_input_fails():
-    text = case("model_ac.log")
     with pytest.raises(ex.ExtractError):
-        ex.buf_gains("\n".join(text.splitlines()[:2]), "e")
+        ex.buf_gains(BUF_CASES, "e", 0)            # one level only with 0 Cu
+    with pytest.raises(ex.ExtractError):
+        ex.buf_gains(BUF_CASES + [buf_case(0.36, "e", 7, 70.0)], "e", 7)   # a level twice
     with pytest.raises(ex.ExtractError):
         ex.sum_gains("")
-    with pytest.raises(ex.ExtractError):
-        ex.buf_gains(text.replace("slot 014", "slot 1.4"), "e")
 
 
 def test_loop_tau():

@@ -8,7 +8,7 @@ input raises ExtractError: a parameter that can't be extracted fails the bench, 
     read_pairs(text)         readloss's per-pair lines: the read loss and the read TG's injection
     read_params(...)         alpha -> c_bus_f, the mean injection -> read_inj_v, the follower's
                              unfinished part of a read -> tau_buf_s, its offset on the tap
-    level_gains(text, ...)   ac_buf's / ac_sum's small-signal open-loop gains against level
+    buf_gains, sum_gains     ac_buf's / ac_sum's small-signal open-loop gains against level
     gain_poly(levels, gains_db, beta)
                              a closed loop's gain against level from its open-loop gain a(v):
                              e(w) = integral_0^w dv / a(v) is what the input lacks, so with
@@ -120,25 +120,18 @@ def read_params(pairs, settle_pct, res_mv, c_hold_f, read_window_s):
 
 # ---- open-loop gains against level (ac_buf, ac_sum decks) -------------------------------------
 
-_ACBUF = re.compile(r"info: slot (\S+) V, buffer (\w+): gain (" + NUM + r") dB, unity-gain ("
-                    + NUM + r") Hz, phase margin (" + NUM + r") deg")
 _ACSUM = re.compile(r"info: VSET (" + NUM + r") V: open-loop gain (" + NUM + r") dB, loop crossover ("
                     + NUM + r") Hz, phase margin (" + NUM + r") deg")
 
 
-def _level(tag):
-    """ac_buf's slot tag: '014' -> 0.14 V, '025' -> 0.25, '036' -> 0.36 (tens of mV after '0')."""
-    if not re.fullmatch(r"0\d+", tag):
-        raise ExtractError(f"slot level {tag!r}")
-    return int(tag) / 10 ** (len(tag) - 1)
-
-
-def buf_gains(text, buf):
-    """[(level V, gain dB, unity-gain Hz)] of follower buf ('e' or 'o') from the ac_buf deck."""
-    out = [(_level(mt.group(1)), _num(mt.group(3), "gain"), _num(mt.group(4), "fc"))
-           for mt in _ACBUF.finditer(text) if mt.group(2) == buf]
-    if len(out) < 3:
-        raise ExtractError(f"buffer {buf}: {len(out)} levels, expected at least 3")
+def buf_gains(cases, buf, load_cu):
+    """[(level V, gain dB, unity-gain Hz)] of follower buf ('e' or 'o') with load_cu Cu on its
+    output, from the ac_buf run's cases (benches/post/loop_post.py, results)."""
+    out = [(c["level"], c["gain_db"], c["fc_hz"]) for c in cases
+           if c["buffer"] == buf and c["load_cu"] == load_cu]
+    if len({r[0] for r in out}) < 3 or len(out) != len({r[0] for r in out}):
+        raise ExtractError(f"buffer {buf}, {load_cu} Cu: levels {sorted(r[0] for r in out)}, "
+                           "expected at least 3, each once")
     return sorted(out)
 
 

@@ -12,8 +12,9 @@ Block simulations (fast mode), each the block deck of the project named, run at 
     readloss  a hold bank read by its follower into three taps (benches/readloss.sp)
               -> c_bus_f (mean read loss), read_inj_v, tau_buf_s (the follower's unfinished part of
               a read), tap_inj_v (the tap's sample less its slot)
-    ac_buf    the followers with their hold bank and taps (benches/ac_buf.sp): open-loop gain at
-              three slot levels -> buf_gain_db (and the open loop's own a2, a3, printed only)
+    ac_buf    the followers with their hold bank and taps (benches/ac_buf.sp, its loop data read by
+              benches/post/loop_post.py): follower E's open-loop gain with the 7 Cu tap at five
+              slot levels -> buf_gain_db (and the open loop's own a2, a3, printed only)
     readpath  a follower reading a bus held at five levels into a 7 Cu tap, one read window
               (benches/model/readpath.sp): the section's held voltage against level, a cubic ->
               buf_a2_per_v, buf_a3_per_v2 (the read path's gain against level)
@@ -57,6 +58,7 @@ import extract as ex  # noqa: E402
 import measure  # noqa: E402
 import noise_post  # noqa: E402
 import arr_ratio_post  # noqa: E402
+import loop_post  # noqa: E402
 import dabtap  # noqa: E402
 
 STEP_H, STEP_CF = (0, -1, -1, -1, -1, -1, 7), 3      # the taps row's worst programme
@@ -163,10 +165,10 @@ def block_params(h_step, cf_step):
     figs += [("alpha_pct", c_bus / (c_hold + c_bus) * 100), ("c_bus_ff", c_bus * 1e15),
              ("read_inj_uv", read_inj * 1e6), ("tau_buf_ns", tau_buf * 1e9),
              ("tap_offset_mv", tap_off * 1e3)]
-    # the followers' gain against level (follower E: the 7 Cu tap)
-    _, text = run_deck("ac_buf", deck_body(DECKS["ac_buf"]))
-    ex.figures(text, ["gain_db", "pm_deg"])      # printed only when the deck's own checks held
-    rows = ex.buf_gains(text, "e")
+    # the followers' gain against level (follower E with the 7 Cu tap; the deck's loop data through
+    # its post script's reader, which fails where the deck could not hold a class-AB gate)
+    d, _ = run_deck("ac_buf", deck_body(DECKS["ac_buf"]))
+    rows = ex.buf_gains(loop_post.results(d), "e", 7)
     buf_db, buf_a2, buf_a3 = ex.gain_poly([r[0] - VCM for r in rows], [r[1] for r in rows], 1.0)
     figs += [("buf_gain_db", buf_db), ("buf_ol_a2_per_v", buf_a2), ("buf_ol_a3_per_v2", buf_a3)]
     # the read path's gain against level (follower, tap switches, the section's sampling): the

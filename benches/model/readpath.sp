@@ -26,7 +26,7 @@ XBIAS ibias hs hs_n vbp vdd 0 bias
 * the bus: a DC level through 1 kOhm (the read TG and a 10 pF slot hold it in the filter)
 VSLOT slot_src 0 0.25
 RSLOT slot_src bus 1k
-XBUF bus be be vbp vdd 0 rf opamp
+XBUF bus be be vbp vdd 0 rf hs_n opamp
 CBG bus be 12f
 CBS bus 0 3f
 CBE be 0 60f

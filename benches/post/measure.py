@@ -23,14 +23,9 @@ class MeasureError(Exception):
 # ---- Readers ---------------------------------------------------------------------------------
 
 
-def read_wrdata(path, nvec):
-    """Read an ngspice wrdata file of nvec real vectors from one transient plot.
-
-    ngspice's default layout (no wr_singlescale, no wr_vecnames): one row per time point, and for
-    each vector a column pair (time, value), so 2*nvec numbers a row; every pair carries the same
-    time (as ngspice-45 writes it: tests/cases/meas_wrdata_ngspice.*).
-    Returns (t, [v_1 .. v_nvec]) as numpy arrays.
-    """
+def read_table(path, ncols):
+    """Rows of ncols numbers from a text file (blank lines skipped), as a 2-D array: at least two
+    rows, every value finite."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     rows = []
@@ -39,8 +34,8 @@ def read_wrdata(path, nvec):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 2 * nvec:
-                raise MeasureError(f"{path}:{lineno}: {len(fields)} columns, expected {2 * nvec}")
+            if len(fields) != ncols:
+                raise MeasureError(f"{path}:{lineno}: {len(fields)} columns, expected {ncols}")
             try:
                 rows.append([float(f) for f in fields])
             except ValueError:
@@ -50,6 +45,18 @@ def read_wrdata(path, nvec):
     a = np.array(rows)
     if not np.all(np.isfinite(a)):
         raise MeasureError(f"{path}: non-finite values")
+    return a
+
+
+def read_wrdata(path, nvec):
+    """Read an ngspice wrdata file of nvec real vectors from one transient plot.
+
+    ngspice's default layout (no wr_singlescale, no wr_vecnames): one row per time point, and for
+    each vector a column pair (time, value), so 2*nvec numbers a row; every pair carries the same
+    time (as ngspice-45 writes it: tests/cases/meas_wrdata_ngspice.*).
+    Returns (t, [v_1 .. v_nvec]) as numpy arrays.
+    """
+    a = read_table(path, 2 * nvec)
     t = a[:, 0]
     for j in range(1, nvec):
         if not np.array_equal(a[:, 2 * j], t):

@@ -44,7 +44,9 @@ model: [model/dabtap.py](model/dabtap.py), characterised at each corner by the m
 transistor step response of one programme is what it is held to). Records too long for CI, `make
 records`: the model's linearity against level and frequency and a long spectrum
 ([doc/model_records.png](doc/model_records.png)), and the supply rejection (benches/psrr.sp), into
-[doc/results/](doc/results/).
+[doc/results/](doc/results/); `make records-buf`: the bank buffers' loop (ac_buf) at the crossings of
+1.14 and 1.32 V with -40 and 85 C for slow, typical and fast devices, into
+[doc/results/buf_pm.csv](doc/results/buf_pm.csv).
 
 ## Results
 

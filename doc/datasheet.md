@@ -52,6 +52,8 @@ rising CLK edge after RST_N rises; y[n] is the filter of samples taken after res
 ## Coefficient and CF coding, and the noise gain the summer is built for
 
 h_k = (1 - 2 C_k[3]) x C_k[2:0], -7..+7 Cu; a tap of magnitude 0 is off whatever its sign bit.
+Its node is still read in its window (the reads run whatever the coefficients); the bank buffers
+keep their phase margin with that bare node as with 1 to 7 Cu (ac_buf, row buf_pm).
 CF = CF[3:0] Cu. The DC gain is sum h_k / CF. The summer settles and stays stable (phase margin
 at least 55 deg) at every corner and in both modes for programmes whose noise gain
 

@@ -10,7 +10,7 @@ detailed design below it.
 | cell | ports | content |
 |---|---|---|
 | `bias` | `IBIAS HS HS_N VBP VDD VSS` | NMOS diode on IBIAS (10 µA), mirrored to a PMOS diode that sets VBP; HS = 1: ×1, HS = 0: ×1/8 |
-| `opamp` | `INP INM OUT VBP VDD VSS RF` (+ instance parameters for its two sizings) | PMOS-input folded-cascode first stage whose fold nodes follow the input (the cascodes' gate is the tail less a resistor drop), class-AB second stage: PMOS common source and an NMOS pull-down (V_dsat ≤ 0.1 V) whose gate follows stage 1's output through a capacitor that a switch refreshes to the NMOS bias while RF is high; Miller compensation with a PMOS nulling MOS biased through a replica of the second stage; defaults: bank buffer; the summer passes its own sizing |
+| `opamp` | `INP INM OUT VBP VDD VSS RF SLOW` (+ instance parameters for its two sizings) | PMOS-input folded-cascode first stage whose fold nodes follow the input (the cascodes' gate is the tail less a resistor drop), class-AB second stage: PMOS common source and an NMOS pull-down (V_dsat ≤ 0.1 V) whose gate follows stage 1's output through a capacitor that a switch refreshes to the NMOS bias while RF is high; Miller compensation with a PMOS nulling MOS biased through a replica of the second stage, and a section of the compensation capacitor that SLOW (HS_N in the top) joins in slow mode; defaults: bank buffer; the summer passes its own sizing, SLOW on VSS |
 | `tg` | `A B EN EN_N VDD VSS` (+ `wn`, `wp`) | CMOS transmission gate |
 | `holdbank` | `VIN VCM BUS VDD VSS W0..W3 W_N0..W_N3 BP0..BP3 R0..R3 R_N0..R_N3` | 4 slots C_H = 10 pF; write TG VIN↔top plate, bottom plate NMOS to VCM, read TG top plate↔BUS |
 | `coefarray` | `VIN BE BO VCM SUMN X0..X3 Y0..Y3 VSS` + 117 gates (below) | 7 taps × (1, 2, 4 Cu) sections with their switches, parity mux of taps 1..6, CF's 1, 2, 4, 8 Cu caps (switches are in `summer`) |
@@ -326,7 +326,7 @@ blocks' netlist (the drawn array extracted); fast mode:
 |---|---|---|
 | cu_f (the mean unit), plate_b_frac per tap (sum C_neg / sum C_pos - 1 over the sections the programme enables), c_sumn_f (the tap nodes' coupling to SUMN) | the array alone, AC | benches/arr_ratio.sp |
 | c_bus_f (the mean read loss alpha of six read pairs: C_bus = alpha C_H / (1 - alpha)), read_inj_v (the part of a read's loss common to both slots), tau_buf_s (the follower's unfinished part r of a 0.2 V read into a 7 Cu tap: tau = 87.5 ns / ln(1/r)), tap_inj_v (the tap's sample less its slot, taps 1..6) | a hold bank read by its follower into three taps, transient | benches/readloss.sp |
-| buf_gain_db | the follower's open-loop gain at slot level 0.25 V (7 Cu tap), from 1/a(v) fitted by a quadratic b0 + b1 v + b2 v^2 over 0.14, 0.25, 0.36 V (its closed-loop a2 = -b1/2, a3 = -b2/3 are printed, not used) | benches/ac_buf.sp |
+| buf_gain_db | the follower's open-loop gain at slot level 0.25 V (7 Cu tap), from 1/a(v) fitted by a quadratic b0 + b1 v + b2 v^2 over 0.14, 0.15, 0.25, 0.35, 0.36 V (its closed-loop a2 = -b1/2, a3 = -b2/3 are printed, not used) | benches/ac_buf.sp |
 | buf_a2_per_v, buf_a3_per_v2 | the read path's gain against level: a follower reads a bus held at VCM - 0.12 .. VCM + 0.12 V into a 7 Cu tap for one read window; the 4 Cu section's held voltage q(u), a cubic c0 + c1 u + c2 u^2 + c3 u^3: a2 = c2/c1, a3 = c3/c1 (the follower's static error and what the tap's switches inject, as the level sets them) | benches/model/readpath.sp |
 | sum_gain_db, sum_a2_per_v, sum_a3_per_v2, tau_sum_s | the summer's open-loop gain at VOUT 0.35..0.85 V in the default programme's loop: a2 = -b1/(2 beta), a3 = -b2/(3 beta); tau = 1/(2 pi f_c) at the loop's crossover at 0.6 V, scaled by 1/beta to another programme | benches/ac_sum.sp |
 | buf_noise_vrms, read_sw_noise_vrms, buf_flicker_vrms, sum_noise_vrms, c_hold_f, temp_k | .noise of the followers at their taps and of the summer, the read TG's part, kT and C_H at the corner: the noise bench's terms per tap (over sqrt(sum (h_k/CF)^2) of the default programme; the flicker over sqrt(3.25)) | benches/noise.sp with benches/post/noise_post.py |

@@ -642,3 +642,59 @@ and stays printed as unmet in signoff/pending.
   its delays are held in Icarus alone (seq_tb_gl, seq_reset_gl, seq_glitch_gl with the SDF). The
   zero-delay netlist passes seq_tb at the fast and slow ticks (0 failures of 1247589 checks) and
   seq_reset (0 unknowns of 106099), run by hand in Icarus.
+
+## F34. The bank buffers' phase margin fell to 49.5 deg with a tap of magnitude 0 on the follower: fixed
+
+- Seen: the reads (R, ME, MO) run whatever the coefficients, so in every period a follower drives,
+  through its closed mux switch, the node of any tap whose coefficient is 0 (tap 6 of the default
+  programme in each R3): no section, only the tap node's wiring, the switches' junctions and the
+  follower's own input pair on its output. Reported from a copy of ac_buf with that load and
+  Middlebrook's double injection: 50.8 deg at 0.35 V, 48.0 deg at 0.36 V (ss_cold, slow mode),
+  crossover 32 MHz, gain margin 4.5 dB.
+- Why the bench passed: ac_buf's smallest load was tap 1 with its 1 Cu section, and it broke the
+  loop by driving INM from an ideal source through 1 F with OUT joined to INM through 1 GH, so OUT
+  no longer carried INM's gate; with a light load that read 62.3 deg where the double injection
+  read 48.0 (the reported copy, 0.36 V).
+- Bench: ac_buf now breaks the loop by double injection at INM (a 0 V source in series between OUT
+  and INM, a current into INM, a 0 V ammeter into the op-amp's input; benches/post/loop_post.py
+  combines the two runs, with tests on known loops and on two linear loops run through ngspice),
+  gives each buffer no section and 7 Cu and one of them 1 Cu, the other 4 Cu, at 0.14, 0.15, 0.25,
+  0.35 and 0.36 V, in both modes at every corner. On the circuit of commit 36a2d61 (signoff sim
+  and scratch runs of the same deck): 49.5 deg with no section at 0.36 V, ss_cold, slow (gain
+  margin 4.9 dB, crossover 32 MHz); 55.6 deg with 7 Cu at 0.14 V, ff_hot, slow; over the supply
+  and temperature crossings 52.0 deg with 7 Cu at ff, 1.32 V, -40 C, slow. Fast mode held: 58.5
+  deg at its worst crossing.
+- Cause: the nulling MOS MZ sets a left-half-plane zero 1/(Cc (Rz - 1/gm2)) that meets the 7 Cu
+  tap's output pole gm2/C_L. With no section the output pole lies far out, so the zero only lifts
+  the loop gain to about gm1 (Rz - 1/gm2) above it, and the crossover moves into the fold and
+  mirror poles. In slow mode MZ and its replica run in weak inversion, and the replica is biased
+  at the nominal stage-2 current: the real stage-2 current rises with the output level (M6's V_DS;
+  8.0 -> 10.6 uA from 0.14 to 0.36 V at ss_cold, slow, operating point), N1 falls 8.5 mV below the
+  replica's NR, and Rz grows with the stage-2 current instead of falling as 1/gm2 does. At 0.36 V
+  the zero fell to about 2 MHz and the loop gain stayed at +3..5 dB up to 25 MHz.
+- Attempts, each on scratch copies of ac_buf (0 and 7 Cu, 0.14 and 0.36 V, both modes, the four
+  corners, and the twelve crossings where named):
+  1. Rz alone, nz 5 -> 6 or 7: no section >= 73.5 deg, but 7 Cu at ff_hot, slow 52.4 (nz 6) and
+     49.8 deg (nz 7). A longer M6 (L 2 or 4 um) to steady the stage-2 current: it still rose 19 %
+     over the range, no section 49.3 deg. More stage-2 current (n2 = 10) alone: no section 48.9.
+     A faster mirror (MP3/MP4 at L = 1 um, or 12 um wide): 7 Cu +3..9 deg, no section at ss_cold
+     down to 2..62 deg (the mirror's pole had been holding the light loop down). Not kept.
+  2. nz 6 with a larger Cc in both modes: 4 pF held both loads >= 60.4 deg at every crossing, but
+     the follower's unfinished part of a read at ss_cold rose from 0.19 to 0.59 % (readloss) and
+     the taps row with it (step: 1.06 -> 1.20 % at ss_cold, 1.28 -> 1.36 % at ss_hot); with n2 =
+     10 and 3.5 pF, taps 1.11 / 1.33 % but thd at ss_cold -69.6 dBc (-72.8 before; the stretch
+     row, -70, was met there). THD at ss_cold against Cc with nz 6: 3.0 pF -74.0, 3.54 pF -72.7,
+     3.6 pF -71.7, 3.7 pF -70.0, 3.8 pF -68.5 dBc, while the 7 Cu tap's worst crossing (slow) rose
+     55.0, 55.6, 56.8, 57.7 deg from 3.54 to 3.8 pF: one Cc could not hold both.
+  3. Kept: nz 6, Cc 3.54 pF, and a 1 pF section of Cc joined in slow mode only (CCS through MSL,
+     the cell's new pin SLOW, HS_N in the top). Slow mode gets the capacitance the mirror's pole
+     asks for, where the read has eight times the time; fast mode keeps the thd and the read speed
+     of 3.54 pF.
+- Result (signoff sim of the committed circuit, schematic buffers, extracted array): buf_pm 61.6
+  deg at its worst (ff_hot, fast, 7 Cu, 0.14 V), 67.1 deg slow (ff_hot); a bare tap >= 80.9 deg;
+  buf_gain unchanged (68.8 dB at ss_hot, fast). Over the twelve crossings (make records-buf, all
+  six load configurations): >= 60.7 deg fast, >= 64.9 deg slow, the worst always 7 Cu at 0.14 V.
+  The listed misses: taps 1.23 % at ss_hot, 1.05 % at ss_cold (1.28, 1.06 before); noise 193.8
+  uVrms at ff_hot, slow (211.9 before: the buffers' kT/Cc); read_loss 0.2477 % at ff_hot
+  (0.2475). thd at ss_cold -72.6 dBc (-72.8 before). Model bench at tt: sndr_db 60.80 dB,
+  tap_agree_pct 0.088 %.
