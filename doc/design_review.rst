@@ -27,7 +27,7 @@ The plan's review (DR-1 to DR-12)
      - status
    * - DR-1 follower output stage out of headroom at the bottom of the range
      - ac_buf: followers at 0.14, 0.15, 0.25, 0.35 and 0.36 V in, loads from no section to 7 Cu, both modes, every corner (row buf_gain); class-AB second stage, its NMOS at gm/Id ~ 19; thd at every corner
-     - buf_gain worst 68.8 dB (ss_hot, fast); thd worst -72.8 dBc (ss_cold, fast)
+     - buf_gain worst 68.8 dB (ss_hot, fast); thd worst -71.2 dBc (ss_hot, fast) (CI run of a962236)
      - met
    * - DR-2 summer restarted from VCM each S
      - C_LS parks the summer at ~VOCM in R1..R3 (with its DC path, R-5); settle: full-scale step of each sign, every corner, both modes (rows settle_fast, settle_slow); power bench
@@ -47,15 +47,15 @@ The plan's review (DR-1 to DR-12)
      - open: the power rows do not count the logic at transistor level yet; the netlist as kit cells (make logic, with its route capacitance; records bench power_logic) stops on a time step too small (F32; signoff/pending, gate_level_sequencer)
    * - DR-6 read loss: a 5 fF bus cannot be built
      - C_H = 10 pF, read TG 2 um; the followers' fold nodes follow the input (their pair's gate-drain capacitance leaves the bus); readloss bench (one slot read six times, alternating with another, through the array's real tap); taps row
-     - read_loss 0.247 % (ff_hot; 0.214 % at ss_hot) (limit 0.18 %); taps worst 1.29 % (ss_hot, programme 3; 1.07 % ss_cold, 0.94 % tt, 0.97 % ff_hot)
+     - read_loss 0.247 % (ff_hot; 0.214 % at ss_hot) (limit 0.18 %); taps worst 1.23 % (ss_hot, programme 3; 1.05 % ss_cold, 0.93 % tt, 0.9998 % ff_hot; CI run of a962236)
      - not met (failure notes F5, F17, F19)
    * - DR-7 noise budget missed the read switch and 1/f
      - noise bench prints every term by name (.noise of the followers on the array's real taps and of the summer in its loop, plus kT/C: an estimate)
-     - 211.9 uVrms (ff_hot, slow) .. 137.8 (ss_cold, fast); tt 167.3 fast, 181.6 slow; terms at tt fast: bank buffers 117, summer 99, tap sampling 42, flicker 30, hold slots 28, CF reset 26, read switches 21
+     - 193.8 uVrms (ff_hot, slow) .. 134.9 (ss_cold, fast); tt 162.6 fast, 167.2 slow; terms at tt fast: bank buffers 111, summer 99, tap sampling 42, flicker 30, hold slots 28, CF reset 26, read switches 19 (CI run of a962236)
      - not met (F7, F19)
    * - DR-8 write TG a lone NMOS: tracking distortion
      - write TG 11 um NMOS + 1 um PMOS; wtrack bench (R_on over 0.14..0.36 V, every corner); thd at every corner
-     - write_ron worst 138.1 ohm (ss_hot) (limit 150 ohm); thd at ss_cold -72.8 dBc
+     - write_ron worst 138.1 ohm (ss_hot) (limit 150 ohm); thd at ss_cold -72.6 dBc (CI run of a962236)
      - met
    * - DR-9 negative taps are not parasitic-insensitive
      - NMOS switches of 0.5 um per Cu on plate B; drawn array: plate-B routes past static nodes only; step bench programme 2 (-7 on tap 3) and programme 4 (four negative taps); array row arr_ratio on the extracted array (signoff/coefarray.toml)
@@ -87,7 +87,7 @@ The second review (S-1 to S-3)
      - status
    * - S-1 tap error on late taps
      - step bench programme 3 (0, -1, -1, -1, -1, -1, 7 over 3) in the taps row; a scratch run of that programme at tt with the bus, follower, tap node and section plates saved (F17)
-     - programme 3: 1.29 % (ss_hot); the late tap's error sits in its slot: five earlier reads, four after a newer sample, ~0.2 % each
+     - programme 3: 1.23 % (ss_hot, CI run of a962236); the late tap's error sits in its slot: five earlier reads, four after a newer sample, ~0.2 % each
      - not met at the slow corners (F5, F17)
    * - S-2 no sampling strobe for the converter
      - output pin SMP; every bench samples at its fall; seq_edges checks SMP at 39.5 before BS, XS, YO at 40
@@ -119,7 +119,7 @@ The review of the first landed circuit (R-1 to R-8)
      - clock gating built (two sg13g2_lgcp_1, 70 of 76 flops behind them; flow rows met); the power rows' transistor-level logic open (F32; signoff/pending, gate_level_sequencer)
    * - R-3 even/odd offset pattern averaged away
      - offset bench (30 draws, tt, fast) prints vos_even_mv, vos_odd_mv and fs2_mv; the offset row takes the parity larger in magnitude; project row fs2_pattern (mean +- 3 sigma <= 0.5 mV)
-     - offset -7.7 .. 6.5 mV; fs2_pattern -1.00 .. 1.07 mV
+     - offset -11.1 .. 8.7 mV; fs2_pattern -1.08 .. 1.20 mV (CI run of a962236; other mismatch draws than before, F34)
      - offset met; fs2_pattern not met, no offset storage built yet (F21)
    * - R-4 summer settling and stability depend on the programme
      - step bench runs programme 3 (1/beta ~ 5.7) and programme 4 (sum |h| = 4.33 CF) at every corner; ac_sum at both beta ends (scratch copies of the deck, fast mode, ff_hot and ss_hot)
@@ -135,7 +135,7 @@ The review of the first landed circuit (R-1 to R-8)
      - met
    * - R-7 CI costs ~350 CPU-minutes
      - whole CI on a clean clone; bench costs from its run folders (README)
-     - 115 minutes on 8 cores for the whole CI, 717 CPU-minutes of ngspice runs (CI run of 848e938, the model bench and the routed sequencer included; 65 minutes and 409 CPU-minutes without them in the CI run of b72ab75)
+     - 84 minutes on 8 cores for the whole CI, 544 CPU-minutes of ngspice runs (CI run of a962236, the model bench and the routed sequencer included; 65 minutes and 409 CPU-minutes without them in the CI run of b72ab75)
      - not met (F22)
    * - R-8 the VCM decap is a PMOS on VDD
      - psrr bench (benches/psrr.sp; a 10 mV sine on the fixture's VDD, VIN at VCM; run by make records, outside CI; doc/results/psrr.csv); datasheet, supply rejection
@@ -155,7 +155,7 @@ Found on the landed filter
      - status
    * - bank buffers with a tap of magnitude 0: 49.5 deg (ss_cold, slow)
      - ac_buf by double injection, no section to 7 Cu; make records-buf, twelve supply and temperature crossings
-     - buf_pm worst 61.6 deg (ff_hot, fast); crossings CROSSING_FIG
+     - buf_pm worst 61.6 deg (ff_hot, fast); crossings >= 60.7 deg
      - fixed (F34)
 
 The second review's cases

@@ -50,41 +50,45 @@ records`: the model's linearity against level and frequency and a long spectrum
 
 ## Results
 
-Figures from the CI run of commit 848e938 on a clean clone (`.ci/run` with CI=true and an empty
+Figures from the CI run of commit a962236 on a clean clone (`.ci/run` with CI=true and an empty
 HOME: `make test`, then `signoff run signoff/coefarray.toml` and `signoff run
 signoff/dabtapfilter.toml`; ngspice with the flow's routed sequencer netlist in d_cosim and its
-kit-cell drivers at transistor level; SIGNOFF OPEN for both, exit 0; 115 minutes on 8 cores, with
-a records run of the logic's power beside it for its first 75 minutes). The commits after it change
-the planted circuit fault (below), documents and the reasons in signoff/pending, no bench.
+kit-cell drivers at transistor level; SIGNOFF OPEN for both, exit 0; 84 minutes on 8 cores, alone
+on the machine). The commits after it change documents, the generated results in doc/results/,
+the model's parameter file (model/params_tt.json, from that run's model bench at tt) and the
+reasons in signoff/pending, no circuit or bench.
 Corners: tt; ss_cold (ss, 1.14 V, -40 C); ss_hot (ss, 1.14 V, 85 C); ff_hot (ff, 1.32 V, 85 C).
 Fast = 2 MS/s on high bias, slow = 250 kS/s on low bias. Every whole-filter bench (func, step,
 thd, settle, offset, power, park, the model bench's step response) and the readloss, noise and arr
 benches simulate the coefficient array as extracted from its layout (Magic, capacitance only); the
-other blocks are schematics with junction areas. Taps by corner: 0.92 % tt, 1.06 % ss_cold,
-1.28 % ss_hot, 0.99 % ff_hot. The table below is generated from that run (doc/results/rows.py).
+other blocks are schematics with junction areas. Taps by corner: 0.93 % tt, 1.05 % ss_cold,
+1.23 % ss_hot, 0.9998 % ff_hot. The bank buffers' loop over the crossings of 1.14 and 1.32 V with
+-40 and 85 C for slow, typical and fast devices (`make records-buf`, doc/results/buf_pm.csv): 60.7
+deg at its worst (ff, 1.32 V, -40 C, fast, 7 Cu). The table below is generated from the CI run
+(doc/results/rows.py).
 
 <!-- rows: begin -->
-Every row of the specification, from the CI run of commit 848e938:
+Every row of the specification, from the CI run of commit a962236:
 
 | row | limit | worst figure (where) | range | source | status |
 |---|---|---|---|---|---|
-| function_tt | <= 2 % | 0.4202 % (tt hs=1) |  | transistors, extracted array | met |
-| function | <= 2 % | 0.5346 % (ff_hot hs=1) | 0.3163 .. 0.5346 | transistors, extracted array | met |
-| taps | <= 1 % | 1.278 % (ss_hot) | 0.9229 .. 1.278 | transistors, extracted array | not met (pending) |
-| thd | <= -60 dBc | -72.78 dBc (ss_cold hs=1) | -79.02 .. -72.78 | transistors, extracted array | met |
-| settle_fast | <= 200 ns | 178.3 ns (ss_hot hs=1) | 109.5 .. 178.3 | transistors, extracted array | met |
-| settle_slow | <= 1600 ns | 746.3 ns (ss_hot hs=0) | 477.6 .. 746.3 | transistors, extracted array | met |
+| function_tt | <= 2 % | 0.4247 % (tt hs=1) |  | transistors, extracted array | met |
+| function | <= 2 % | 0.5318 % (ff_hot hs=1) | 0.3169 .. 0.5318 | transistors, extracted array | met |
+| taps | <= 1 % | 1.227 % (ss_hot) | 0.9308 .. 1.227 | transistors, extracted array | not met (pending) |
+| thd | <= -60 dBc | -71.23 dBc (ss_hot hs=1) | -76.95 .. -71.23 | transistors, extracted array | met |
+| settle_fast | <= 200 ns | 178.4 ns (ss_hot hs=1) | 109.6 .. 178.4 | transistors, extracted array | met |
+| settle_slow | <= 1600 ns | 746.8 ns (ss_hot hs=0) | 478.3 .. 746.8 | transistors, extracted array | met |
 | sum_gain | >= 60 dB | 74.03 dB (ff_hot hs=1) | 74.03 .. 81.92 | schematic | met |
-| sum_pm | >= 55 deg | 66.23 deg (ff_hot hs=1) | 66.23 .. 74.24 | schematic | met |
+| sum_pm | >= 55 deg | 66.22 deg (ff_hot hs=1) | 66.22 .. 74.24 | schematic | met |
 | buf_gain | >= 60 dB | 68.77 dB (ss_hot hs=1) | 68.77 .. 81.12 | schematic | met |
-| buf_pm | >= 55 deg | 56.28 deg (ff_hot hs=0) | 56.28 .. 75.51 | schematic | met |
-| noise | <= 150 uVrms | 211.9 uVrms (ff_hot hs=0) | 137.8 .. 211.9 | transistors (.noise and kT/C), extracted array | not met (pending) |
-| offset | -50 .. 50 mV | -7.849 mV (tt, 3sigma of 30 samples) | -7.849 .. 6.288 | transistors, extracted array | met |
-| power_fast | <= 1.5 mW | 1.34 mW (tt hs=1) |  | transistors, extracted array | met |
+| buf_pm | >= 55 deg | 61.57 deg (ff_hot hs=1) | 61.57 .. 76.99 | schematic | met |
+| noise | <= 150 uVrms | 193.8 uVrms (ff_hot hs=0) | 134.9 .. 193.8 | transistors (.noise and kT/C), extracted array | not met (pending) |
+| offset | -50 .. 50 mV | -11.15 mV (tt, 3sigma of 30 samples) | -11.15 .. 8.726 | transistors, extracted array | met |
+| power_fast | <= 1.5 mW | 1.341 mW (tt hs=1) |  | transistors, extracted array | met |
 | power_slow | <= 0.4 mW | 0.209 mW (tt hs=0) |  | transistors, extracted array | met |
-| model_taps | <= 0.5 % | 0.1204 % (ss_hot) | 0.07948 .. 0.1204 | model (block runs at the corner) against a transistor step | met |
-| thd_stretch | <= -70 dBc | -72.78 dBc (ss_cold hs=1) | -79.02 .. -72.78 | transistors, extracted array | stretch, met |
-| sndr_model | >= 60 dB | 58.9 dB (ss_hot) | 58.9 .. 61.89 | model (block runs at the corner) against a transistor step | stretch, not met |
+| model_taps | <= 0.5 % | 0.2175 % (ss_hot) | 0.07162 .. 0.2175 | model (block runs at the corner) against a transistor step | met |
+| thd_stretch | <= -70 dBc | -71.23 dBc (ss_hot hs=1) | -76.95 .. -71.23 | transistors, extracted array | stretch, met |
+| sndr_model | >= 60 dB | 58.36 dB (ss_hot) | 58.36 .. 61.7 | model (block runs at the corner) against a transistor step | stretch, not met |
 | seq_bench | <= 0 count | 0 count (tt) |  | RTL, Icarus | met |
 | seq_bench_checks | >= 1000 count | 1.248e+06 count (tt) |  | RTL, Icarus | met |
 | seq_reset | <= 0 count | 0 count (tt) |  | RTL, Icarus | met |
@@ -95,15 +99,15 @@ Every row of the specification, from the CI run of commit 848e938:
 | flow_hold_fast | >= 0 ns | 0.04 ns (tt) |  | routed sequencer, OpenSTA | met |
 | flow_derate | >= 5 % | 5 % (tt) |  | routed sequencer, OpenSTA | met |
 | flow_violations | <= 0 count | 0 count (tt) |  | routed sequencer, OpenSTA | met |
-| park_reset_min | >= 0.35 V | 0.5996 V (ff_hot hs=0) |  | transistors, extracted array | met |
+| park_reset_min | >= 0.35 V | 0.5995 V (ff_hot hs=0) |  | transistors, extracted array | met |
 | park_reset_max | <= 0.85 V | 0.6012 V (ff_hot hs=0) |  | transistors, extracted array | met |
-| park_reset_drift | -0.002 .. 0.002 mV/us | 4.333e-05 mV/us (ff_hot hs=0) |  | transistors, extracted array | met |
+| park_reset_drift | -0.002 .. 0.002 mV/us | 4.667e-05 mV/us (ff_hot hs=0) |  | transistors, extracted array | met |
 | park_cf0_min | >= 0.35 V | 0.5999 V (ff_hot hs=0) |  | transistors, extracted array | met |
-| park_cf0_max | <= 0.85 V | 0.6038 V (ff_hot hs=0) |  | transistors, extracted array | met |
-| park_cf0_drift | -0.002 .. 0.002 mV/us | 4.857e-05 mV/us (ff_hot hs=0) |  | transistors, extracted array | met |
+| park_cf0_max | <= 0.85 V | 0.6035 V (ff_hot hs=0) |  | transistors, extracted array | met |
+| park_cf0_drift | -0.002 .. 0.002 mV/us | 5.714e-05 mV/us (ff_hot hs=0) |  | transistors, extracted array | met |
 | park_cf0_runs | >= 0.6 V | 1.33 V (ff_hot hs=0) |  | transistors, extracted array | met |
-| settle_closed_fast | <= 193.8 ns | 178.3 ns (ss_hot hs=1) | 109.5 .. 178.3 | transistors, extracted array | met |
-| settle_closed_slow | <= 1550 ns | 746.3 ns (ss_hot hs=0) | 477.6 .. 746.3 | transistors, extracted array | met |
+| settle_closed_fast | <= 193.8 ns | 178.4 ns (ss_hot hs=1) | 109.6 .. 178.4 | transistors, extracted array | met |
+| settle_closed_slow | <= 1550 ns | 746.8 ns (ss_hot hs=0) | 478.3 .. 746.8 | transistors, extracted array | met |
 | seq_edges | <= 0 count | 0 count (tt) |  | kit-cell drivers, routed netlist in d_cosim | met |
 | seq_edges_checks | >= 1000 count | 1162 count (tt) |  | kit-cell drivers, routed netlist in d_cosim | met |
 | seq_bench_gl | <= 0 count | 0 count (tt) |  | routed netlist with its SDF, Icarus | met |
@@ -112,23 +116,18 @@ Every row of the specification, from the CI run of commit 848e938:
 | seq_reset_gl_checks | >= 1 count | 1.061e+05 count (tt) |  | routed netlist with its SDF, Icarus | met |
 | seq_pulses_gl | <= 0 count | 0 count (tt) |  | routed netlist with its SDF, Icarus | met |
 | seq_pulses_gl_resets | >= 100 count | 100 count (tt) |  | routed netlist with its SDF, Icarus | met |
-| read_loss | <= 0.18 % | 0.2475 % (ff_hot) | 0.2143 .. 0.2475 | schematic | not met (pending) |
+| read_loss | <= 0.18 % | 0.2477 % (ff_hot) | 0.2139 .. 0.2477 | schematic | not met (pending) |
 | hold_droop | <= 50 uV | 688.4 uV (ff_hot) | 1.5 .. 688.4 | schematic | not met (pending) |
 | write_ron | <= 150 ohm | 138.1 ohm (ss_hot) | 78.91 .. 138.1 | schematic | met |
-| fs2_pattern | -0.5 .. 0.5 mV | 1.072 mV (tt, 3sigma of 30 samples) | -1.004 .. 1.072 | transistors, extracted array | not met (pending) |
+| fs2_pattern | -0.5 .. 0.5 mV | 1.204 mV (tt, 3sigma of 30 samples) | -1.077 .. 1.204 | transistors, extracted array | not met (pending) |
 | arr_ratio | <= 0.3 % | 0.3948 % (ff_hot) | 0.3234 .. 0.3948 | extracted array | not met (pending) |
 <!-- rows: end -->
 
 The drawn array alone (signoff/coefarray.toml, same run): DRC 0 markers, LVS match, extraction
 passed; arr_ratio as in the table; area 388 x 432 um (0.168 mm2). Planted faults, each caught in
-the same run: park_divider_rail (circuit, park_reset_min), seq_negative_reference_late (logic,
-seq_bench), bus_wire_prefix (circuit, model_taps: 28.4..29.9 % at the four corners),
-centroid_map_slip (layout, LVS). bus_wire_prefix reran the model bench at every corner after the
-spec check (the faults check: 25 of the 115 minutes); the circuit fault is now buffer_cc_short
-(the bank buffers' compensation capacitor drawn at a third, caught by buf_pm; failure note F22):
-with it buf_pm read 19.9..43.7 deg over the corners and modes (`signoff run
-signoff/dabtapfilter.toml --only faults` on the tree that brought it, stopped after the fault runs;
-without it 56.3 deg and up in the CI run above). No whole CI has run with it yet.
+the same run: park_divider_rail (circuit, park_reset_min: 0.0067 V), seq_negative_reference_late
+(logic, seq_bench: 7223 failures), buffer_cc_short (circuit, buf_pm: 29.5..48.5 deg over the
+corners and modes; it also moves the model, failure note F22), centroid_map_slip (layout, LVS).
 
 What each bench cost in that run (each run's time from its deck to its log; 8 runs at a time on 8
 cores; review finding R-7 asks for 25 minutes and 180 CPU-minutes in all: not met, failure note
@@ -136,31 +135,30 @@ F22):
 
 | bench | runs | minutes (sum of runs) | mean per run |
 |---|---|---|---|
-| func | 8 | 145.7 | 1093 s |
-| step | 4 | 128.3 | 1924 s |
-| offset | 30 | 120.2 | 240 s |
-| thd | 4 | 88.1 | 1321 s |
-| settle | 8 | 69.2 | 519 s |
-| model (seven ngspice runs a corner) | 4 | 50.9 | 764 s |
-| model (fault bus_wire_prefix) | 4 | 47.1 | 706 s |
-| noise | 8 | 15.3 | 115 s |
-| park | 1 | 10.7 | 645 s |
-| park (fault park_divider_rail) | 1 | 10.3 | 618 s |
-| power | 2 | 8.7 | 262 s |
-| ac_buf | 8 | 7.5 | 56 s |
-| readloss | 4 | 6.0 | 89 s |
-| ac_sum | 8 | 4.5 | 33 s |
-| seq_edges | 1 | 3.7 | 223 s |
-| arr | 4 | 0.6 | 9 s |
-| droop | 4 | 0.2 | 4 s |
+| func | 8 | 102.7 | 770 s |
+| step | 4 | 94.1 | 1412 s |
+| offset | 30 | 87.4 | 175 s |
+| thd | 4 | 63.1 | 946 s |
+| settle | 8 | 56.3 | 422 s |
+| model (seven ngspice runs a corner) | 28 | 51.1 | 110 s |
+| ac_buf | 8 | 23.7 | 178 s |
+| ac_buf (fault buffer_cc_short) | 8 | 18.3 | 137 s |
+| noise | 8 | 12.5 | 94 s |
+| park | 1 | 8.5 | 510 s |
+| park (fault park_divider_rail) | 1 | 8.4 | 504 s |
+| power | 2 | 6.7 | 202 s |
+| readloss | 4 | 4.6 | 70 s |
+| ac_sum | 8 | 3.7 | 28 s |
+| seq_edges | 1 | 2.9 | 175 s |
+| droop | 4 | 0.2 | 3 s |
 | wtrack | 4 | 0.0 | 0 s |
-| flow (OpenROAD, two threads) | 1 | 3.6 | 215 s |
+| flow (OpenROAD, two threads) | 1 | 2.5 | 152 s |
 | seq_tb, seq_reset, the gate-level Icarus benches | 6 | under 1 | |
-| all simulations (ngspice) | 148 | 717 | |
+| all simulations (ngspice) | 131 | 544 | |
 
 What is not met, and why, is in [signoff/pending](signoff/pending) and [doc/failures.md](doc/failures.md).
 
-![VOUT and its samples against the ideal FIR, tt, fast mode (func, tt fast, extracted array, the CI run of commit 848e938)](doc/func_tt.png)
+![VOUT and its samples against the ideal FIR, tt, fast mode (func, tt fast, extracted array, the CI run of commit a962236)](doc/func_tt.png)
 
 ![The drawn coefficient array (Magic, kit generators)](doc/coefarray_layout.png)
 

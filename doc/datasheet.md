@@ -7,13 +7,13 @@ converter one output sample a period at 0.6 V ± 0.25 V together with a strobe, 
 falling edge the converter samples. 2 MS/s on high bias, 250 kS/s on low bias.
 
 Sources of the figures. Unless a line says otherwise, every figure is from the CI run of commit
-848e938 on a clean clone (`.ci/run`, `signoff run` at the corners tt; ss_cold: ss, 1.14 V,
+a962236 on a clean clone (`.ci/run`, `signoff run` at the corners tt; ss_cold: ss, 1.14 V,
 -40 C; ss_hot: ss, 1.14 V, 85 C; ff_hot: ff, 1.32 V, 85 C), simulated on transistors (ngspice,
 the flow's routed sequencer netlist in d_cosim with its kit-cell drivers at transistor level); the
 coefficient array is the one extracted from its drawn layout, the other blocks are schematics.
 Figures of the behavioural model say so where they stand (the model bench's rows of that run;
 the model's section: the model bench's run at tt, model/params_tt.json, and make records). The run
-results the plots use are in doc/results/ (extracted from the run of 848e938 by
+results the plots use are in doc/results/ (extracted from the run of a962236 by
 doc/results/extract.py); doc/plot_datasheet.py draws them.
 
 ## Pins
@@ -81,27 +81,27 @@ names, where that worst is, the spread, and what the figure is simulated on (the
 by doc/results/rows.py from the run's values; limits are the specification's):
 
 <!-- rows: begin -->
-Every row of the specification, from the CI run of commit 848e938:
+Every row of the specification, from the CI run of commit a962236:
 
 | row | limit | worst figure (where) | range | source | status |
 |---|---|---|---|---|---|
-| function_tt | <= 2 % | 0.4202 % (tt hs=1) |  | transistors, extracted array | met |
-| function | <= 2 % | 0.5346 % (ff_hot hs=1) | 0.3163 .. 0.5346 | transistors, extracted array | met |
-| taps | <= 1 % | 1.278 % (ss_hot) | 0.9229 .. 1.278 | transistors, extracted array | not met (pending) |
-| thd | <= -60 dBc | -72.78 dBc (ss_cold hs=1) | -79.02 .. -72.78 | transistors, extracted array | met |
-| settle_fast | <= 200 ns | 178.3 ns (ss_hot hs=1) | 109.5 .. 178.3 | transistors, extracted array | met |
-| settle_slow | <= 1600 ns | 746.3 ns (ss_hot hs=0) | 477.6 .. 746.3 | transistors, extracted array | met |
+| function_tt | <= 2 % | 0.4247 % (tt hs=1) |  | transistors, extracted array | met |
+| function | <= 2 % | 0.5318 % (ff_hot hs=1) | 0.3169 .. 0.5318 | transistors, extracted array | met |
+| taps | <= 1 % | 1.227 % (ss_hot) | 0.9308 .. 1.227 | transistors, extracted array | not met (pending) |
+| thd | <= -60 dBc | -71.23 dBc (ss_hot hs=1) | -76.95 .. -71.23 | transistors, extracted array | met |
+| settle_fast | <= 200 ns | 178.4 ns (ss_hot hs=1) | 109.6 .. 178.4 | transistors, extracted array | met |
+| settle_slow | <= 1600 ns | 746.8 ns (ss_hot hs=0) | 478.3 .. 746.8 | transistors, extracted array | met |
 | sum_gain | >= 60 dB | 74.03 dB (ff_hot hs=1) | 74.03 .. 81.92 | schematic | met |
-| sum_pm | >= 55 deg | 66.23 deg (ff_hot hs=1) | 66.23 .. 74.24 | schematic | met |
+| sum_pm | >= 55 deg | 66.22 deg (ff_hot hs=1) | 66.22 .. 74.24 | schematic | met |
 | buf_gain | >= 60 dB | 68.77 dB (ss_hot hs=1) | 68.77 .. 81.12 | schematic | met |
-| buf_pm | >= 55 deg | 56.28 deg (ff_hot hs=0) | 56.28 .. 75.51 | schematic | met |
-| noise | <= 150 uVrms | 211.9 uVrms (ff_hot hs=0) | 137.8 .. 211.9 | transistors (.noise and kT/C), extracted array | not met (pending) |
-| offset | -50 .. 50 mV | -7.849 mV (tt, 3sigma of 30 samples) | -7.849 .. 6.288 | transistors, extracted array | met |
-| power_fast | <= 1.5 mW | 1.34 mW (tt hs=1) |  | transistors, extracted array | met |
+| buf_pm | >= 55 deg | 61.57 deg (ff_hot hs=1) | 61.57 .. 76.99 | schematic | met |
+| noise | <= 150 uVrms | 193.8 uVrms (ff_hot hs=0) | 134.9 .. 193.8 | transistors (.noise and kT/C), extracted array | not met (pending) |
+| offset | -50 .. 50 mV | -11.15 mV (tt, 3sigma of 30 samples) | -11.15 .. 8.726 | transistors, extracted array | met |
+| power_fast | <= 1.5 mW | 1.341 mW (tt hs=1) |  | transistors, extracted array | met |
 | power_slow | <= 0.4 mW | 0.209 mW (tt hs=0) |  | transistors, extracted array | met |
-| model_taps | <= 0.5 % | 0.1204 % (ss_hot) | 0.07948 .. 0.1204 | model (block runs at the corner) against a transistor step | met |
-| thd_stretch | <= -70 dBc | -72.78 dBc (ss_cold hs=1) | -79.02 .. -72.78 | transistors, extracted array | stretch, met |
-| sndr_model | >= 60 dB | 58.9 dB (ss_hot) | 58.9 .. 61.89 | model (block runs at the corner) against a transistor step | stretch, not met |
+| model_taps | <= 0.5 % | 0.2175 % (ss_hot) | 0.07162 .. 0.2175 | model (block runs at the corner) against a transistor step | met |
+| thd_stretch | <= -70 dBc | -71.23 dBc (ss_hot hs=1) | -76.95 .. -71.23 | transistors, extracted array | stretch, met |
+| sndr_model | >= 60 dB | 58.36 dB (ss_hot) | 58.36 .. 61.7 | model (block runs at the corner) against a transistor step | stretch, not met |
 | seq_bench | <= 0 count | 0 count (tt) |  | RTL, Icarus | met |
 | seq_bench_checks | >= 1000 count | 1.248e+06 count (tt) |  | RTL, Icarus | met |
 | seq_reset | <= 0 count | 0 count (tt) |  | RTL, Icarus | met |
@@ -112,15 +112,15 @@ Every row of the specification, from the CI run of commit 848e938:
 | flow_hold_fast | >= 0 ns | 0.04 ns (tt) |  | routed sequencer, OpenSTA | met |
 | flow_derate | >= 5 % | 5 % (tt) |  | routed sequencer, OpenSTA | met |
 | flow_violations | <= 0 count | 0 count (tt) |  | routed sequencer, OpenSTA | met |
-| park_reset_min | >= 0.35 V | 0.5996 V (ff_hot hs=0) |  | transistors, extracted array | met |
+| park_reset_min | >= 0.35 V | 0.5995 V (ff_hot hs=0) |  | transistors, extracted array | met |
 | park_reset_max | <= 0.85 V | 0.6012 V (ff_hot hs=0) |  | transistors, extracted array | met |
-| park_reset_drift | -0.002 .. 0.002 mV/us | 4.333e-05 mV/us (ff_hot hs=0) |  | transistors, extracted array | met |
+| park_reset_drift | -0.002 .. 0.002 mV/us | 4.667e-05 mV/us (ff_hot hs=0) |  | transistors, extracted array | met |
 | park_cf0_min | >= 0.35 V | 0.5999 V (ff_hot hs=0) |  | transistors, extracted array | met |
-| park_cf0_max | <= 0.85 V | 0.6038 V (ff_hot hs=0) |  | transistors, extracted array | met |
-| park_cf0_drift | -0.002 .. 0.002 mV/us | 4.857e-05 mV/us (ff_hot hs=0) |  | transistors, extracted array | met |
+| park_cf0_max | <= 0.85 V | 0.6035 V (ff_hot hs=0) |  | transistors, extracted array | met |
+| park_cf0_drift | -0.002 .. 0.002 mV/us | 5.714e-05 mV/us (ff_hot hs=0) |  | transistors, extracted array | met |
 | park_cf0_runs | >= 0.6 V | 1.33 V (ff_hot hs=0) |  | transistors, extracted array | met |
-| settle_closed_fast | <= 193.8 ns | 178.3 ns (ss_hot hs=1) | 109.5 .. 178.3 | transistors, extracted array | met |
-| settle_closed_slow | <= 1550 ns | 746.3 ns (ss_hot hs=0) | 477.6 .. 746.3 | transistors, extracted array | met |
+| settle_closed_fast | <= 193.8 ns | 178.4 ns (ss_hot hs=1) | 109.6 .. 178.4 | transistors, extracted array | met |
+| settle_closed_slow | <= 1550 ns | 746.8 ns (ss_hot hs=0) | 478.3 .. 746.8 | transistors, extracted array | met |
 | seq_edges | <= 0 count | 0 count (tt) |  | kit-cell drivers, routed netlist in d_cosim | met |
 | seq_edges_checks | >= 1000 count | 1162 count (tt) |  | kit-cell drivers, routed netlist in d_cosim | met |
 | seq_bench_gl | <= 0 count | 0 count (tt) |  | routed netlist with its SDF, Icarus | met |
@@ -129,10 +129,10 @@ Every row of the specification, from the CI run of commit 848e938:
 | seq_reset_gl_checks | >= 1 count | 1.061e+05 count (tt) |  | routed netlist with its SDF, Icarus | met |
 | seq_pulses_gl | <= 0 count | 0 count (tt) |  | routed netlist with its SDF, Icarus | met |
 | seq_pulses_gl_resets | >= 100 count | 100 count (tt) |  | routed netlist with its SDF, Icarus | met |
-| read_loss | <= 0.18 % | 0.2475 % (ff_hot) | 0.2143 .. 0.2475 | schematic | not met (pending) |
+| read_loss | <= 0.18 % | 0.2477 % (ff_hot) | 0.2139 .. 0.2477 | schematic | not met (pending) |
 | hold_droop | <= 50 uV | 688.4 uV (ff_hot) | 1.5 .. 688.4 | schematic | not met (pending) |
 | write_ron | <= 150 ohm | 138.1 ohm (ss_hot) | 78.91 .. 138.1 | schematic | met |
-| fs2_pattern | -0.5 .. 0.5 mV | 1.072 mV (tt, 3sigma of 30 samples) | -1.004 .. 1.072 | transistors, extracted array | not met (pending) |
+| fs2_pattern | -0.5 .. 0.5 mV | 1.204 mV (tt, 3sigma of 30 samples) | -1.077 .. 1.204 | transistors, extracted array | not met (pending) |
 | arr_ratio | <= 0.3 % | 0.3948 % (ff_hot) | 0.3234 .. 0.3948 | extracted array | not met (pending) |
 <!-- rows: end -->
 
@@ -177,7 +177,7 @@ model bench's run at tt (model/params_tt.json).
 
 Power at tt, by block (the power bench on a scratch copy of the top with a 0 V probe in each
 block's supply, transistors with the extracted array, run for failure note F19's change of trade;
-not a CI run, its totals equal the table's to the digits shown; fast / slow): summer 0.732 / 0.109 mW, each
+not a CI run, its totals within 0.001 mW of the table's; fast / slow): summer 0.732 / 0.109 mW, each
 bank buffer 0.284 / 0.042 mW, bias 0.023 / 0.003 mW, switch drivers 0.005 / 0.001 mW, IBIAS
 0.012 mW; 1.340 / 0.209 mW in all. The logic draws nothing in these runs (its routed netlist runs in
 d_cosim). Its own power from the flow (make seq-power: OpenSTA on the routed netlist, typical
@@ -190,9 +190,9 @@ yet: ngspice stops on a time step too small just after a clock edge in slow mode
 run of commit fba4dc5's deck reached its 120-minute time-out beside a CI run without ending
 (failure note F32).
 
-Noise at tt, fast / slow (noise bench, uVrms at VOUT): bank buffers 117 / 143, summer 99 / 94,
+Noise at tt, fast / slow (noise bench, uVrms at VOUT): bank buffers 111 / 124, summer 99 / 94,
 tap sampling (kT/C) 42, flicker 30 / 22, hold slots (kT/C) 28, CF reset (kT/C) 26, read switches
-21 / 14; 167.3 / 181.6 in all.
+19 / 12; 162.6 / 167.2 in all.
 
 ## Area
 

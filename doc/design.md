@@ -295,12 +295,12 @@ fast mode (the section on the flow above; budget 0.15 mW, the analog blocks with
 
 | block | power, tt fast / slow | noise at VOUT, uVrms (tt fast / slow; worst) | settling | loop (tt; worst) |
 |---|---|---|---|---|
-| bank buffers (2), class AB, Cc 3 pF | 0.284 + 0.284 mW / 0.042 + 0.042 mW | bank_buffers 117 / 143; 166 (ff_hot slow); flicker 30 / 22; read_switches 21 / 14 | a 0.2 V read into a 7 Cu tap within 87.5 ns: the follower's unfinished part of the 0.2 V read 0.047 % ff_hot, 0.191 % ss_cold, 0.082 % ss_hot, 0.036 % tt (readloss) | gain 72.1 dB, PM 67.0 deg; worst gain 68.8 dB (ss_hot fast), PM 56.3 deg (ff_hot slow) (ac_buf) |
+| bank buffers (2), class AB, Cc 3.5 pF (4.5 pF slow) | 0.284 + 0.284 mW / 0.042 + 0.042 mW | bank_buffers 111 / 124; 142 (ff_hot slow); flicker 30 / 22; read_switches 19 / 12 | a 0.2 V read into a 7 Cu tap within 87.5 ns: the follower's unfinished part of the 0.2 V read 0.084 % ff_hot, 0.213 % ss_cold, 0.159 % ss_hot, 0.040 % tt (readloss) | gain 72.1 dB, PM 68.1 deg (a bare tap 87.8 deg); worst gain 68.8 dB (ss_hot fast), PM 61.6 deg (ff_hot fast, 7 Cu) (ac_buf, loads from no section to 7 Cu) |
 | summer, class AB, Cc 14 pF | 0.732 / 0.109 mW | summer 99 / 94; 115 (ff_hot fast) | full-scale step to 0.5 mV: 125 ns fast, 549 ns slow at tt; 178 ns (ss_hot fast), 746 ns (ss_hot slow) (settle) | gain 78.3 dB, PM 69.6 deg; worst gain 74.0 dB, PM 66.2 deg (ff_hot fast) (ac_sum) |
 | bias mirror | 0.023 / 0.003 mW, plus IBIAS's 0.012 mW | in the op-amps' terms | | |
 | switch drivers (kit cells) | 0.005 / 0.001 mW | | gate edges 1.26..1.56 ns after CLK (seq_edges, tt) | |
 | sampling capacitors | | tap_sampling 42, cf_reset 26, hold_slots 28 at tt (kT/C: 35 / 22 / 24 at ss_cold, 48 / 30 / 32 at ff_hot) | | |
-| whole filter | 1.340 / 0.209 mW (power rows: 1.340, 0.209) | 167 / 182 at tt; 212 at ff_hot slow, 138 at ss_cold fast (limit 150) | | |
+| whole filter | 1.340 / 0.209 mW (power rows: 1.341, 0.209) | 163 / 167 at tt; 194 at ff_hot slow, 135 at ss_cold fast (limit 150) | | |
 
 Noise gain. The summer's noise and its settling scale with 1/beta = (CF + sum |h_k| + ~2 Cu of
 summing-node parasitics) / CF. The summer is guaranteed (settling of the taps row's programmes and
@@ -348,29 +348,27 @@ transistor tap| in % of the coefficient sum (row model_taps, 0.5 %), and sndr_db
 for the default programme at 0.5 Vpp output near fs/20 with its noise drawn (seed 1; stretch row
 sndr_model, 60 dB); each parameter and each tap's error, model and transistors, is printed too.
 
-Figures of the model bench on commit dcbb137 (`signoff sim signoff/dabtapfilter.toml model
---corner C`, one run a corner; model against the transistors with the extracted array, fast mode;
-CPU time of its ngspice runs):
+Figures of the model bench in the CI run of commit a962236 (`signoff run`, one run a corner; model
+against the transistors with the extracted array, fast mode; CPU time of its ngspice runs):
 
 | corner | tap_agree_pct (row 0.5 %) | transistor / model tap 6, tap 4 (% of the sum) | sndr_db (stretch 60 dB); without noise | CPU (step run) |
 |---|---|---|---|---|
-| tt | 0.085 | -0.945 / -0.984, +0.614 / +0.530 | 60.6; 85.5 | 10.2 min (7.4) |
-| ss_cold | 0.191 | -1.070 / -1.093, +0.714 / +0.627 | 61.9; 72.5 | 12.6 min (7.9) |
-| ss_hot | 0.104 | -1.295 / -1.399, +0.684 / +0.600 | 58.9; 63.7 | 10.4 min (7.8) |
-| ff_hot | 0.097 | -0.968 / -1.053, +0.647 / +0.578 | 59.0; 87.5 | 9.8 min (7.5) |
+| tt | 0.088 | -0.932 / -0.987, +0.616 / +0.533 | 60.8; 82.4 | 12.1 min (6.5) |
+| ss_cold | 0.072 | -1.053 / -1.105, +0.711 / +0.640 | 61.7; 69.5 | 15.8 min (6.5) |
+| ss_hot | 0.218 | -1.228 / -1.445, +0.660 / +0.647 | 58.4; 61.9 | 11.9 min (6.7) |
+| ff_hot | 0.093 | -1.002 / -1.077, +0.675 / +0.602 | 59.3; 80.8 | 11.0 min (6.8) |
 
-Parameters at tt: read loss 0.223 % a read (C_bus 22.4 fF on C_H 10.01 pF), read injection -3.5 uV
-a read, tau_buf 11.0 ns, follower gain 72.5 dB, read path a2 = 9.0e-4 /V, a3 = 0.014 /V^2, summer
+Parameters at tt: read loss 0.224 % a read (C_bus 22.4 fF on C_H 10.01 pF), read injection -4.4 uV
+a read, tau_buf 11.2 ns, follower gain 72.5 dB, read path a2 = 1.4e-3 /V, a3 = 0.016 /V^2, summer
 gain 79.8 dB, tau_sum 22.0 ns at the default programme's 1/beta of 3.50, plate B 1.29..1.56 % of a
-1 Cu section, noise per tap: follower 84.7 uV, read TG 14.9 uV, 1/f 16.7 uV, summer 98.6 uV at
-VOUT. At ss_cold the output still moved 1.75 mV from period 8 to period 9 (pre_uv), so the
-transistor taps there carry a little of the start. The sndr_db figures are set by noise at tt,
-ss_cold and ff_hot; at ss_hot the read path's a2 (0.014 /V) sets a distortion that the thd bench
-does not show (failure note F31).
+1 Cu section, noise per tap: follower 79.8 uV, read TG 14.0 uV, 1/f 16.7 uV, summer 98.6 uV at
+VOUT. The output moved at most 102 uV over the two periods before the step (pre_uv, ff_hot). The
+sndr_db figures are set by noise at tt, ss_cold and ff_hot; at ss_hot the read path's a2 (0.018 /V)
+sets a distortion that the thd bench does not show (failure note F31).
 
 Records too long for CI (`make records`): the model with the parameters of the tt run
 (model/params_tt.json, the bench's own parameter file) gives the linearity against level and
 frequency and a 65536-sample spectrum (doc/results/model_level.csv, model_freq.csv,
-model_spectrum.csv, doc/model_records.png): SNDR 60.4 dB, THD -85.3 dBc at 0.5 Vpp near fs/20;
+model_spectrum.csv, doc/model_records.png): SNDR 60.6 dB, THD -82.3 dBc at 0.5 Vpp near fs/20;
 the gain follows the ideal FIR within 0.1 dB from DC to fs/2 at 0.2 Vpp input. These are the
 model's figures, not a circuit simulation's.

@@ -412,6 +412,11 @@ and stays printed as unmet in signoff/pending.
   sndr_db 60.56 -> 58.75 dB at tt). The faults check then takes about the park fault's run, some
   11 minutes; the whole CI about 100 minutes on this machine, still four times R-7's 25.
 
+- Seen last: the CI run of commit a962236 on a clean clone, alone on the machine: 84 minutes (build
+  and tests 2, spec check 72, faults check 10) and 544 CPU-minutes of ngspice runs: func 103, step
+  94, offset 87, thd 63, settle 56, the model bench 51, ac_buf 24 and its fault 18 (ac_buf now
+  injects each follower in turn over three load configurations and five levels, failure note F34).
+
 ## F23. The sequencer's detailed routing stalled on the platform's tracks: fixed
 
 - Seen: flow/run.sh, first run (platform tracks, 30 % utilisation): pin access took minutes, and the
@@ -698,3 +703,12 @@ and stays printed as unmet in signoff/pending.
   uVrms at ff_hot, slow (211.9 before: the buffers' kT/Cc); read_loss 0.2477 % at ff_hot
   (0.2475). thd at ss_cold -72.6 dBc (-72.8 before). Model bench at tt: sndr_db 60.80 dB,
   tap_agree_pct 0.088 %.
+- The CI run of commit a962236 (clean clone, 84 minutes): every row where it held before holds at
+  every corner. thd moved with Cc in fast mode: -75.0 (tt), -72.6 (ss_cold), -71.2 (ss_hot), -76.9
+  dBc (ff_hot), against -76.7, -72.8, -74.3, -79.0 before; the stretch row (-70) still holds. The
+  offset run's figures moved (fs2_pattern 1.07 -> 1.20 mV, offset -7.8..6.3 -> -11.1..8.7 mV) with
+  the draws, not the circuit: the fixed-seed mismatch draws go to the devices in netlist order, and
+  the slow-mode switch MSL in each follower (and the summer's) moves every later device's draw, so
+  the 30 samples are others. The offset bench on a copy with the former compensation (nz 5, 3 pF)
+  and the new netlist gave the same 30 samples within 0.6 uV of fs2 and 7.6 uV of offset: 1.2043 mV
+  against 1.2040 (signoff sim, offset, tt).
