@@ -19,7 +19,7 @@ ac_buf: bank buffers as unity-gain followers, open-loop DC gain and loop phase m
 * T_i = i_y/i_x, i_y the current from INM through VIJ into OUT, i_x the current from INM through
 * VIX, a 0 V source, into the op-amp's input). One buffer is injected at a time, the other's loop
 * closed: injected together, buffer O's swing moved E's margin by 2.3 deg (0.36 V, ss_cold, slow,
-* no section on E, scratch run). benches/post/loop_post.py combines the two runs,
+* no section on E, scratch run). benches/post/loop_post.py combines each buffer's two runs,
 * T = (T_v T_i - 1)/(T_v + T_i + 2), and reads gain, crossover, phase and gain margin.
 * The class-AB gate of each buffer floats during a read at the level the refresh left (VB6); .op
 * and .ac have no such state, so each buffer's refresh gate RF is raised from VB6 in 25 mV steps
@@ -31,8 +31,8 @@ ac_buf: bank buffers as unity-gain followers, open-loop DC gain and loop phase m
 * the post script fails.
 * Conditions: slot (input) levels 0.14, 0.15, 0.25, 0.35, 0.36 V (the input range 0.25 +- 0.1 V
 * and 10 mV past either end, DR-1). Written: loop_<level>_<configuration>.dat (wrdata: v(OUT),
-* v(INM) of the voltage run, i(VIJ) of the current run, buffer E then O), and meta lines naming
-* the levels and each configuration's loads.
+* v(INM) of the voltage run, i(VIJ), i(VIX) of the current run, buffer E then O), and meta lines
+* naming the levels, each configuration's loads and whether every refresh gate held.
 .param hs=1
 * nconf: how many of the configurations (list in the control section) run: 3 in the sign-off, 6 in
 * the record over the supply and temperature crossings (make records-buf)

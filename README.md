@@ -55,16 +55,18 @@ HOME: `make test`, then `signoff run signoff/coefarray.toml` and `signoff run
 signoff/dabtapfilter.toml`; ngspice with the flow's routed sequencer netlist in d_cosim and its
 kit-cell drivers at transistor level; SIGNOFF OPEN for both, exit 0; 84 minutes on 8 cores, alone
 on the machine). The commits after it change documents, the generated results in doc/results/,
-the model's parameter file (model/params_tt.json, from that run's model bench at tt) and the
-reasons in signoff/pending, no circuit or bench.
+the model's parameter file (model/params_tt.json, from that run's model bench at tt), the reasons
+in signoff/pending, comments in benches/ac_buf.sp and the record scripts' shared CSV writer; no
+circuit and no line that a bench simulates.
 Corners: tt; ss_cold (ss, 1.14 V, -40 C); ss_hot (ss, 1.14 V, 85 C); ff_hot (ff, 1.32 V, 85 C).
 Fast = 2 MS/s on high bias, slow = 250 kS/s on low bias. Every whole-filter bench (func, step,
 thd, settle, offset, power, park, the model bench's step response) and the readloss, noise and arr
 benches simulate the coefficient array as extracted from its layout (Magic, capacitance only); the
 other blocks are schematics with junction areas. Taps by corner: 0.93 % tt, 1.05 % ss_cold,
 1.23 % ss_hot, 0.9998 % ff_hot. The bank buffers' loop over the crossings of 1.14 and 1.32 V with
--40 and 85 C for slow, typical and fast devices (`make records-buf`, doc/results/buf_pm.csv): 60.7
-deg at its worst (ff, 1.32 V, -40 C, fast, 7 Cu). The table below is generated from the CI run
+-40 and 85 C for slow, typical and fast devices (`make records-buf` on commit a962236, schematic
+buffers with the extracted array, doc/results/buf_pm.csv): 60.7 deg at its worst (ff, 1.32 V,
+-40 C, fast, 7 Cu). The table below is generated from the CI run
 (doc/results/rows.py).
 
 <!-- rows: begin -->
@@ -127,7 +129,8 @@ The drawn array alone (signoff/coefarray.toml, same run): DRC 0 markers, LVS mat
 passed; arr_ratio as in the table; area 388 x 432 um (0.168 mm2). Planted faults, each caught in
 the same run: park_divider_rail (circuit, park_reset_min: 0.0067 V), seq_negative_reference_late
 (logic, seq_bench: 7223 failures), buffer_cc_short (circuit, buf_pm: 29.5..48.5 deg over the
-corners and modes; it also moves the model, failure note F22), centroid_map_slip (layout, LVS).
+corners and modes; it also moves the model: the model bench on a patched copy at tt read sndr_db
+60.80 -> 59.38 dB, tap_agree_pct 0.088 -> 0.138 %), centroid_map_slip (layout, LVS).
 
 What each bench cost in that run (each run's time from its deck to its log; 8 runs at a time on 8
 cores; review finding R-7 asks for 25 minutes and 180 CPU-minutes in all: not met, failure note

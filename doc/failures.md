@@ -677,6 +677,13 @@ and stays printed as unmet in signoff/pending.
   8.0 -> 10.6 uA from 0.14 to 0.36 V at ss_cold, slow, operating point), N1 falls 8.5 mV below the
   replica's NR, and Rz grows with the stage-2 current instead of falling as 1/gm2 does. At 0.36 V
   the zero fell to about 2 MHz and the loop gain stayed at +3..5 dB up to 25 MHz.
+- Bench faults met on the way (fixed before the bench was committed): the first post script
+  unwrapped the phase from 1 Hz and read margins 360 deg too high, because the class-AB gate's DC
+  tie turns the loop's phase a full circle at a few hundred Hz: the phase is now placed in
+  (-360, 0] at the crossover (a test holds it with an all-pass). Both buffers were first injected
+  in the same runs, and buffer O's swing moved E's margin by 2.3 deg (0.36 V, ss_cold, slow): each
+  buffer is now injected with the other's loop closed. A configuration list of one entry is a
+  scalar in ngspice's control language, which cannot be indexed: the deck runs at least two.
 - Attempts, each on scratch copies of ac_buf (0 and 7 Cu, 0.14 and 0.36 V, both modes, the four
   corners, and the twelve crossings where named):
   1. Rz alone, nz 5 -> 6 or 7: no section >= 73.5 deg, but 7 Cu at ff_hot, slow 52.4 (nz 6) and
